@@ -1,0 +1,35 @@
+* Nunap ranging burst from power-up
+.include driver.sp
+
+* supply
+Vsup sup 0 {vdd}
+Xbonds sup vcc gnd bonds
+Vrange range_drive 0 {vdd}
+Rrange range_drive range 1k
+
+* IREF on at 5 ns
+Iref 0 iref pwl(0 0 5n 0 5.1n 200u)
+Rref iref 0 100k
+
+* 20 ns burst at -25 dBm available, 100 ns after IREF
+Venvelope envelope 0 pwl(0 0 105n 0 105.1n 35.57m 125n 35.57m)
+Vcarrier carrier 0 sin(0 1 6.5g)
+Bsource source 0 v = v(envelope)*v(carrier)
+Rsource source rfin 50
+Rload rfout 0 50
+Xdut rfin rfout vcc gnd iref range nunap
+
+.save v(source) v(rfout)
+.tran 2p 125n 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vsrc = v(source)
+let vout = v(rfout)
+wrdata burst.txt vsrc vout
+echo "waveforms written"
+.endc
+.end

@@ -1,0 +1,53 @@
+* Nunap high-range output P1dB
+.include driver.sp
+
+* supply and bias
+Vsup sup 0 {vdd}
+Xbonds sup vcc gnd bonds
+Iref 0 iref dc 200u
+Rref iref 0 100k
+Vrange range_drive 0 {vdd}
+Rrange range_drive range 1k
+
+* eight drive levels from -28 to -7 dBm available, 30 ns each from 20 ns
+* Each level ramps in over its first 0.5 ns, so that its read windows at the end stay clean.
+Venvelope envelope 0 pwl(0 0 20n 0 20.5n 0.0251785 50n 0.0251785 50.5n 0.0632456 80n 0.0632456 80.5n 0.0893367 110n 0.0893367 110.5n 0.112468 140n 0.112468 140.5n 0.141589 170n 0.141589 170.5n 0.17825 200n 0.17825 200.5n 0.224404 230n 0.224404 230.5n 0.282508 260n 0.282508)
+Vcarrier carrier 0 sin(0 1 6.5g)
+Bsource source 0 v = v(envelope)*v(carrier)
+Rsource source rfin 50
+Rload rfout 0 50
+Xdut rfin rfout vcc gnd iref range nunap
+
+* keep the nodes that the figures need
+.save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias.ecopy) v(xdut.xcore.xbias.ek1) v(xdut.xcore.xbias.ek2a) v(xdut.xcore.xbias.ek2b) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.eref2) v(xdut.xcore.xbias.erefl) v(xdut.xcore.xbias.pcopy) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xs1.col1) v(xdut.xcore.xs1.emit1) v(xdut.xcore.xs2.emit_1) v(xdut.xcore.xs2.emit_2) v(xdut.xcore.xs2.emit_3) v(xdut.xcore.xs2.emit_4) v(xdut.xcore.xs2.mid_1) v(xdut.xcore.xs2.mid_2) v(xdut.xcore.xs2.mid_3) v(xdut.xcore.xs2.mid_4) v(xdut.xcore.xbias.ck1) v(xdut.xcore.xbias.ck2a) v(xdut.xcore.xbias.ck2b)
+
+.tran 2p 260n 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vsrc = v(source)
+let vout = v(rfout)
+let vce_q1a = v(xdut.xcore.xs1.col1) - v(xdut.xcore.xs1.emit1)
+let vce_q1b = v(xdut.xcore.out1) - v(xdut.xcore.xs1.col1)
+let vce_q2a_1 = v(xdut.xcore.xs2.mid_1) - v(xdut.xcore.xs2.emit_1)
+let vce_q2a_2 = v(xdut.xcore.xs2.mid_2) - v(xdut.xcore.xs2.emit_2)
+let vce_q2a_3 = v(xdut.xcore.xs2.mid_3) - v(xdut.xcore.xs2.emit_3)
+let vce_q2a_4 = v(xdut.xcore.xs2.mid_4) - v(xdut.xcore.xs2.emit_4)
+let vce_q2b_1 = v(xdut.col) - v(xdut.xcore.xs2.mid_1)
+let vce_q2b_2 = v(xdut.col) - v(xdut.xcore.xs2.mid_2)
+let vce_q2b_3 = v(xdut.col) - v(xdut.xcore.xs2.mid_3)
+let vce_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2.mid_4)
+let vce_qr1 = v(iref) - v(xdut.xcore.xbias.eref1)
+let vce_qc = v(xdut.xcore.xbias.pcopy) - v(xdut.xcore.xbias.ecopy)
+let vce_qr2 = v(xdut.xcore.xbias.ref2) - v(xdut.xcore.xbias.eref2)
+let vce_qr2l = v(xdut.xcore.xbias.ref2) - v(xdut.xcore.xbias.erefl)
+let vce_qk1 = v(xdut.xcore.xbias.ck1) - v(xdut.xcore.xbias.ek1)
+let vce_qk2a = v(xdut.xcore.xbias.ck2a) - v(xdut.xcore.xbias.ek2a)
+let vce_qk2b = v(xdut.xcore.xbias.ck2b) - v(xdut.xcore.xbias.ek2b)
+wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b
+echo "waveforms written"
+.endc
+.end

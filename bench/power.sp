@@ -1,0 +1,42 @@
+* Nunap DC power
+.include driver.sp
+
+* supply and bias
+Vsup sup 0 {vdd}
+Xbonds sup vcc gnd bonds
+Iref 0 iref dc 200u
+Rref iref 0 100k
+
+* high range until 100 ns, then low
+Vrange range_drive 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Rrange range_drive range 1k
+
+* quiet ports
+Rsource rfin 0 50
+Rload rfout 0 50
+Xdut rfin rfout vcc gnd iref range nunap
+
+.tran 20p 200n
+
+.control
+set num_threads=1
+run
+
+* count the whole reference current as drawn from VCC
+let drawn = v(sup)*(200e-6 - i(Vsup))
+
+* average over the last 40 ns of each range
+meas tran drawn_high avg drawn from=60n to=100n
+meas tran drawn_low avg drawn from=160n to=200n
+let pdc_high_mw = 1000*drawn_high
+let pdc_low_mw = 1000*drawn_low
+print pdc_high_mw pdc_low_mw
+
+* find the least margin of the IREF pin below VCC
+let margin = v(vcc) - v(iref)
+meas tran headroom_high min margin from=60n to=100n
+meas tran headroom_low min margin from=160n to=200n
+let iref_headroom_v = min(headroom_high, headroom_low)
+print iref_headroom_v
+.endc
+.end

@@ -1,0 +1,33 @@
+* Nunap core
+.subckt core rfin base1 cold1 col iref range vcc gnd
+XBIAS iref range line1 line2 vcas1 vcas2 vcc gnd bias
+
+* input band-pass
+XC1 rfin base1 cap_cmim w=36.5u l=36.5u
+XR1 base1 cold1 gnd rsil w=4u l=33.1u
+XRiso line1 cold1 gnd rsil w=0.5u l=13.3u
+XC2 cold1 gnd cap_cmim w=57.7u l=57.7u
+
+* stage one
+XS1 base1 out1 vcas1 vcc gnd stage1
+
+* interstage
+XCI out1 base2 cap_cmim w=36.5u l=36.5u
+XRB2_1 line2 base2 gnd rsil w=0.5u l=53.3u
+XRB2_2 line2 base2 gnd rsil w=0.5u l=53.3u
+XRB2_3 line2 base2 gnd rsil w=0.5u l=53.3u
+XRB2_4 line2 base2 gnd rsil w=0.5u l=53.3u
+
+* stage two
+XS2 base2 col vcas2 gnd stage2
+
+* supply decoupling
+XRvcc vcc decv gnd rsil w=10u l=3u $ 3 ohm damps the bond wire and decoupling resonance near 2.5 GHz
+XCvcc decv gnd cap_cmim w=115u l=115u
+
+* wiring estimates
+Cwire_base1 base1 gnd 8f
+Cwire_out1 out1 gnd 10f
+Cwire_base2 base2 gnd 15f
+Cwire_col col gnd 20f
+.ends core

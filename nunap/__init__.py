@@ -1,0 +1,5 @@
+"""Nunap post-processing"""
+
+from .errors import PostError
+
+__all__ = ["PostError"]

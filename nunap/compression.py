@@ -1,0 +1,107 @@
+"""Stepped-drive compression"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import PostError
+from .tones import available_dbm, load_dbm, tone, whole_periods
+from .waves import peak
+
+COMPRESSION_DB = 1.0
+REFERENCE_LIMIT_DB = 0.2
+
+
+@dataclass
+class Level:
+    index: int
+    start: float
+    stop: float
+    pin_dbm: float
+    pout_dbm: float
+    settle_db: float
+    compression_db: float = np.nan
+
+    @property
+    def gain_db(self):
+        return self.pout_dbm - self.pin_dbm
+
+
+def read_levels(table, freq, start, hold, window, count):
+    if count < 2:
+        raise PostError(f"{count} drive levels, at least two are needed")
+    if not hold > 0:
+        raise PostError(f"hold of {hold:g} s is not positive")
+    table.check_window(start, start + count * hold, "stepped drive")
+
+    length = whole_periods(freq, window, "nearest")
+    if 2 * length > hold * (1 + 1e-9):
+        raise PostError(f"two windows of {length:g} s do not fit in a hold of {hold:g} s")
+
+    source = table.column("v(src)")
+    output = table.column("v(out)")
+    levels = []
+    for index in range(count):
+        stop = start + (index + 1) * hold
+        last = (stop - length, stop)
+        before = (stop - 2 * length, stop - length)
+        pin = available_dbm(tone(table.time, source, freq, *last))
+        pout = load_dbm(tone(table.time, output, freq, *last))
+        earlier = load_dbm(tone(table.time, output, freq, *before))
+        levels.append(Level(index, stop - hold, stop, pin, pout, abs(pout - earlier)))
+    return levels, length
+
+
+def check_reference(levels):
+    # Estimate level 0's own compression from levels 0 and 1, since level 0 is the gain reference and
+    # cannot be measured against itself. To third order, compression in dB grows with input power in watts.
+    first, second = levels[0], levels[1]
+    ratio = 10 ** ((second.pin_dbm - first.pin_dbm) / 10)
+    if ratio <= 1:
+        raise PostError("drive does not rise from level 0 to level 1")
+    estimate = second.compression_db / (ratio - 1)
+    if estimate > REFERENCE_LIMIT_DB:
+        raise PostError(
+            f"level 0 is already compressed by about {estimate:.3g} dB, more than {REFERENCE_LIMIT_DB} dB, "
+            "start the drive lower"
+        )
+    return estimate
+
+
+def compression_point(levels):
+    gain_ss = levels[0].gain_db
+    for level in levels:
+        level.compression_db = gain_ss - level.gain_db
+    reference = check_reference(levels)
+
+    # First crossing of 1 dB
+    crossing = next((level for level in levels[1:] if level.compression_db >= COMPRESSION_DB), None)
+    if crossing is None:
+        most = max(level.compression_db for level in levels)
+        raise PostError(f"no level reaches {COMPRESSION_DB:g} dB compression, the most is {most:.3g} dB")
+    below = levels[crossing.index - 1]
+
+    # Interpolate in compression and output power
+    share = (COMPRESSION_DB - below.compression_db) / (crossing.compression_db - below.compression_db)
+    op1db = below.pout_dbm + share * (crossing.pout_dbm - below.pout_dbm)
+    figures = {
+        "op1db_dbm": op1db,
+        "ip1db_dbm": op1db - gain_ss + COMPRESSION_DB,
+        "gain_ss_db": gain_ss,
+        "settle_db": max(level.settle_db for level in levels),
+    }
+    return figures, crossing, reference
+
+
+def vce_peak(table, level):
+    columns = table.columns_containing("vce")
+    if not columns:
+        raise PostError(f"{table.path.name}: no column whose name holds vce")
+    return max(peak(table.time, values, level.start, level.stop) for values in columns.values())
+
+
+def stepped_drive(table, freq, start, hold, window, count):
+    levels, length = read_levels(table, freq, start, hold, window, count)
+    figures, crossing, reference = compression_point(levels)
+    figures["vce_peak_v"] = vce_peak(table, crossing)
+    return figures, levels, crossing, length, reference

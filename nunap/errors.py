@@ -1,0 +1,5 @@
+"""Post-processing failures"""
+
+
+class PostError(Exception):
+    pass

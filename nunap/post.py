@@ -1,0 +1,199 @@
+"""Bench post-processing entry"""
+
+import argparse
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+from .errors import PostError
+from .rf import BAND, STABILITY_BAND, ghz
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"error: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def frequency_pair(text):
+    try:
+        low, high = (float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two frequencies separated by a comma") from None
+    return low, high
+
+
+def time_list(text):
+    try:
+        times = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of times separated by commas") from None
+    if not all(math.isfinite(value) for value in times):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a time that is not finite")
+    return times
+
+
+def time_pair(text):
+    times = time_list(text)
+    if len(times) != 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two times separated by a comma")
+    return tuple(times)
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m nunap.post", description="Turn a Nunap bench output into figures.")
+    kinds = parser.add_subparsers(dest="kind", required=True, parser_class=Parser)
+
+    sp = kinds.add_parser("sp", help="S-parameter figures from a two-port Touchstone file")
+    sp.add_argument("file")
+    sp.add_argument("--band", type=frequency_pair, default=BAND)
+    sp.add_argument("--stability-band", type=frequency_pair, default=STABILITY_BAND)
+
+    p1db = kinds.add_parser("p1db", help="compression point from a stepped-drive transient")
+    p1db.add_argument("file")
+    p1db.add_argument("--freq", type=float, default=6.5e9)
+    p1db.add_argument("--start", type=float, required=True)
+    p1db.add_argument("--hold", type=float, default=30e-9)
+    p1db.add_argument("--window", type=float, default=3e-9)
+    p1db.add_argument("--levels", type=int, required=True)
+
+    burst = kinds.add_parser("burst", help="fundamental gain of a burst")
+    burst.add_argument("file")
+    burst.add_argument("--freq", type=float, default=6.5e9)
+    burst.add_argument("--from", dest="start", type=float, required=True)
+    burst.add_argument("--to", dest="stop", type=float, required=True)
+
+    two_tone = kinds.add_parser("two_tone", help="third-order intercept from a two-tone transient")
+    two_tone.add_argument("file")
+    two_tone.add_argument("--f1", type=float, default=6.45e9)
+    two_tone.add_argument("--f2", type=float, default=6.55e9)
+    two_tone.add_argument("--from", dest="start", type=float, required=True)
+    two_tone.add_argument("--to", dest="stop", type=float, required=True)
+
+    bias = kinds.add_parser("bias_step", help="bias loop overshoot and range ratio")
+    bias.add_argument("file")
+    bias.add_argument("--steps", type=time_list, required=True)
+    bias.add_argument("--average", type=float, default=5e-9)
+    bias.add_argument("--high", type=time_pair, required=True)
+    bias.add_argument("--low", type=time_pair, required=True)
+    return parser
+
+
+def resolve(file):
+    path = Path(file)
+    base = os.environ.get("SIGNOFF_DIR")
+    if not path.is_absolute() and base:
+        path = Path(base) / path
+    return path
+
+
+def check_finite(options):
+    for name, value in vars(options).items():
+        values = value if isinstance(value, (tuple, list)) else [value]
+        if any(isinstance(item, float) and not math.isfinite(item) for item in values):
+            raise PostError(f"option {name} is not a finite number")
+
+
+def run_sp(options, path):
+    from .rf import sp_figures
+    from .touchstone import read_touchstone
+
+    network = read_touchstone(path)
+    print(f"reading {path.name}, {len(network.f)} points from {ghz(network.f[0])} to {ghz(network.f[-1])}")
+    print(f"band from {ghz(min(options.band))} to {ghz(max(options.band))}, "
+          f"stability band from {ghz(min(options.stability_band))} to {ghz(max(options.stability_band))}")
+    found = sp_figures(network.f, network.s, options.band, options.stability_band)
+    for name, (value, where) in found.items():
+        if where is not None:
+            print(f"{name} found at {ghz(where)}")
+    return {name: value for name, (value, _) in found.items()}
+
+
+def run_p1db(options, path):
+    from .compression import stepped_drive
+    from .waves import read_wrdata
+
+    table = read_wrdata(path, ("time", "v(src)", "v(out)"))
+    print(f"reading {path.name}, {len(table.time)} time points, {options.levels} levels of {options.hold:g} s")
+    figures, levels, crossing, length, reference = stepped_drive(
+        table, options.freq, options.start, options.hold, options.window, options.levels
+    )
+    print(f"reading the last {length * options.freq:.0f} periods of each level, {length:g} s")
+    for level in levels:
+        print(
+            f"level {level.index} input {level.pin_dbm:.3f} dBm, output {level.pout_dbm:.3f} dBm, "
+            f"compression {level.compression_db:.3f} dB, settling {level.settle_db:.3g} dB"
+        )
+    print(f"level 0 estimated compression {reference:.3g} dB from the cubic law")
+    print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
+    return figures
+
+
+def run_burst(options, path):
+    from .tones import burst_gain
+    from .waves import read_wrdata
+
+    table = read_wrdata(path, ("time", "v(src)", "v(out)"))
+    print(f"reading {path.name}, {len(table.time)} time points")
+    figures, (first, stop) = burst_gain(table, options.freq, options.start, options.stop)
+    print(f"fundamental read over {(stop - first) * options.freq:.0f} periods, from {first:g} s to {stop:g} s")
+    return figures
+
+
+def run_two_tone(options, path):
+    from .tones import two_tone
+    from .waves import read_wrdata
+
+    table = read_wrdata(path, ("time", "v(out)"))
+    print(f"reading {path.name}, {len(table.time)} time points")
+    figures, powers = two_tone(table, options.f1, options.f2, options.start, options.stop)
+    for name, power in powers.items():
+        print(f"output at {name} {power:.3f} dBm")
+    return figures
+
+
+def run_bias_step(options, path):
+    from .steps import bias_step
+    from .waves import read_wrdata
+
+    table = read_wrdata(path, ("time", "i1", "i2"))
+    print(f"reading {path.name}, {len(table.time)} time points, {len(options.steps)} steps")
+    figures, steps = bias_step(table, options.steps, options.average, options.high, options.low)
+    for step in steps:
+        score = "not scored" if step.overshoot_pct is None else f"overshoot {step.overshoot_pct:.3g} %"
+        print(f"{step.column} step at {step.time:g} s from {step.initial:.4g} to {step.final:.4g}, {score}")
+    return figures
+
+
+RUNS = {"sp": run_sp, "p1db": run_p1db, "burst": run_burst, "two_tone": run_two_tone, "bias_step": run_bias_step}
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
+    try:
+        check_finite(options)
+        path = resolve(options.file)
+        figures = RUNS[options.kind](options, path)
+
+        # Refuse a figure that is not a plain number
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise PostError(f"{name} comes out as {value}, which is not a finite number")
+    except PostError as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+    except Exception:
+        traceback.print_exc()
+        print("error: post-processing crashed, see the trace above", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+"""S-parameter figures"""
+
+import numpy as np
+
+from .errors import PostError
+
+BAND = (3.1e9, 10.6e9)
+STABILITY_BAND = (0.1e9, 30e9)
+TOLERANCE = 1e-6
+
+
+def ghz(freq):
+    return f"{freq / 1e9:.6g} GHz"
+
+
+def band_edges(band):
+    try:
+        low, high = sorted(float(edge) for edge in band)
+    except (TypeError, ValueError):
+        raise PostError(f"band {band!r} is not a pair of frequencies") from None
+    if not (np.isfinite(low) and np.isfinite(high)) or low < 0:
+        raise PostError(f"band {band!r} is not a pair of frequencies")
+    if low == high:
+        raise PostError(f"band edges are both {ghz(low)}, a band needs two different edges")
+    return low, high
+
+
+def check_covered(freq, band):
+    low, high = band_edges(band)
+    freq = np.asarray(freq, float)
+    if freq.size == 0:
+        raise PostError("no frequencies")
+    if freq.min() > low * (1 + TOLERANCE) or freq.max() < high * (1 - TOLERANCE):
+        raise PostError(
+            f"data from {ghz(freq.min())} to {ghz(freq.max())} do not cover the band "
+            f"from {ghz(low)} to {ghz(high)}"
+        )
+
+
+def in_band(freq, band):
+    low, high = band_edges(band)
+    freq = np.asarray(freq, float)
+    return (freq >= low * (1 - TOLERANCE)) & (freq <= high * (1 + TOLERANCE))
+
+
+def worst(freq, values, band, pick=min):
+    freq = np.asarray(freq, float)
+    values = np.asarray(values, float)
+    if freq.ndim != 1 or freq.shape != values.shape:
+        raise PostError("frequencies and values differ in shape")
+    check_covered(freq, band)
+
+    mask = in_band(freq, band)
+    if not mask.any():
+        low, high = band_edges(band)
+        raise PostError(f"no data point between {ghz(low)} and {ghz(high)}")
+    chosen, where = values[mask], freq[mask]
+    if np.isnan(chosen).any():
+        raise PostError("a value in the band is not a number")
+
+    if pick is min or pick == "min":
+        index = int(np.argmin(chosen))
+    elif pick is max or pick == "max":
+        index = int(np.argmax(chosen))
+    else:
+        raise ValueError(f"pick must be min or max, not {pick!r}")
+    return float(chosen[index]), float(where[index])
+
+
+def db(values):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
+
+
+def determinant(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollett_k(s):
+    delta = np.abs(determinant(s))
+    coupling = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta**2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = numerator / (2 * coupling)
+    return np.where(coupling > 0, k, np.inf)
+
+
+def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND):
+    freq = np.asarray(freq, float)
+    s = np.asarray(s, complex)
+    if s.shape != (len(freq), 2, 2):
+        raise PostError("S-parameters are not a two-port set over the frequencies")
+
+    # Band figures
+    gain = db(s[:, 1, 0])
+    figures = {
+        "gain_min_db": worst(freq, gain, band, min),
+        "s11_max_db": worst(freq, db(s[:, 0, 0]), band, max),
+        "s22_max_db": worst(freq, db(s[:, 1, 1]), band, max),
+    }
+    highest, _ = worst(freq, gain, band, max)
+    figures["flatness_db"] = ((highest - figures["gain_min_db"][0]) / 2, None)
+
+    # Stability figures
+    k_min = worst(freq, rollett_k(s), stability_band, min)
+    if np.isinf(k_min[0]):
+        low, high = band_edges(stability_band)
+        raise PostError(
+            f"the device is unilateral from {ghz(low)} to {ghz(high)} (S12 S21 is zero), so K is infinite"
+        )
+    figures["k_min"] = k_min
+    figures["delta_max"] = worst(freq, np.abs(determinant(s)), stability_band, max)
+    return figures

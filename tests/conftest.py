@@ -1,0 +1,7 @@
+"""Test set-up"""
+
+import sys
+from pathlib import Path
+
+# Put the project root on the path, since a bare pytest call does not add the current folder.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
