@@ -39,12 +39,12 @@ XMPb10 ref2 pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2
 
 * stage-two reference
 XQR2 ref2 bref2 eref2 gnd npn13G2 Nx=1 $ 0.5 mA in one emitter, the density of stage two
-XRbref2 vb2 bref2 gnd rsil w=0.5u l=436u $ 6 kohm, 32 times the four RB2 in parallel
+XRbref2 vb2 bref2 gnd rsil w=0.5u l=872u $ 12 kohm, 32 times the four RB2 in parallel
 XReref2 eref2 gnd gnd rsil w=2u l=25u $ 96 ohm, 8 times Re2
 
 * second reference for the low range
 XQR2L ref2 brefl erefl gnd npn13G2 Nx=1 $ halves the density of both legs when it conducts
-XRbrefl vb2 brefl gnd rsil w=0.5u l=436u
+XRbrefl vb2 brefl gnd rsil w=0.5u l=872u $ high, so that the switch draws only 75 uA from the line
 XRerefl erefl gnd gnd rsil w=2u l=25u
 XMS brefl rangei gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground-referenced, so its gate sees all of VCC
 
@@ -54,7 +54,7 @@ XMpull rangei vcc gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=
 
 * stage-two line buffer
 XMN2 drive2 ref2 src2 gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ narrow, so that its current at power-up stays near twice the working value
-XRsrc2 src2 gnd gnd rsil w=0.5u l=215u
+XRsrc2 src2 gnd gnd rsil w=0.5u l=290u $ 4 kohm, limits the line current at power-up
 XMPd2 drive2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo2_1 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ also sinks the range switch current in the high range
 XMPo2_2 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u

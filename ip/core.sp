@@ -13,10 +13,10 @@ XS1 base1 out1 vcas1 vcc gnd stage1
 
 * interstage
 XCI out1 base2 cap_cmim w=36.5u l=36.5u
-XRB2_1 line2 base2 gnd rsil w=0.5u l=53.3u
-XRB2_2 line2 base2 gnd rsil w=0.5u l=53.3u
-XRB2_3 line2 base2 gnd rsil w=0.5u l=53.3u
-XRB2_4 line2 base2 gnd rsil w=0.5u l=53.3u
+XRB2_1 line2 base2 gnd rsil w=0.5u l=107u $ 1.5 kohm a cell, light on the interstage
+XRB2_2 line2 base2 gnd rsil w=0.5u l=107u
+XRB2_3 line2 base2 gnd rsil w=0.5u l=107u
+XRB2_4 line2 base2 gnd rsil w=0.5u l=107u
 
 * stage two
 XS2 base2 col vcas2 gnd stage2

@@ -1,0 +1,74 @@
+"""Bench deck checks"""
+
+import re
+
+from support import ROOT
+
+KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+TOP_PORTS = ["rfin", "rfout", "vcc", "gnd", "iref", "range"]
+
+
+def read_subcircuits():
+    subcircuits = {}
+    for path in sorted((ROOT / "ip").glob("*.sp")):
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1].lower()
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                subcircuits[name] = {"ports": ports, "instances": []}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "xX":
+                nodes = [word.lower() for word in words[1:] if "=" not in word]
+                subcircuits[name]["instances"].append((words[0].lower(), nodes[:-1], nodes[-1]))
+    return subcircuits
+
+
+def flatten_npn(subcircuits, cell="nunap", path="xdut", nodes=None):
+    nodes = nodes or {port: port for port in TOP_PORTS}
+
+    def node(name):
+        return nodes.get(name, f"{path}.{name}")
+
+    found = {}
+    for instance, connections, model in subcircuits[cell]["instances"]:
+        if model == "npn13g2":
+            found[instance[1:]] = (node(connections[0]), node(connections[2]))
+        elif model not in KIT_CELLS:
+            inner = dict(zip(subcircuits[model]["ports"], map(node, connections)))
+            found.update(flatten_npn(subcircuits, model, f"{path}.{instance}", inner))
+    return found
+
+
+def test_vce_list_covers_every_npn():
+    # Read the driver's npn13G2 devices with their collector and emitter nets
+    print("flattening ip/ from nunap")
+    devices = flatten_npn(read_subcircuits())
+    assert len(devices) >= 17
+
+    # Read the differences that the P1dB bench writes
+    deck = (ROOT / "bench" / "p1db_high.sp").read_text()
+    listed = {name.lower(): (collector.lower(), emitter.lower())
+              for name, collector, emitter in re.findall(r"(?m)^let vce_(\w+) = v\(([^)]+)\) - v\(([^)]+)\)", deck)}
+    print(f"{len(devices)} devices in the driver, {len(listed)} in the bench")
+
+    # Compare name by name
+    assert listed == devices
+
+    # Check that every difference is written out
+    written = re.search(r"(?m)^wrdata p1db\.txt (.*)$", deck)[1].split()
+    assert {f"vce_{name}" for name in devices} <= set(written)
+
+
+def test_every_deck_runs_one_thread_at_the_corner_temperature():
+    for deck in sorted((ROOT / "bench").glob("*.sp")):
+        text = deck.read_text()
+        if ".control" not in text:
+            continue
+        print(f"checking {deck.name}")
+        assert "set num_threads=1" in text, deck.name
+        assert not re.search(r"(?im)^\s*\.temp\b", text), deck.name
