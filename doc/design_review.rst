@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the first transistor cut carries and the row, test or run that covers it. The status column quotes the whole ``signoff run signoff/nunap.toml`` on the schematic at the five corners, and says plainly where a run has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 26 28 18 14
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+     - Status
+   * - R1
+     - serious
+     - An npn emitter-follower beta helper stacks two Vbe (1.70 V at slow_cold) on the reference collector, above the 1.6 V limit and above VCC.
+     - IREF enters the reference npn13G2 QR1. There is no npn helper. Each base line is driven by an sg13_hv_nmos common-source stage and an sg13_hv_pmos mirror, because a MOS source follower does not fit under 1.71 V either.
+     - ``vce_peak`` (17 devices, bias included) and the own row ``iref_headroom``, at every corner.
+     - Passed. Worst Vce 1.49 V and least headroom 0.33 V, both at slow_cold.
+   * - R2
+     - serious
+     - A series-loss choke drops up to 0.22 V, and the cascode base sits above the supply, so the common-base device saturates at slow_cold.
+     - The choke model has series and parallel loss for a peak Q of 8. L2 of 3.3 nH drops about 0.11 V. Each cascode base sits 0.13 V below VCC, set by an IREF copy through rsil. That drop grows with temperature but does not follow Vbe exactly.
+     - ``op1db_high`` at the slow corners, ``vce_peak`` at fast_cold, and the crossings run outside CI.
+     - Passed at the five corners (least P1dB 2.02 dBm at slow_cold). The crossings run has not been made.
+   * - R3
+     - serious
+     - A series range switch on a base line has almost no gate overdrive at slow_cold.
+     - The switch MS shunts the base of the second reference device QR2L to GND, so its gate sees all of VCC.
+     - Own rows ``range_ratio`` at every corner and ``range_ratio_mismatch`` over 10 samples.
+     - Passed. 0.51 to 0.56 over corners, 0.48 to 0.53 over samples.
+   * - R4
+     - serious
+     - A configuration of kind models runs no DRC, LVS or extraction, and no faults were planned.
+     - The core gets its own configuration of kind analog once drawn. The input-network fault is planted now.
+     - The ``[[fault]]`` entry ``tests/faults/wrong_r1.patch`` against ``s11_high``.
+     - The R1 fault is caught. The layout, its configuration and the other two faults are listed in ``signoff/pending``.
+   * - R5
+     - serious
+     - A -10 dBm burst compresses a design that just meets 9 dB and 0 dBm.
+     - The burst is sent at -25 dBm, 12 dB below the input P1dB of -12.9 dBm at tt.
+     - ``burst_gain_tt`` and ``burst_gain``.
+     - Passed. 17.3 dB at tt, least 16.9 dB at slow_hot. The datasheet comparison with S21 is not written yet.
+   * - R6
+     - serious
+     - RT in rsil falls to 22 ohm at fast_cold, where the output current runs short.
+     - Stage two is biased near 16 mA (13.9 mA simulated at tt, 3.6 mA in stage one). RT stays in rsil.
+     - ``op1db_high`` at the fast corners.
+     - Passed. 2.26 dBm at fast_cold and 3.71 dBm at fast_hot.
+   * - R7
+     - moderate
+     - Base current through RB2 at a beta of 300 drops 16 mV and lowers the stage-two current.
+     - Each reference leg carries a base resistor scaled by its ratio (12 kohm against 32 emitters on four 1.5 kohm RB2, 4 kohm against Riso).
+     - ``op1db_high`` and ``gain_high`` at slow_hot, and ``range_ratio``.
+     - Passed.
+   * - R8
+     - moderate
+     - C2 on a helper-driven base line makes the stage-one loop ring for 13 ns.
+     - C2 sits behind the 200 ohm Riso. Both bias loops are Miller compensated. ``bias_step`` reads both stages. The burst starts 100 ns after IREF.
+     - ``bias_overshoot`` at every corner and ``burst_gain``.
+     - Met at four corners (8.55 % at tt). Missed at fast_cold with 22.2 %, listed in ``signoff/pending``.
+   * - R9
+     - moderate
+     - Drive levels shorter than the thermal and bias time constants bias the fitted P1dB.
+     - Each level is held 30 ns and read over its last 20 periods (3.08 ns).
+     - Own row ``p1db_settle`` and the CI time in the README.
+     - Passed. At most 0.0013 dB.
+   * - R10
+     - moderate
+     - The sampled rows could not fail, while the output P1dB was not sampled.
+     - ``op1db_high_mismatch`` is run at slow_cold, and every mirror device is its own instance.
+     - ``op1db_high_mismatch`` and ``range_ratio_mismatch``.
+     - Passed. Least P1dB 1.35 dBm over 10 samples.
+   * - R11
+     - moderate
+     - A ratio of 70 at 1.75 times the density misses half current in the low range.
+     - The stage-two mirror runs at 0.5 mA per emitter in the high range and 0.25 mA in the low range, in both legs.
+     - ``range_ratio`` at every corner.
+     - Passed.
+   * - R12
+     - minor
+     - K above 1 and abs(delta) below 1 were locked as inclusive bounds.
+     - The locked rows are 1.001 and 0.999.
+     - ``k_high``, ``k_low``, ``delta_high``, ``delta_low``.
+     - Passed. Least K 52.9, largest abs(delta) 0.981.
