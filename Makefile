@@ -11,7 +11,7 @@ typical: $(VENV)/ready
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@echo "running $(BENCHES) at tt"
 	@printf '%s\n' $(BENCHES) | xargs -P 4 -I{} sh -c 'signoff sim signoff/nunap.toml {} --corner tt --samples 0 > build/typical.{}.log 2>&1 && echo "{} done" || { echo "{} failed, see build/typical.{}.log"; exit 1; }'
-	@python3 -m nunap.results
+	@python3 -m nunap.results $(BENCHES)
 
 # unit tests, then the whole sign-off
 test: pytest signoff

@@ -3,12 +3,10 @@
 import sys
 from pathlib import Path
 
-BENCHES = ["sp_high", "sp_low", "p1db_high", "power", "burst", "bias_step", "two_tone"]
 
-
-def main(folder="build/signoff"):
+def main(benches, folder="build/signoff"):
     header, rows, missing = None, [], []
-    for bench in BENCHES:
+    for bench in benches:
         table = Path(folder, f"nunap.sim.{bench}", "spec", "table.md")
         if not table.exists():
             missing.append(bench)
@@ -18,6 +16,9 @@ def main(folder="build/signoff"):
         rows += [f"| {bench} " + line for line in lines[2:]]
 
     # Fail where a bench left no table, so that a missing run never looks clean
+    if not benches:
+        print("error: name the benches to tabulate", file=sys.stderr)
+        return 1
     if missing:
         print(f"error: no table from {', '.join(missing)}; run make typical again", file=sys.stderr)
         return 1
@@ -28,4 +29,4 @@ def main(folder="build/signoff"):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]))
+    sys.exit(main(sys.argv[1:]))
