@@ -83,7 +83,7 @@ make typical    # every bench at tt, then the results table
 make test       # pytest, then the whole signoff run
 ```
 
-`make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, and fails on SIGNOFF FAIL. The whole `.ci/run` took 377 s on an 8-core machine, of which the sign-off of the rows took 337 s.
+`make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, and fails on SIGNOFF FAIL. The last whole `.ci/run` on a clean clone took 345 s on an 8-core machine, of which the sign-off of the rows took 310 s.
 
 You can run one bench at one corner while you work:
 
