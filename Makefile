@@ -4,7 +4,7 @@ BENCHES := sp_high sp_low p1db_high power burst bias_step two_tone
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest signoff clean
+.PHONY: typical test pytest signoff crossings clean
 
 # every bench at the typical corner, one ngspice thread each
 typical: $(VENV)/ready
@@ -25,6 +25,14 @@ signoff: $(VENV)/ready
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/nunap.toml
+
+# the short benches at the crossings outside CI, three ngspice runs of one thread at a time
+crossings: $(VENV)/ready
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@rm -rf build/crossings
+	@echo "running the crossings into build/crossings"
+	@python3 -m nunap.crossings --runs | xargs -P 3 -L 1 sh -c 'config=$$0 bench=$$1 corner=$$2 out=$$3 log=$$4; shift 4; mkdir -p "$$(dirname "$$log")"; signoff sim "$$config" "$$bench" --corner "$$corner" "$$@" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
+	@python3 -m nunap.crossings
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up $(VENV)"
