@@ -4,10 +4,10 @@ BENCHES := sp_high sp_low p1db_high power burst bias_step two_tone
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest signoff crossings clean
+.PHONY: typical test pytest signoff crossings layout layout-plot clean
 
 # every bench at the typical corner, one ngspice thread each
-typical: $(VENV)/ready
+typical: $(VENV)/ready layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@echo "running $(BENCHES) at tt"
 	@printf '%s\n' $(BENCHES) | xargs -P 4 -I{} sh -c 'signoff sim signoff/nunap.toml {} --corner tt --samples 0 > build/typical.{}.log 2>&1 && echo "{} done" || { echo "{} failed, see build/typical.{}.log"; exit 1; }'
@@ -20,11 +20,35 @@ pytest: $(VENV)/ready
 	@echo "running pytest"
 	@python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+# the drawn core first, then the whole driver on its extracted netlist; both always run
+signoff: $(VENV)/ready layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/nunap.toml
+	@status=0; \
+	for config in signoff/core.toml signoff/nunap.toml; do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# the drawn core from layout/core.tcl, into build/layout
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE does not name a Python with the klayout module"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	@echo "drawing the npn13G2 cells"
+	@$(PYTHON_EXE) layout/npn.py build/layout
+	@echo "drawing the core in Magic, log in build/layout/magic.log"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@test -s build/layout/core.gds || { echo "error: Magic wrote no build/layout/core.gds"; tail -20 build/layout/magic.log; exit 1; }
+	@grep "^drawing\|^wrote" build/layout/magic.log
+
+# the plot of the drawn core for the documents
+layout-plot: layout
+	@$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/plots/core_layout.png
 
 # the short benches at the crossings outside CI, three ngspice runs of one thread at a time
 crossings: $(VENV)/ready

@@ -19,7 +19,7 @@ Rload rfout 0 50
 Xdut rfin rfout vcc gnd iref range nunap
 
 * keep the nodes that the figures need
-.save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias.ecopy) v(xdut.xcore.xbias.ek1) v(xdut.xcore.xbias.ek2a) v(xdut.xcore.xbias.ek2b) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.eref2) v(xdut.xcore.xbias.erefl) v(xdut.xcore.xbias.pcopy) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xs1.col1) v(xdut.xcore.xs1.emit1) v(xdut.xcore.xs2.emit_1) v(xdut.xcore.xs2.emit_2) v(xdut.xcore.xs2.emit_3) v(xdut.xcore.xs2.emit_4) v(xdut.xcore.xs2.mid_1) v(xdut.xcore.xs2.mid_2) v(xdut.xcore.xs2.mid_3) v(xdut.xcore.xs2.mid_4) v(xdut.xcore.xbias.ck1) v(xdut.xcore.xbias.ck2a) v(xdut.xcore.xbias.ck2b)
+.save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
 .tran 2p 260n 0 2p
 
@@ -30,23 +30,23 @@ set wr_vecnames
 run
 let vsrc = v(source)
 let vout = v(rfout)
-let vce_q1a = v(xdut.xcore.xs1.col1) - v(xdut.xcore.xs1.emit1)
-let vce_q1b = v(xdut.xcore.out1) - v(xdut.xcore.xs1.col1)
-let vce_q2a_1 = v(xdut.xcore.xs2.mid_1) - v(xdut.xcore.xs2.emit_1)
-let vce_q2a_2 = v(xdut.xcore.xs2.mid_2) - v(xdut.xcore.xs2.emit_2)
-let vce_q2a_3 = v(xdut.xcore.xs2.mid_3) - v(xdut.xcore.xs2.emit_3)
-let vce_q2a_4 = v(xdut.xcore.xs2.mid_4) - v(xdut.xcore.xs2.emit_4)
-let vce_q2b_1 = v(xdut.col) - v(xdut.xcore.xs2.mid_1)
-let vce_q2b_2 = v(xdut.col) - v(xdut.xcore.xs2.mid_2)
-let vce_q2b_3 = v(xdut.col) - v(xdut.xcore.xs2.mid_3)
-let vce_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2.mid_4)
-let vce_qr1 = v(iref) - v(xdut.xcore.xbias.eref1)
-let vce_qc = v(xdut.xcore.xbias.pcopy) - v(xdut.xcore.xbias.ecopy)
-let vce_qr2 = v(xdut.xcore.xbias.ref2) - v(xdut.xcore.xbias.eref2)
-let vce_qr2l = v(xdut.xcore.xbias.ref2) - v(xdut.xcore.xbias.erefl)
-let vce_qk1 = v(xdut.xcore.xbias.ck1) - v(xdut.xcore.xbias.ek1)
-let vce_qk2a = v(xdut.xcore.xbias.ck2a) - v(xdut.xcore.xbias.ek2a)
-let vce_qk2b = v(xdut.xcore.xbias.ck2b) - v(xdut.xcore.xbias.ek2b)
+let vce_q1a = v(xdut.xcore.xs1_col1) - v(xdut.xcore.xs1_emit1)
+let vce_q1b = v(xdut.xcore.out1) - v(xdut.xcore.xs1_col1)
+let vce_q2a_1 = v(xdut.xcore.xs2_mid_1) - v(xdut.xcore.xs2_emit_1)
+let vce_q2a_2 = v(xdut.xcore.xs2_mid_2) - v(xdut.xcore.xs2_emit_2)
+let vce_q2a_3 = v(xdut.xcore.xs2_mid_3) - v(xdut.xcore.xs2_emit_3)
+let vce_q2a_4 = v(xdut.xcore.xs2_mid_4) - v(xdut.xcore.xs2_emit_4)
+let vce_q2b_1 = v(xdut.col) - v(xdut.xcore.xs2_mid_1)
+let vce_q2b_2 = v(xdut.col) - v(xdut.xcore.xs2_mid_2)
+let vce_q2b_3 = v(xdut.col) - v(xdut.xcore.xs2_mid_3)
+let vce_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2_mid_4)
+let vce_qr1 = v(iref) - v(xdut.xcore.xbias_eref1)
+let vce_qc = v(xdut.xcore.xbias_pcopy) - v(xdut.xcore.xbias_ecopy)
+let vce_qr2 = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_eref2)
+let vce_qr2l = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_erefl)
+let vce_qk1 = v(xdut.xcore.xbias_ck1) - v(xdut.xcore.xbias_ek1)
+let vce_qk2a = v(xdut.xcore.xbias_ck2a) - v(xdut.xcore.xbias_ek2a)
+let vce_qk2b = v(xdut.xcore.xbias_ck2b) - v(xdut.xcore.xbias_ek2b)
 wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b
 echo "waveforms written"
 .endc

@@ -40,7 +40,7 @@ let iref_headroom_v = min(headroom_high, headroom_low)
 print iref_headroom_v
 
 * find the least margin of the stage-two reference collector below VCC
-let reference_margin = v(vcc) - v(xdut.xcore.xbias.ref2)
+let reference_margin = v(vcc) - v(xdut.xcore.xbias_ref2)
 meas tran reference_high min reference_margin from=60n to=100n
 meas tran reference_low min reference_margin from=160n to=200n
 let reference_headroom_v = min(reference_high, reference_low)

@@ -68,8 +68,8 @@ XMPo2_2 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.
 XMPo2_3 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo2_4 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XRbleed2 vb2 gnd gnd rsil w=0.5u l=582u $ 8 kohm keeps the buffer working in the low range, where the switch draws nothing
-XCmiller2 vb2 zero2 cap_cmim w=68u l=68u $ 7 pF, less windup at power-up than 10 pF
-XRzero2 zero2 ref2 gnd rsil w=0.5u l=145u $ 2 kohm, a compromise between reference steps and range load steps
+XCmiller2 vb2 zero2 cap_cmim w=58u l=58u $ 5 pF keeps the loop damped with 80 fF of wiring on the reference collector
+XRzero2 zero2 ref2 gnd rsil w=0.5u l=72u $ 1 kohm, near 1/gm of the buffer and mirror, so that the Miller zero cancels
 
 * cascode bases
 XQK1 ck1 bk1 ek1 gnd npn13G2 Nx=1 $ 0.2 mA, same as QR1

@@ -24,10 +24,4 @@ XS2 base2 col vcas2 gnd stage2
 * supply decoupling
 XRvcc vcc decv gnd rsil w=10u l=3u $ 3 ohm damps the bond wire and decoupling resonance near 2.5 GHz
 XCvcc decv gnd cap_cmim w=115u l=115u $ 20 pF supply decoupling
-
-* wiring estimates
-Cwire_base1 base1 gnd 8f
-Cwire_out1 out1 gnd 10f
-Cwire_base2 base2 gnd 15f
-Cwire_col col gnd 20f
 .ends core

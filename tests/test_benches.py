@@ -7,6 +7,9 @@ from support import ROOT
 KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 TOP_PORTS = ["rfin", "rfout", "vcc", "gnd", "iref", "range"]
 
+# The extracted netlist of a drawn cell is flat, so its inner nets join the instance names with "_".
+DRAWN_CELLS = {"core"}
+
 
 def read_subcircuits():
     subcircuits = {}
@@ -28,11 +31,11 @@ def read_subcircuits():
     return subcircuits
 
 
-def flatten_npn(subcircuits, cell="nunap", path="xdut", nodes=None):
+def flatten_npn(subcircuits, cell="nunap", prefix="xdut.", nodes=None, drawn=False):
     nodes = nodes or {port: port for port in TOP_PORTS}
 
     def node(name):
-        return nodes.get(name, f"{path}.{name}")
+        return nodes.get(name, f"{prefix}{name}")
 
     found = {}
     for instance, connections, model in subcircuits[cell]["instances"]:
@@ -40,7 +43,9 @@ def flatten_npn(subcircuits, cell="nunap", path="xdut", nodes=None):
             found[instance[1:]] = (node(connections[0]), node(connections[2]))
         elif model not in KIT_CELLS:
             inner = dict(zip(subcircuits[model]["ports"], map(node, connections)))
-            found.update(flatten_npn(subcircuits, model, f"{path}.{instance}", inner))
+            separator = "_" if drawn else "."
+            found.update(flatten_npn(subcircuits, model, f"{prefix}{instance}{separator}", inner,
+                                     drawn or model in DRAWN_CELLS))
     return found
 
 

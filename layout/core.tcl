@@ -1,0 +1,784 @@
+# Nunap core layout
+
+set out build/layout
+units microns
+drc off
+snap internal
+
+# Strap primitives
+
+set flip {1 1}
+
+proc tx {x} { return [expr {[lindex $::flip 0] * $x}] }
+proc ty {y} { return [expr {[lindex $::flip 1] * $y}] }
+
+proc orient {turn mirror} {
+    if {$turn} { return 90 }
+    set key "[lindex $::flip 0],[expr {[lindex $::flip 1] * ($mirror ? -1 : 1)}]"
+    return [dict get {1,1 0 1,-1 v -1,1 h -1,-1 180} $key]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    set xa [tx $x1]; set xb [tx $x2]; set ya [ty $y1]; set yb [ty $y2]
+    box [expr {min($xa,$xb)}]um [expr {min($ya,$yb)}]um [expr {max($xa,$xb)}]um [expr {max($ya,$yb)}]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Metals grow past each cut by the kit's enclosure, and the top metals keep their minimum width.
+proc via {x1 y1 x2 y2 low high} {
+    set grow {1 0.06 2 0.06 3 0.06 4 0.06 5 0.1 6 0.45 7 0.5}
+    set least {1 0 2 0.38 3 0.38 4 0.38 5 0.38 6 1.64 7 2.0}
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    for {set level $low} {$level <= $high} {incr level} {
+        set g [dict get $grow $level]
+        set half [expr {[dict get $least $level] / 2.0}]
+        set cx [expr {($xa + $xb) / 2.0}]; set cy [expr {($ya + $yb) / 2.0}]
+        set ma [expr {min($xa - $g, $cx - $half)}]; set mb [expr {max($xb + $g, $cx + $half)}]
+        set na [expr {min($ya - $g, $cy - $half)}]; set nb [expr {max($yb + $g, $cy + $half)}]
+        rect m$level $ma $na $mb $nb
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $xa $ya $xb $yb
+    }
+}
+
+proc tie {x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sg13g2::subconn_draw
+}
+
+proc place {name cell x y {turn 0} {mirror 0}} {
+    box 0 0 0 0
+    getcell $cell [orient $turn $mirror] child 0 0 parent [tx $x]um [ty $y]um
+    identify $name
+}
+
+proc device {name generator x y turn args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    set cell [instance list celldef $name]
+    delete
+    place $name $cell $x $y $turn
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make
+}
+
+# Name a net for the match where symmetric cells would leave it unnamed, so that benches can probe it
+proc netname {net layer x y} {
+    setbox $x $y [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net FreeSans 0.3um 0 0 0 c $layer
+}
+
+proc edit {cell} {
+    cellname create $cell
+    load $cell
+    set ::flip {1 1}
+}
+
+# Long rsil resistors are painted as meanders, because Magic extracts its own snake resistor with a negative width.
+# Legs are sized so that the extracted length, area over width, equals l.
+proc meander {x y w l legs} {
+    set pitch [expr {$w + 0.4}]
+    set leg [expr {($l - ($legs - 1) * ($pitch + $w)) / $legs}]
+    set leg [expr {round($leg / 0.005) * 0.005}]
+    for {set i 0} {$i < $legs} {incr i} {
+        set xa [expr {$x + $i * $pitch}]
+        rect rsil $xa $y [expr {$xa + $w}] [expr {$y + $leg}]
+        if {$i < $legs - 1} {
+            if {$i % 2 == 0} {
+                rect rsil $xa [expr {$y + $leg}] [expr {$xa + $pitch + $w}] [expr {$y + $leg + $w}]
+            } else {
+                rect rsil $xa [expr {$y - $w}] [expr {$xa + $pitch + $w}] $y
+            }
+        }
+    }
+    set last [expr {$x + ($legs - 1) * $pitch}]
+    set top [expr {$legs % 2 == 0 ? 0 : 1}]
+    set ends [list [list $x $y 0] [list $last [expr {$top ? $y + $leg : $y}] $top]]
+    set pins {}
+    foreach end $ends {
+        lassign $end xa ya up
+        set cx [expr {$xa + $w / 2.0}]
+        if {$up} {
+            rect poly $xa $ya [expr {$xa + $w}] [expr {$ya + 0.35}]
+            set cy [expr {$ya + 0.2}]
+        } else {
+            rect poly $xa [expr {$ya - 0.35}] [expr {$xa + $w}] $ya
+            set cy [expr {$ya - 0.2}]
+        }
+        rect pc [expr {$cx - 0.08}] [expr {$cy - 0.08}] [expr {$cx + 0.08}] [expr {$cy + 0.08}]
+        via [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}] 1 2
+        lappend pins [list $cx $cy]
+    }
+    return $pins
+}
+
+# Pins and channel straps
+
+set at [dict create]
+proc mark {key x y} { dict set ::at $key [list [tx $x] [ty $y]] }
+proc px {key} { return [lindex [dict get $::at $key] 0] }
+proc py {key} { return [lindex [dict get $::at $key] 1] }
+
+proc stub {key y} {
+    set x [px $key]; set y0 [py $key]
+    rect m2 [expr {$x - 0.2}] [expr {min($y, $y0) - 0.16}] [expr {$x + 0.2}] [expr {max($y, $y0) + 0.16}]
+    via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 2 3
+}
+
+proc track {y x1 x2} {
+    rect m3 [expr {min($x1, $x2) - 0.26}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.26}] [expr {$y + 0.2}]
+}
+
+proc riser {x y1 y2 args} {
+    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.26}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.26}]
+    foreach y [list $y1 $y2 {*}$args] {
+        via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 3 4
+    }
+}
+
+proc resistor {name x y w l legs} {
+    set pins [meander $x $y $w $l $legs]
+    mark $name.a {*}[lindex $pins 0]
+    mark $name.b {*}[lindex $pins 1]
+    return [expr {$x + ($legs - 1) * ($w + 0.4) + $w}]
+}
+
+# Kit npn13G2 cells
+
+gds readonly true
+gds read $out/npn13G2_1.gds
+gds read $out/npn13G2_8.gds
+
+# Stage two
+
+puts "drawing stage two"
+edit stage2
+set xq 12.0
+
+foreach {index sx sy} {1 -1 1  2 1 1  3 -1 -1  4 1 -1} {
+    set flip [list $sx $sy]
+
+    # cascode pair
+    place Q2b_$index npn13G2_8 $xq 6.0 0 1
+    place Q2a_$index npn13G2_8 $xq 14.11 0 1
+
+    # collector up to the strap
+    rect m1 [expr {$xq - 0.925}] 1.0 [expr {$xq + 13.875}] 4.98
+    via [expr {$xq - 0.5}] 1.25 [expr {$xq + 13.45}] 3.35 1 7
+
+    # emitter of Q2b onto the collector of Q2a
+    rect m2 [expr {$xq - 0.925}] 5.5 [expr {$xq + 13.875}] 13.09
+    via [expr {$xq - 0.6}] 12.77 [expr {$xq + 13.55}] 12.97 1 2
+
+    # cascode base through Rbcas
+    rect m1 [expr {$xq - 4.7}] 7.02 [expr {$xq - 0.975}] 7.26
+    device Rbcas_$index rsil [expr {$xq - 7.2}] 7.14 1 w 1 l 4.5 bar 0 guard 0
+
+    # base line of Q2a
+    rect m1 [expr {$xq - 0.975}] 15.13 [expr {$xq + 13.925}] 19.8
+    via [expr {$xq - 0.6}] 19.3 [expr {$xq + 13.55}] 19.6 1 2
+
+    # emitter to Re2 and ground
+    device Re2_$index rsil [expr {$xq + 24.6}] 14.11 1 w 8 l 12.4 bar 0 guard 0
+    rect m2 [expr {$xq + 13.0}] 13.34 [expr {$xq + 18.4}] 14.895
+    rect m2 [expr {$xq + 16.6}] 10.2 [expr {$xq + 18.4}] 18.0
+    via [expr {$xq - 0.6}] 13.55 [expr {$xq + 13.5}] 14.7 2 3
+    rect m3 [expr {$xq + 13.0}] 13.45 [expr {$xq + 18.4}] 14.8
+    via [expr {$xq + 16.7}] 10.4 [expr {$xq + 18.3}] 17.8 2 3
+
+    # mark the inner nets for their names in the top cell
+    mark mid_$index [expr {$xq + 6.0}] 9.0
+    mark emit_$index [expr {$xq + 15.5}] 14.0
+    mark bcas_$index [expr {$xq - 2.8}] 7.1
+}
+set flip {1 1}
+
+# base line, both rows
+foreach sy {-1 1} {
+    set flip [list 1 $sy]
+    rect m2 -26.0 19.0 26.0 20.0
+    via -2.0 19.2 -1.4 19.8 2 3
+}
+set flip {1 1}
+rect m3 -2.0 -19.8 -1.4 19.8
+
+# cascode base line
+foreach sy {-1 1} {
+    set flip [list 1 $sy]
+    rect m2 -2.6 6.84 2.6 7.44
+    via -0.3 6.9 0.3 7.38 2 3
+}
+set flip {1 1}
+rect m3 -0.3 -7.38 0.3 24.0
+
+# collector strap in TopMetal2
+rect m6 -26.3 -3.8 26.3 3.8
+rect m7 -26.5 -3.6 56.0 3.6
+
+# ground rails with substrate ties
+foreach sx {-1 1} {
+    set flip [list $sx 1]
+    set x0 [expr {$xq + 30.85}]
+    rect m1 $x0 -22.0 [expr {$x0 + 4.2}] 22.0
+    rect m2 $x0 -22.0 [expr {$x0 + 4.2}] 22.0
+    rect m3 $x0 -22.0 [expr {$x0 + 4.2}] 22.0
+    tie [expr {$x0 + 1.7}] -21.5 [expr {$x0 + 3.2}] 21.5
+    via [expr {$x0 + 0.5}] -21.5 [expr {$x0 + 3.7}] 21.5 1 3
+}
+set flip {1 1}
+
+# substrate-tie ring
+foreach {x1 y1 x2 y2} {-49.0 -24.0 49.0 -23.0  -49.0 23.0 49.0 24.0  -49.0 -24.0 -48.0 24.0  48.0 -24.0 49.0 24.0} {
+    tie $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+}
+rect m1 47.0 -2.0 48.1 2.0
+rect m1 -48.1 -2.0 -47.0 2.0
+
+# Stage one
+
+puts "drawing stage one"
+edit stage1
+place Q1a npn13G2_8 0 0
+place Q1b npn13G2_8 0 8.11
+
+# emitter of Q1b onto the collector of Q1a
+rect m2 -0.925 1.02 13.875 7.6
+via -0.6 1.14 13.55 1.34 1 2
+
+# cascode base through Rbcas
+rect m1 -4.7 6.85 -0.975 7.09
+device Rbcas rsil -6.45 6.97 1 w 1 l 3 bar 0 guard 0
+
+# collector to RL1
+rect m1 -0.925 9.13 13.875 12.9
+via -0.6 12.2 13.55 12.7 1 2
+device RL1 rsil 18.6 15.6 1 w 4 l 38.8 bar 0 guard 0
+rect m2 -1.2 12.14 -0.4 17.5
+
+# base line
+rect m1 -5.0 -1.26 -0.975 -1.02
+rect m1 -5.0 -2.5 -1.2 -0.3
+via -4.8 -2.3 -1.5 -0.5 1 3
+
+# emitter to Re1 and Ce1
+device Re1 rsil 23.13 0 1 w 4 l 10.2 bar 0 guard 0
+rect m2 13.0 -0.785 18.0 0.77
+rect m2 17.6 -1.93 18.0 1.93
+via -0.6 -0.6 13.5 0.6 2 3
+rect m3 -0.7 -5.8 13.6 0.7
+rect m3 13.0 -0.7 18.0 0.7
+via 17.7 -1.8 17.9 1.8 2 3
+via 0.4 -5.6 12.6 -3.6 3 6
+rect m6 0.0 -9.0 13.0 -5.0
+device Ce1 cap_cmim 6.475 -16.5 0 w 18 l 18 wmax 0 lmax 0
+
+# ground rail with substrate tie
+rect m1 28.28 -26.6 32.5 3.0
+rect m2 28.28 -26.6 32.5 3.0
+tie 29.8 -26.1 31.6 2.5
+via 29.0 -26.1 32.2 2.5 1 2
+rect m5 6.0 -26.6 32.5 -23.5
+via 16.5 -26.3 32.2 -25.1 2 5
+
+# Bias generator, drawn in core coordinates
+
+puts "drawing the bias generator"
+edit bias
+
+# npn with its base and emitter resistors, and a collector resistor where there is one.
+# Side -1 mirrors the group about its npn, so that a matched resistor can sit beside its partner.
+# Side 2 keeps the npn upright, base down, in the orientation of Q1a.
+proc cluster {q x side rb rblength rblegs re rewidth relength {rc ""} {rclength 0} {rclegs 0}} {
+    set upright [expr {$side == 2}]
+    set side [expr {$side < 0 ? -1 : 1}]
+    set ::flip [list $side 1]
+    set x [expr {$side * $x}]
+    set ycollector [expr {$upright ? 75.55 : 68.15}]
+    set ybase [expr {$upright ? 68.15 : 75.55}]
+    place $q npn13G2_1 $x 72 0 [expr {!$upright}]
+    set end [resistor $rb [expr {$x + 4.2}] 80.5 0.5 $rblength $rblegs]
+    set xa [expr {$x + 4.45}]
+
+    rect m1 [expr {$x - 0.925}] [expr {$upright ? 73.01 : 67.8}] [expr {$x + 0.925}] [expr {$upright ? 75.9 : 70.99}]
+    via [expr {$x - 0.6}] [expr {$ycollector - 0.25}] [expr {$x + 0.6}] [expr {$ycollector + 0.25}] 1 2
+    mark $q.c $x $ycollector
+
+    rect m1 [expr {$x - 0.975}] [expr {$upright ? 67.8 : 73.02}] [expr {$x + 0.975}] [expr {$upright ? 70.98 : 75.9}]
+    via [expr {$x - 0.6}] [expr {$ybase - 0.25}] [expr {$x + 0.6}] [expr {$ybase + 0.25}] 1 2
+    rect m2 [expr {$x - 0.66}] [expr {$ybase - 0.31}] [expr {$xa + 0.2}] [expr {$ybase + 0.31}]
+    rect m2 [expr {$xa - 0.2}] [expr {$ybase - 0.31}] [expr {$xa + 0.2}] 80.3
+    mark $q.b [expr {$x + 2.0}] $ybase
+
+    set xe [expr {$x - 4.1 - $rewidth / 2.0}]
+    device $re rsil $xe [expr {80.3 + $relength / 2.0 + 0.2}] 0 w $rewidth l $relength bar 0 guard 0
+    mark $re.a $xe 80.3
+    mark $re.b $xe [expr {80.3 + $relength + 0.4}]
+    rect m2 [expr {$xe - 0.2}] 71.3 [expr {$x - 0.6}] 72.7
+    rect m2 [expr {$xe - 0.2}] 71.3 [expr {$xe + 0.2}] 80.3
+
+    if {$rc ne ""} {
+        set xc [expr {$end + 1.0}]
+        set end [resistor $rc $xc 80.5 0.5 $rclength $rclegs]
+        set xa [expr {$xc + 0.25}]
+        rect m2 [expr {$x - 0.66}] 67.85 [expr {$xa + 0.2}] 68.45
+        rect m2 [expr {$xa - 0.2}] 67.85 [expr {$xa + 0.2}] 80.3
+    }
+    set outer [expr {$xe - $rewidth / 2.0 - 0.18}]
+    set ::flip {1 1}
+    return [lsort -real [list [expr {$side * $outer}] [expr {$side * $end}]]]
+}
+
+# reference devices and their resistors
+resistor Rfilt 2.5 80.5 0.5 217 5
+device Rlevel rsil 9.0 [expr {80.3 + 45.8 / 2.0 + 0.2}] 0 w 0.5 l 45.8 bar 0 guard 0
+mark Rlevel.a 9.0 80.3
+mark Rlevel.b 9.0 [expr {80.3 + 45.8 + 0.4}]
+resistor Rzero1 12.0 80.5 0.5 870 19
+resistor Rbleed1 30.5 80.5 0.5 582 13
+
+# QC, QK2b and QR2L face their partners, so that Rbcopy, Rck2b and Rbrefl lie beside Rbref1, Rck2a and Rbref2
+set end [lindex [cluster QR1 70.0 2 Rbref1 290 6 Reref1 0.5 42.3] 1]
+set end [lindex [cluster QC [expr {$end + 10.4}] -1 Rbcopy 290 6 Recopy 0.5 39.5] 1]
+set end [lindex [cluster QK1 [expr {$end + 6.0}] 1 Rbk1 290 6 Rek1 0.5 39.5 Rck1 180 4] 1]
+set end [resistor Rk1 [expr {$end + 1.2}] 80.5 1 96.8 3]
+set end [lindex [cluster QK2a [expr {$end + 6.0}] 1 Rbk2a 290 6 Rek2a 0.5 39.5 Rck2a 180 4] 1]
+set end [lindex [cluster QK2b [expr {$end + 14.6}] -1 Rbk2b 290 6 Rek2b 0.5 39.5 Rck2b 180 4] 1]
+set end [resistor Rk2 [expr {$end + 1.2}] 80.5 2 96.3 3]
+set end [resistor Rsrc1 [expr {$end + 1.2}] 80.5 0.5 215 5]
+set end [resistor Rsrc2 [expr {$end + 1.2}] 80.5 0.5 217 5]
+set end [resistor Rzero2 [expr {$end + 1.2}] 80.5 0.5 72 3]
+set end [resistor Rbleed2 [expr {$end + 1.2}] 80.5 0.5 582 13]
+set end [lindex [cluster QR2 [expr {$end + 7.5}] 1 Rbref2 872 18 Reref2 2 25] 1]
+set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 2 25] 1]
+
+# PMOS mirror row: units interleaved, a dummy at each end, one well and an n-tap strip on VCC
+set yp 144.0
+
+# A dummy has its gate, source and drain joined to VCC in Metal1, so LVS drops it as shorted.
+proc pmos {name x fingers {dummy 0}} {
+    device $name sg13_hv_pmos $x $::yp 0 w 5 l 0.5 nf $fingers conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+    set half [expr {0.44 * $fingers}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$x - $half + 0.88 * $i}]
+        set kind [expr {$i % 2 == 0 ? "d" : "s"}]
+        via [expr {$xs - 0.1}] [expr {$::yp - 0.1}] [expr {$xs + 0.1}] [expr {$::yp + 0.1}] 1 2
+        mark $name.$kind$i $xs $::yp
+    }
+    if {$dummy} {
+        rect m1 [expr {$x - $half - 0.13}] [expr {$::yp + 2.43}] [expr {$x + $half + 0.13}] [expr {$::yp + 2.8}]
+    }
+}
+
+proc gatevia {name x fingers} {
+    set half [expr {0.44 * $fingers}]
+    set xg [expr {$x + $half + 1.1}]
+    rect m1 [expr {$x + $half - 0.2}] [expr {$::yp + 2.64}] [expr {$xg + 0.2}] [expr {$::yp + 2.8}]
+    rect m1 [expr {$xg - 0.2}] [expr {$::yp + 2.615}] [expr {$xg + 0.2}] [expr {$::yp + 2.825}]
+    rect via1 [expr {$xg - 0.1}] [expr {$::yp + 2.62}] [expr {$xg + 0.1}] [expr {$::yp + 2.82}]
+    rect m2 [expr {$xg - 0.2}] [expr {$::yp + 2.6}] [expr {$xg + 0.2}] [expr {$::yp + 2.84}]
+    mark $name.g $xg [expr {$::yp + 2.72}]
+}
+
+proc sources {name fingers} {
+    for {set i 1} {$i <= $fingers} {incr i 2} { stub $name.s$i 148.85 }
+}
+proc drains {name fingers y} {
+    for {set i 0} {$i <= $fingers} {incr i 2} { stub $name.d$i $y }
+}
+
+set row {
+    section3 66.0 5 7.6 {dummy MPb1 MPb2 MPa1 MPb3 MPb4 MPa2 MPb5 MPb6 MPa3 MPb7 MPb8 MPa4 MPb9 MPb10 dummy}
+    section1 187.0 3 4.6 {dummy MPo1_1 MPo1_2 MPd1 MPo1_3 MPo1_4 dummy}
+    section2 220.0 3 4.6 {dummy MPo2_1 MPo2_2 MPd2 MPo2_3 MPo2_4 dummy}
+}
+set count 0
+foreach {section x0 fingers pitch units} $row {
+    set x $x0
+    set first ""; set last ""
+    foreach unit $units {
+        if {$unit eq "dummy"} {
+            incr count
+            pmos MPdummy$count $x $fingers 1
+            stub MPdummy$count.s1 148.85
+        } else {
+            pmos $unit $x $fingers
+            sources $unit $fingers
+            dict set unitx $unit $x
+            if {$first eq ""} { set first $x }
+            set last $x
+        }
+        set xend $x
+        set x [expr {$x + $pitch}]
+    }
+    set half [expr {0.44 * $fingers}]
+
+    # one well and the n-tap strip
+    rect nwell [expr {$x0 - $pitch / 2.0}] [expr {$yp - 3.12}] [expr {$xend + $pitch / 2.0}] [expr {$yp + 4.6}]
+    rect nsd [expr {$x0 - 2.0}] [expr {$yp + 3.53}] [expr {$xend + 2.0}] [expr {$yp + 4.07}]
+    rect nsc [expr {$x0 - 1.93}] [expr {$yp + 3.6}] [expr {$xend + 1.93}] [expr {$yp + 4.0}]
+    via [expr {$x0 - 1.8}] [expr {$yp + 3.7}] [expr {$x0 - 1.0}] [expr {$yp + 3.9}] 1 2
+    rect m2 [expr {$x0 - 1.86}] [expr {$yp + 3.64}] [expr {$x0 - 0.94}] 149.05
+    via [expr {$x0 - 1.6}] 148.75 [expr {$x0 - 1.2}] 148.95 2 3
+
+    if {$section ne "section3"} {
+        # one gate line for the whole mirror, taken out at its left end
+        rect m1 [expr {$first - $half - 1.2}] [expr {$yp + 2.64}] [expr {$last + $half}] [expr {$yp + 2.8}]
+        set xg [expr {$first - $half - 1.0}]
+        rect m1 [expr {$xg - 0.2}] [expr {$yp + 2.615}] [expr {$xg + 0.2}] [expr {$yp + 2.825}]
+        rect via1 [expr {$xg - 0.1}] [expr {$yp + 2.62}] [expr {$xg + 0.1}] [expr {$yp + 2.82}]
+        rect m2 [expr {$xg - 0.2}] [expr {$yp + 2.6}] [expr {$xg + 0.2}] [expr {$yp + 2.84}]
+        mark $section.gate $xg [expr {$yp + 2.72}]
+        stub $section.gate 150.0
+        track 150.0 $xg [expr {$last + $half}]
+    }
+}
+track 148.85 2.0 251.0
+
+# stage-two reference mirror: MPa gates on PCOPY, MPb gates on the filtered PFILT
+foreach unit {MPa1 MPa2 MPa3 MPa4} {
+    gatevia $unit [dict get $unitx $unit] 5
+    stub $unit.g 151.0
+    drains $unit 5 137.0
+}
+foreach unit {MPb1 MPb2 MPb3 MPb4 MPb5 MPb6 MPb7 MPb8 MPb9 MPb10} {
+    gatevia $unit [dict get $unitx $unit] 5
+    stub $unit.g 150.0
+    drains $unit 5 138.0
+}
+track 151.0 [px QC.c] [px MPa4.g]
+track 150.0 6.35 [px MPb10.g]
+
+# line buffer mirrors
+drains MPd1 3 150.0
+drains MPd2 3 150.0
+foreach unit {MPo1_1 MPo1_2 MPo1_3 MPo1_4 MPo2_1 MPo2_2 MPo2_3 MPo2_4} { drains $unit 3 139.0 }
+track 137.0 9.0 [px MPa4.d4]
+track 138.0 [px MPb1.d0] [px QR2L.c]
+track 139.0 [px MPo1_1.d0] [px MPo1_4.d2]
+track 139.0 [px MPo2_1.d0] [px MPo2_4.d2]
+
+# NMOS row: line buffers, range switch and pull-down, with a p-tap strip on GND
+set yn 160.0
+
+proc nmos {name x w l fingers} {
+    device $name sg13_hv_nmos $x $::yn 0 w $w l $l nf $fingers conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+}
+
+proc nmos_pins {name x w reach fingers} {
+    set xs [expr {$x - $reach}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set kind [expr {$i % 2 == 0 ? "d" : "s"}]
+        via [expr {$xs - 0.1}] [expr {$::yn - 0.1}] [expr {$xs + 0.1}] [expr {$::yn + 0.1}] 1 2
+        mark $name.$kind$i $xs $::yn
+        set xs [expr {$xs + 2.0 * $reach / $fingers}]
+    }
+    set yg [expr {$::yn - $w / 2.0 - 0.22}]
+    set xg [expr {$x + $reach + 1.2}]
+    rect m1 [expr {$x + $reach - 0.2}] [expr {$yg - 0.08}] [expr {$xg + 0.2}] [expr {$yg + 0.08}]
+    rect m1 [expr {$xg - 0.2}] [expr {$yg - 0.105}] [expr {$xg + 0.2}] [expr {$yg + 0.105}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.2}] [expr {$yg - 0.125}] [expr {$xg + 0.2}] [expr {$yg + 0.125}]
+    mark $name.g $xg $yg
+}
+
+nmos MN1 200.0 8 2 1
+nmos_pins MN1 200.0 8 1.19 1
+nmos MN2 234.0 8 1 2
+nmos_pins MN2 234.0 8 1.38 2
+nmos MS 246.0 4 0.45 1
+nmos_pins MS 246.0 4 0.415 1
+
+# the pull-down is long, so its pads are taken out sideways past the gate
+set xm 100.75
+nmos Mpull $xm 0.3 20 1
+rect m1 [expr {$xm - 11.0}] 159.92 [expr {$xm - 9.68}] 160.08
+rect m1 [expr {$xm - 11.5}] 159.7 [expr {$xm - 10.9}] 160.3
+via [expr {$xm - 11.3}] 159.9 [expr {$xm - 11.1}] 160.1 1 2
+mark Mpull.d [expr {$xm - 11.2}] 160.0
+rect m1 [expr {$xm + 9.68}] 159.92 [expr {$xm + 11.0}] 160.08
+rect m1 [expr {$xm + 10.9}] 159.7 [expr {$xm + 11.5}] 160.3
+via [expr {$xm + 11.1}] 159.9 [expr {$xm + 11.3}] 160.1 1 2
+mark Mpull.s [expr {$xm + 11.2}] 160.0
+rect m1 [expr {$xm - 0.3}] 160.29 [expr {$xm + 0.3}] 160.65
+rect via1 [expr {$xm - 0.1}] 160.4 [expr {$xm + 0.1}] 160.6
+rect m2 [expr {$xm - 0.2}] 160.35 [expr {$xm + 0.2}] 160.65
+mark Mpull.g $xm 160.5
+
+device Rrange rsil 122.0 160.0 1 w 0.5 l 13.3 bar 0 guard 0
+mark Rrange.a 115.15 160.0
+mark Rrange.b 128.85 160.0
+
+tie 64.0 165.6 250.0 166.0
+rect m1 63.9 165.5 250.1 166.1
+
+# row tracks
+stub MN1.d0 150.0
+stub MN2.d0 150.0
+stub MN2.d2 150.0
+stub Mpull.g 148.85
+stub MN1.s1 153.0
+stub MN2.s1 154.0
+stub MN1.g 152.0
+stub MN2.g 156.0
+stub MS.d0 152.0
+stub MS.g 155.0
+stub Mpull.d 155.0
+stub Rrange.a 155.0
+track 155.0 [px Mpull.d] [px MS.g]
+track 152.0 70.0 [px MN1.g]
+track 152.0 [px QR2L.b] [px MS.d0]
+track 153.0 [px Rsrc1.a] [px MN1.s1]
+track 154.0 [px Rsrc2.a] [px MN2.s1]
+track 156.0 [px QR2L.c] [px MN2.g]
+
+# ground and range from the row
+foreach key {MS.s1 Mpull.s} {
+    stub $key 171.0
+    via [expr {[px $key] - 0.1}] 165.7 [expr {[px $key] + 0.1}] 165.9 1 2
+}
+via 70.0 165.7 70.4 165.9 1 2
+rect m2 69.9 165.6 70.5 171.2
+via 70.1 170.9 70.3 171.1 2 3
+stub Rrange.b 172.0
+
+# reference row channels
+foreach key {Rbref1.b Rbcopy.b Rbk1.b Rbk2a.b Rbk2b.b Rbleed1.a} { stub $key 77.6 }
+track 77.6 [px Rbleed1.a] 158.5
+foreach key {Rbref2.b Rbrefl.b Rbleed2.a} { stub $key 77.6 }
+track 77.6 [px Rbleed2.a] 235.0
+foreach key {Rck1.b Rk1.a} { stub $key 76.6 }
+track 76.6 49.35 [px Rk1.a]
+foreach key {Rck2a.b Rck2b.b Rk2.a} { stub $key 76.6 }
+track 76.6 [expr {min([px Rck2a.b], [px Rck2b.b])}] 199.0
+stub Rzero1.a 78.6
+track 78.6 2.0 70.0
+stub Rzero2.a 78.6
+track 78.6 [px Rzero2.a] [px QR2.c]
+foreach key {Rfilt.a Rlevel.a} { stub $key 79.6 }
+track 79.6 [px Rfilt.a] [px QC.c]
+
+# ground and supply above the resistors
+foreach key {Rbleed1.b Reref1.b Recopy.b Rek1.b Rek2a.b Rek2b.b Rsrc1.b Rsrc2.b Reref2.b Rerefl.b Rbleed2.b} { stub $key 130.5 }
+track 130.5 0.0 257.5
+foreach key {Rk1.b Rk2.b} { stub $key 131.5 }
+track 131.5 58.0 [px Rk2.b]
+stub Rlevel.b 137.0
+
+# risers between the channels
+foreach {key y2 extra} {QR1.c 152.0 78.6  QC.c 151.0 79.6  QR2.c 138.0 78.6  QR2L.c 156.0 138.0} {
+    set x [px $key]
+    set y [py $key]
+    via [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}] 2 3
+    riser $x $y $y2 {*}$extra
+}
+set x [px QR2L.b]
+via [expr {$x - 0.1}] 75.45 [expr {$x + 0.1}] 75.65 2 3
+riser $x 75.55 152.0
+foreach {key y2} {Rsrc1.a 153.0 Rsrc2.a 154.0} {
+    set x [px $key]
+    via [expr {$x - 0.1}] 80.2 [expr {$x + 0.1}] 80.4 2 3
+    riser $x 80.3 $y2
+}
+set x [px Rfilt.b]
+via [expr {$x - 0.1}] 122.88 [expr {$x + 0.1}] 123.08 2 3
+riser $x 122.98 150.0
+riser 158.5 77.6 133.5
+track 133.5 158.5 205.0
+riser 205.0 133.5 173.0 139.0
+riser 235.0 77.6 176.0 139.0
+riser 112.5 76.6 175.0
+riser 161.5 76.6 172.0
+stub Rzero1.b 132.5
+riser [px Rzero1.b] 132.5 173.0
+stub Rzero2.b 132.5
+riser [px Rzero2.b] 132.5 174.0
+
+# ground straps down both sides
+foreach x {0.9 256.6} {
+    rect m4 [expr {$x - 0.2}] 1.0 [expr {$x + 0.2}] 171.26
+    via [expr {$x - 0.1}] 130.4 [expr {$x + 0.1}] 130.6 3 4
+    via [expr {$x - 0.1}] 170.9 [expr {$x + 0.1}] 171.1 3 4
+}
+track 171.0 0.0 257.5
+
+# Miller, filter and decoupling capacitors above the rows
+set yc 193.0
+device Cmiller2 cap_cmim 35.6 [expr {$yc + 29.6}] 0 w 58 l 58 wmax 0 lmax 0
+device Cmiller1 cap_cmim 103.3 [expr {$yc + 32.1}] 0 w 63 l 63 wmax 0 lmax 0
+device Cfilt cap_cmim 157.5 [expr {$yc + 21.1}] 0 w 41 l 41 wmax 0 lmax 0
+device Cdec1 cap_cmim 198.45 [expr {$yc + 18.85}] 0 w 36.5 l 36.5 wmax 0 lmax 0
+device Cdec2 cap_cmim 237.15 [expr {$yc + 18.85}] 0 w 36.5 l 36.5 wmax 0 lmax 0
+
+# plates down to the channel under the capacitors
+proc topplate {x y} {
+    rect m6 [expr {$x - 3.0}] 186.8 [expr {$x + 3.0}] 199.0
+    via [expr {$x - 2.0}] 187.6 [expr {$x + 2.0}] 189.0 4 6
+    riser $x $y 188.3
+}
+proc bottomplate {x y} {
+    rect m5 [expr {$x - 5.0}] 187.0 [expr {$x + 5.0}] 193.1
+    via [expr {$x - 4.0}] 187.6 [expr {$x + 4.0}] 189.0 3 5
+    riser $x $y 188.3
+}
+topplate 20.0 176.0
+bottomplate 55.0 174.0
+topplate 120.0 173.0
+bottomplate 85.0 173.0
+topplate 150.0 150.0
+bottomplate 170.0 148.85
+track 176.0 20.0 235.0
+track 174.0 55.0 [px Rzero2.b]
+track 173.0 [px Rzero1.b] 85.0
+track 173.0 120.0 205.0
+track 175.0 112.5 185.0
+track 172.0 161.5 224.0
+track 172.0 2.0 [px Rrange.b]
+
+# cascode base dampers and the grounded plates
+foreach {name x} {Rdamp1 185.0 Rdamp2 224.0} {
+    device $name rsil $x 180.0 0 w 2 l 2 bar 0 guard 0
+    mark $name.a $x 178.8
+    mark $name.b $x 181.2
+    via [expr {$x - 0.8}] 181.1 [expr {$x + 0.8}] 181.3 2 4
+    rect m4 [expr {$x - 0.9}] 181.0 [expr {$x + 0.9}] 183.6
+    via [expr {$x - 0.8}] 182.0 [expr {$x + 0.8}] 183.6 4 6
+    rect m6 [expr {$x - 1.0}] 180.5 [expr {$x + 1.0}] 196.0
+}
+stub Rdamp1.a 175.0
+stub Rdamp2.a 172.0
+foreach g {211.0 245.0} {
+    rect m5 [expr {$g - 4.0}] 170.6 [expr {$g + 4.0}] 193.1
+    via [expr {$g - 3.0}] 170.8 [expr {$g + 3.0}] 171.2 3 5
+}
+
+# Core
+
+puts "drawing the core"
+edit core
+place S1 stage1 57.5 30.0
+place S2 stage2 199.0 28.0
+
+# name the nets that the four symmetric cells and the QK2 pair leave unnamed in the match
+foreach index {1 2 3 4} {
+    netname xs2_mid_$index m2 [expr {199.0 + [px mid_$index]}] [expr {28.0 + [py mid_$index]}]
+    netname xs2_emit_$index m3 [expr {199.0 + [px emit_$index]}] [expr {28.0 + [py emit_$index]}]
+    netname xs2_bcas_$index m1 [expr {199.0 + [px bcas_$index]}] [expr {28.0 + [py bcas_$index]}]
+}
+foreach {unit suffix} {QK2a 2a QK2b 2b} {
+    netname xbias_ck$suffix m2 [px $unit.c] [py $unit.c]
+    netname xbias_bk$suffix m2 [px $unit.b] [py $unit.b]
+    netname xbias_ek$suffix m2 [px Rek$suffix.a] 76.0
+}
+place B bias 0.0 0.0
+
+# input band-pass
+device C1 cap_cmim 21.0 21.0 0 w 36.5 l 36.5 wmax 0 lmax 0
+rect m5 39.5 26.5 44.0 30.5
+via 40.6 27.2 43.4 29.8 3 5
+rect m3 40.4 27.6 56.0 29.6
+device R1 rsil 46.2 22.0 0 w 4 l 33.1 bar 0 guard 0
+rect m2 45.9 5.1 46.5 28.7
+via 46.1 28.5 46.3 28.7 2 3
+rect m2 45.9 38.6 46.5 60.0
+device C2 cap_cmim 31.5 93.0 0 w 57.7 l 57.7 wmax 0 lmax 0
+rect m6 44.5 57.0 48.5 66.0
+via 45.2 57.6 47.2 60.4 2 6
+rect m5 10.0 122.0 20.0 131.0
+via 12.0 130.4 18.0 130.6 3 5
+device Riso rsil 44.5 68.0 0 w 0.5 l 13.3 bar 0 guard 0
+rect m2 44.3 59.6 45.3 61.2
+rect m2 44.3 74.8 44.7 77.8
+via 44.4 77.5 44.6 77.7 2 3
+
+# stage one bias and supply
+riser 49.35 36.97 76.6
+via 49.25 36.87 49.45 37.07 2 3
+rect m4 58.0 48.0 62.0 150.0
+via 59.8 131.4 60.2 131.6 3 4
+via 59.8 148.75 60.2 148.95 3 4
+rect m4 58.0 48.0 97.4 51.0
+rect m4 94.0 44.0 97.4 51.0
+via 95.6 44.2 95.8 47.0 2 4
+
+# interstage
+device CI cap_cmim 119.0 19.7 0 w 36.5 l 36.5 wmax 0 lmax 0
+via 55.9 42.3 57.5 46.5 2 6
+rect m6 55.9 43.0 104.0 45.5
+rect m6 100.5 36.0 104.0 45.5
+rect m5 137.5 18.0 143.0 21.4
+via 138.5 18.5 142.5 20.9 4 5
+rect m4 138.5 19.2 197.6 20.2
+via 197.2 19.6 197.4 19.8 3 4
+
+# stage-two base resistors, side by side
+foreach {index y} {1 57.3 2 58.7 3 60.1 4 61.5} {
+    device RB2_$index rsil 161.3 $y 1 w 0.5 l 107 bar 0 guard 0
+}
+rect m2 107.2 57.0 108.0 61.8
+rect m2 214.6 47.0 215.4 61.8
+via 107.5 59.3 107.7 59.5 2 3
+riser 107.6 59.4 176.0
+riser 199.0 51.7 76.6
+
+# supply decoupling over the bias rows
+foreach index {1 2 3 4} {
+    device Cvcc_$index cap_cmim 122.1 [expr {63.0 + 14.975 + ($index - 1) * 30.2}] 1 w 28.75 l 115 wmax 0 lmax 0
+}
+rect m6 66.0 64.0 70.0 183.0
+rect m5 177.5 63.0 180.2 183.8
+foreach x {75.0 100.0 125.0 150.0} {
+    via [expr {$x - 0.1}] 130.4 [expr {$x + 0.1}] 130.6 3 5
+}
+device Rvcc rsil 40.0 150.0 0 w 10 l 3 bar 0 guard 0
+rect m2 39.8 148.3 40.2 149.0
+via 39.9 148.75 40.1 148.95 2 3
+via 36.0 151.6 44.0 151.8 2 4
+rect m4 36.0 151.5 44.0 153.6
+via 37.0 152.0 43.0 153.6 4 6
+rect m6 36.0 150.9 70.0 152.6
+
+# ground bus along the bottom, kept out of Metal4 under C1 and CI
+rect m2 0.0 0.0 258.0 4.5
+rect m3 0.0 0.0 258.0 4.5
+rect m4 0.0 0.0 1.5 4.5
+rect m4 41.0 0.0 99.0 4.5
+rect m4 139.0 0.0 258.0 4.5
+via 41.5 0.5 98.0 3.0 2 4
+via 140.0 0.5 257.0 3.0 2 4
+via 0.3 0.5 1.2 3.0 2 4
+rect m2 85.8 0.0 90.0 4.6
+foreach x {151.95 241.85} {
+    rect m2 $x 0.0 [expr {$x + 4.2}] 6.5
+    rect m3 $x 0.0 [expr {$x + 4.2}] 6.5
+}
+
+# supply from the left edge in TopMetal2
+via 58.4 138.0 61.6 146.0 4 7
+rect m7 0.0 136.0 62.0 148.0
+
+# ports
+pin rfin m6 3.5 19.0 8.0 23.0
+pin base1 m3 47.0 27.6 50.0 29.6
+pin cold1 m6 44.5 61.0 48.5 63.0
+pin col m7 250.0 26.0 255.0 30.0
+pin iref m3 1.74 78.4 3.0 78.8
+pin range m3 1.74 171.8 3.0 172.2
+pin vcc m7 0.5 137.0 3.0 147.0
+pin gnd m3 200.0 0.5 210.0 4.0
+
+gds write $out/core.gds
+puts "wrote $out/core.gds"
+quit -noprompt
