@@ -16,7 +16,7 @@ XMPo1_3 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.
 XMPo1_4 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XRbleed1 vb1 gnd gnd rsil w=0.5u l=582u $ 8 kohm keeps the line buffer in its working range
 XCmiller1 vb1 zero1 cap_cmim w=63u l=63u $ 6 pF Miller capacitor across QR1
-XRzero1 zero1 iref gnd rsil w=0.5u l=870u $ 12 kohm keeps a current step on IREF from reaching the line at once
+XRzero1 zero1 iref gnd rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF from reaching the line at once
 
 * copy for the stage-two reference
 XQC pcopy bcopy ecopy gnd npn13G2 Nx=1 $ same as QR1

@@ -346,7 +346,7 @@ resistor Rfilt 2.5 80.5 0.5 217 5
 device Rlevel rsil 9.0 [expr {80.3 + 45.8 / 2.0 + 0.2}] 0 w 0.5 l 45.8 bar 0 guard 0
 mark Rlevel.a 9.0 80.3
 mark Rlevel.b 9.0 [expr {80.3 + 45.8 + 0.4}]
-resistor Rzero1 12.0 80.5 0.5 870 19
+resistor Rzero1 12.0 80.5 0.5 725 19
 resistor Rbleed1 30.5 80.5 0.5 582 13
 
 # QC, QK2b and QR2L face their partners, so that Rbcopy, Rck2b and Rbrefl lie beside Rbref1, Rck2a and Rbref2
