@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These are the failures met while the first transistor-level cut of Nunap was built, each with its cause and the fix now in ``ip/``. Every run named here is a ``signoff sim`` or ``signoff run`` of ``signoff/nunap.toml`` on the schematic, or an ngspice deck of the same netlist.
+These are the failures met while Nunap was built, each with its cause and the fix now in ``ip/`` or ``layout/``. Every run named here is a ``signoff sim`` or ``signoff run`` of ``signoff/nunap.toml``, or an ngspice deck of the same netlist with the stimulus of ``bench/bias_step.sp``. Each note says whether the run used the schematic or the extracted core.
 
 Supply resonance near 2.8 GHz
 -----------------------------
@@ -36,3 +36,51 @@ P1dB read windows included the next level's ramp
 ------------------------------------------------
 
 The first ``p1db_high`` deck ramped each drive level up during the last 0.5 ns of the level before it, which lies inside that level's read window. Level 0 then read 1 dB above its set power and ``settle_db`` was 0.88 dB. Each level now ramps in during its own first 0.5 ns, and the read windows agree to 0.002 dB.
+
+Stage-two current overshot on reference steps
+---------------------------------------------
+
+On the schematic of the first cut, ``bias_step`` showed 22.2 % of stage-two overshoot at power-up at fast_cold, and 11.4 % and 10.0 % when IREF stepped from 200 to 150 uA and back. The reference current enters the stage-two loop at the reference collector, where the Miller capacitor and its zero resistor also attach. A step there passes through the Miller branch onto the line within a few nanoseconds, before the loop can correct it.
+
+The MPb gates now sit behind a filter of 3 kohm and 2.5 pF (``XRfilt``, ``XCfilt``), which lies outside the loop, so a reference step reaches the loop as a ramp of about 9 ns. On the schematic the IREF-step overshoot fell to 2.8 % at fast_cold. A 12 ns filter held the overshoot lower, but at slow_hot it delayed stage two until the high-range window of ``bias_step`` read a current that was still rising.
+
+Reference collector near the rail
+---------------------------------
+
+MN2 was 8 um by 2 um with 4 kohm under its source, so the reference collector sat one Vgs plus 0.25 V above ground, 1.478 V under 1.708 V on chip at slow_cold. MPb kept 0.23 V. A first fix replaced MN2 with an npn13G2 common-emitter stage, which put the collector near 1.0 V. Its larger transconductance lifted the loop gain above 0 dB from 10 to 200 MHz, and on the schematic the stage-two current then overshot 27.6 % at power-up at fast_cold and 9.9 % on the range step at fast_hot, so that version was dropped.
+
+MN2 is now 16 um by 1 um with 3 kohm under its source. The reference collector sits 0.54 V under VCC at slow_cold, and the own row ``reference_headroom`` holds it at 0.3 V or more. A 650 ohm resistor in the MPa diode (``XRlevel``) lowers its drain to that of MPb, so the two drain voltages agree within 15 mV at tt. They drift 0.3 V apart at slow_cold and fast_hot in opposite directions, because the MPa diode follows the PMOS threshold and the reference collector follows the NMOS one. The reference current stays within 4 % of 0.5 mA at the five corners.
+
+Slow settling tail in stage one
+-------------------------------
+
+After the stage-two changes, stage one peaked 9 % above its final current at power-up at fast_cold on the schematic, and settled over about 50 ns. The 6 pF Miller capacitor and its 8 kohm zero resistor formed a slow pole-zero pair. A smaller zero resistor made this worse, because the IREF step then reaches the line through the Miller branch. A 12 kohm zero resistor cut the stage-one overshoot at power-up to 1.5 % at fast_cold. The resistor is now 10 kohm, for the reason given under "Input reflection above one near 250 MHz".
+
+A diode from the IREF node to the stage-one line was also tried, to stop the IREF node from winding up above VCC at power-up. It slowed stage two at slow_hot until the high-range current was still rising at 100 ns, and one crossing failed its operating point, so it was not kept.
+
+IREF pin at a crossing
+----------------------
+
+The first ``make crossings`` run on the schematic found ``iref_headroom`` at 0.27 V with slow devices and fast passives at -40 C. The IREF pin sits one Vgs of MN1 plus its source drop above ground. MN1 is now 8 um wide instead of 4 um, which lowered the pin by 0.17 V there.
+
+Range step rang on the extracted core
+-------------------------------------
+
+The first ``signoff sim`` of ``bias_step`` on the extracted core gave 12.6 % of stage-two overshoot on the step from the low to the high range at tt, against 1.7 % on the schematic. The extraction put 81 fF of wiring on the reference collector, which is the input node of the Miller-compensated stage, and lowered the loop's second pole. Adding the same 81 fF to the schematic reproduced 9.5 %. Slowing the RANGE edge with an RC on the switch gate did not help, because the loop rang at its own frequency whatever the edge.
+
+The zero resistor is now 1 kohm, close to the inverse transconductance of MN2 with its mirror, and the Miller capacitor is 5 pF. With the extracted wiring added to the schematic, the worst overshoot fell to 5.4 % over the five corners and the six crossings.
+
+Input reflection above one near 250 MHz
+---------------------------------------
+
+The first whole ``signoff run`` on the extracted core missed ``k_high`` and ``k_low`` at fast_hot, with K at -5.0 at 0.25 GHz. There the input is nearly lossless (C1 in series with L1 and C2), and the extracted input reflected 1.0003. Q1a's emitter capacitor gives its base a negative resistance, and the stage-one line, seen through Riso, lost damping when MN1 became 8 um wide and the zero resistor 12 kohm together. Either change alone kept K above 48 on the schematic. The zero resistor is now 10 kohm, which left the largest input reflection below 1 GHz at 0.9973 on the schematic and K at 13.4 or more on the extracted core, while the stage-one overshoot at power-up stays at 7.3 % at fast_cold.
+
+Inner nets unnamed after extraction
+-----------------------------------
+
+After the core was drawn, ``power`` and ``p1db_high`` could not find the nets they probe, and the four stage-two cells and the QK2 pair came out of the match with invented net names such as ``emitter____``. LVS resolves the symmetric cells arbitrarily, so it cannot name their inner nets. The layout script now labels those nets in the top cell with their extracted names (``xs2_mid_1``, ``xbias_ck2a`` and so on), and the benches probe the extracted names, in which the levels inside the core join with an underscore. The benches therefore need the drawn core, and ``signoff sim --schematic`` cannot run ``power`` or ``p1db_high``.
+
+R1 fault invisible on the drawn core
+------------------------------------
+
+The planted R1 slip changed only ``ip/core.sp``. Once the driver simulated the extracted core, the slip no longer reached the simulation, and LVS does not compare resistor bodies. A slip in the layout script alone makes LVS fail, so the simulation never runs. The planted slip now gives R1 the width of Riso in both the netlist and the layout script, as a copied line would, and ``s11_high`` reads -2.4 dB at tt.

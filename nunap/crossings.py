@@ -203,29 +203,28 @@ def literal(text):
     return f"``{text}``" if text else ""
 
 
+CORE_CELLS = {"core", "bias", "stage1", "stage2"}
+
+
+def netlists(source):
+    if not source.startswith("Schematic of "):
+        return "the extracted core"
+    cells = source.removeprefix("Schematic of ")
+    if CORE_CELLS & {cell.strip() for cell in cells.split(",")}:
+        return f"the schematic of {cells}, with no layout extracted"
+    return f"the extracted core, with {cells} from the schematic"
+
+
 def source_sentence(runs):
     sources = sorted({run.source for run in runs if run.source})
     if not sources:
         return "No run left a log that says which netlists it simulated."
     if len(sources) == 1 and all(run.source for run in runs):
-        source = sources[0]
-        if source.startswith("Schematic of "):
-            return f"Every figure comes from the schematic of {source.removeprefix('Schematic of ')}, with no layout extracted, as each of the {len(runs)} run logs says."
-        return f"Every figure comes from the extracted core, because none of the {len(runs)} run logs names a schematic (each says \"{source}\")."
+        return f"Every figure comes from {netlists(sources[0])}, as each of the {len(runs)} run logs says (\"{sources[0]}\")."
     sentences = []
     for source in sources:
         count = sum(run.source == source for run in runs)
-        if source.startswith("Schematic of "):
-            cells = source.removeprefix("Schematic of ")
-            sentences.append(
-                f"In {count} of {len(runs)} runs the figures come from the schematic of {cells}, "
-                f"with no layout extracted, as the run log says (\"{source}\")."
-            )
-        else:
-            sentences.append(
-                f"In {count} of {len(runs)} runs the log names no schematic (\"{source}\"), "
-                "so the figures come from the extracted core."
-            )
+        sentences.append(f"In {count} of {len(runs)} runs the figures come from {netlists(source)}, as the run log says (\"{source}\").")
     return " ".join(sentences)
 
 

@@ -13,7 +13,7 @@ from .rf import db
 from .touchstone import read_touchstone
 from .waves import read_wrdata
 
-SOURCE = "signoff run signoff/nunap.toml, schematic, tt"
+SOURCE = "signoff run signoff/nunap.toml, extracted core, tt"
 
 
 def sparameters(runs, out):

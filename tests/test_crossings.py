@@ -72,6 +72,17 @@ def test_extracted_core(tmp_path):
     assert "from the schematic" not in page.read_text()
 
 
+def test_core_extracted_beside_schematic_cells(tmp_path):
+    write_run(tmp_path, "sp_high", [("gain_high", "at least 9", "15.5877", "dB", "met")],
+              source="Schematic of pad, choke")
+    page = tmp_path / "crossings.rst"
+    print("a run whose log names only the pad and choke as schematic")
+
+    assert generate(tmp_path, page, [CROSSING], ["sp_high"]) == 0
+    assert "Every figure comes from the extracted core, with pad, choke from the schematic" in page.read_text()
+    assert "no layout extracted" not in page.read_text()
+
+
 def test_unmeasured_row_fails(tmp_path):
     write_run(tmp_path, "bias_step", [
         ("bias_overshoot", "at most 10", "", "", "not measured"),
