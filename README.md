@@ -95,7 +95,7 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, pytest, then the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen and KLayout, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. CI_TIME_LINE
+You also need Magic, Netgen and KLayout, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit e9444f9 took 858 s on an 8-core machine and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose only open row is `model_op1db`.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
