@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .parsing import parse_number
+
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/crossings")
 PAGE = Path("doc/crossings.rst")
@@ -109,8 +111,8 @@ def read_values(path):
         values = list(reader)
     for value in values:
         try:
-            float(value["value"])
-        except (TypeError, ValueError):
+            parse_number(value["value"] or "")
+        except ValueError:
             raise RunError(f"{path} holds {value['value']!r} for row {value['row']}, which is not a number") from None
     return values
 
