@@ -1,10 +1,10 @@
 # Nunap driver
 
-BENCHES := sp_high sp_low p1db_high power burst bias_step two_tone
+BENCHES := sp_high sp_low p1db_high p1db_low power power_down burst bias_step two_tone overdrive model
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest signoff crossings layout layout-plot clean
+.PHONY: typical test pytest signoff crossings datasheet views layout layout-plot clean
 
 # every bench at the typical corner, one ngspice thread each
 typical: $(VENV)/ready layout
@@ -57,6 +57,23 @@ crossings: $(VENV)/ready
 	@echo "running the crossings into build/crossings"
 	@python3 -m nunap.crossings --runs | xargs -P 3 -L 1 sh -c 'config=$$0 bench=$$1 corner=$$2 out=$$3 log=$$4; shift 4; mkdir -p "$$(dirname "$$log")"; signoff sim "$$config" "$$bench" --corner "$$corner" "$$@" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
 	@python3 -m nunap.crossings
+
+# the datasheet from a whole run of the driver, or from the run folder RUN without simulating
+datasheet: $(VENV)/ready $(if $(RUN),,layout)
+	@status=0; \
+	if [ -z "$(RUN)" ]; then \
+		command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }; \
+		echo "signoff run signoff/nunap.toml"; \
+		signoff run signoff/nunap.toml || status=1; \
+	fi; \
+	python3 -m nunap.datasheet --run $(or $(RUN),build/signoff/nunap) || exit 1; \
+	exit $$status
+
+# Touchstone files of both ranges at every corner, two ngspice runs of one thread at a time
+views: $(VENV)/ready layout
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@echo "writing the Touchstone views into build/views"
+	@python3 -m nunap.views --out build/views --jobs 2
 
 $(VENV)/ready: requirements.txt
 	@echo "setting up $(VENV)"

@@ -3,7 +3,7 @@
 
 * supply
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
+Xbonds sup vcc vss bonds
 
 * IREF on at 5 ns, down to 150 uA at 305 ns and back at 405 ns
 Iref 0 iref pwl(0 0 5n 0 5.1n 200u 305n 200u 305.1n 150u 405n 150u 405.1n 200u)
@@ -16,7 +16,7 @@ Rrange range_drive range 1k
 * quiet ports
 Rsource rfin 0 50
 Rload rfout 0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 .tran 20p 505n
 

@@ -3,7 +3,7 @@
 
 * supply
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
+Xbonds sup vcc vss bonds
 Vrange range_drive 0 {vdd}
 Rrange range_drive range 1k
 
@@ -17,7 +17,7 @@ Vcarrier carrier 0 sin(0 1 6.5g)
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
 Rload rfout 0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 .save v(source) v(rfout)
 .tran 2p 125n 0 2p

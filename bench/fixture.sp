@@ -1,5 +1,5 @@
 * Nunap bench package
-.subckt bonds sup vcc gnd
+.subckt bonds sup vcc vss
 
 * two supply bond wires
 Lvcc_1 sup vcc_1 0.4n
@@ -9,11 +9,11 @@ Rvcc_2 vcc_2 vcc 0.2
 
 * four ground bond wires
 Lgnd_1 0 gnd_1 0.4n
-Rgnd_1 gnd_1 gnd 0.2
+Rgnd_1 gnd_1 vss 0.2
 Lgnd_2 0 gnd_2 0.4n
-Rgnd_2 gnd_2 gnd 0.2
+Rgnd_2 gnd_2 vss 0.2
 Lgnd_3 0 gnd_3 0.4n
-Rgnd_3 gnd_3 gnd 0.2
+Rgnd_3 gnd_3 vss 0.2
 Lgnd_4 0 gnd_4 0.4n
-Rgnd_4 gnd_4 gnd 0.2
+Rgnd_4 gnd_4 vss 0.2
 .ends bonds

@@ -3,7 +3,7 @@
 
 * supply and bias
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
+Xbonds sup vcc vss bonds
 Iref 0 iref dc 200u
 Rref iref 0 100k
 Vrange range_drive 0 {vdd}
@@ -16,7 +16,7 @@ Vcarrier carrier 0 sin(0 1 6.5g)
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
 Rload rfout 0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 * keep the nodes that the figures need
 .save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)

@@ -3,18 +3,18 @@
 
 * supply and bias
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
-Iref 0 iref dc 200u
+Xbonds sup vcc vss bonds
 Rref iref 0 100k
 
 * high range until 100 ns, then low
+Iref 0 iref dc 200u
 Vrange range_drive 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rrange range_drive range 1k
 
 * quiet ports
 Rsource rfin 0 50
 Rload rfout 0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 .tran 20p 200n
 
@@ -45,5 +45,12 @@ meas tran reference_high min reference_margin from=60n to=100n
 meas tran reference_low min reference_margin from=160n to=200n
 let reference_headroom_v = min(reference_high, reference_low)
 print reference_headroom_v
+
+* read the IREF pin against GND in the high range
+let pin = v(iref) - v(vss)
+meas tran iref_pin avg pin from=60n to=100n
+let iref_pin_v = iref_pin
+print iref_pin_v
+
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * supply and bias
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
+Xbonds sup vcc vss bonds
 Iref 0 iref dc 200u
 Rref iref 0 100k
 Vrange range_drive 0 0
@@ -12,7 +12,7 @@ Rrange range_drive range 1k
 * ports
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 * sweep in 50 MHz steps, so that both band edges are points
 .sp lin 599 0.1g 30g

@@ -3,7 +3,7 @@
 
 * supply and bias
 Vsup sup 0 {vdd}
-Xbonds sup vcc gnd bonds
+Xbonds sup vcc vss bonds
 Iref 0 iref dc 200u
 Rref iref 0 100k
 Vrange range_drive 0 {vdd}
@@ -14,7 +14,7 @@ Vtone1 source middle sin(0 25.18m 6.45g)
 Vtone2 middle 0 sin(0 25.18m 6.55g)
 Rsource source rfin 50
 Rload rfout 0 50
-Xdut rfin rfout vcc gnd iref range nunap
+Xdut rfin rfout vcc vss iref range nunap
 
 * settle 30 ns, then read two beat periods
 .save v(source) v(rfout)

@@ -84,3 +84,49 @@ R1 fault invisible on the drawn core
 ------------------------------------
 
 The planted R1 slip changed only ``ip/core.sp``. Once the driver simulated the extracted core, the slip no longer reached the simulation, and LVS does not compare resistor bodies. A slip in the layout script alone makes LVS fail, so the simulation never runs. The planted slip now gives R1 the width of Riso in both the netlist and the layout script, as a copied line would, and ``s11_high`` reads -2.4 dB at tt.
+
+Ground bond wires had no effect
+-------------------------------
+
+The benches feed GND through four bond wires, so that shared ground inductance is present in every stability run. Until this revision the node was named ``gnd`` in every subcircuit and bench, and ngspice takes any node of that name, inside a subcircuit too, for its global ground. The four bond wires were therefore shorted at both ends, and every earlier run, including the whole sign-off of the extracted core (run ``build/run_ext2``) and the crossings, simulated an ideal ground. The note "Supply resonance near 2.8 GHz" above was written under the same condition, with only the VCC bond wires in place.
+
+The ground node of every subcircuit, the bench package and the drawn core's port is now ``vss``, and a test in ``tests/test_benches.py`` fails if a node named ``gnd`` comes back. The GND pin keeps its name in the documents.
+
+Unstable with the ground bond wires in place
+--------------------------------------------
+
+With the ground bond wires in place, the high range at tt on the schematic has a Rollett K of -2.8 near 0.35 GHz, where the input reflects 1.0018, and of about 0 from 15 to 20 GHz, and S22 of -2.8 dB at 10.6 GHz. The output current returns to the board through the 0.1 nH of the four ground bond wires, and the chip ground's swing reaches the input as if it were input signal, because the RF source is referenced to the board. The two stages together do not invert, so the loop is regenerative. With the input port referenced to the chip ground instead of the board, K is 37 again, which shows the path. The shared inductance also sets a reverse transmission S12 of -21 dB at 15 GHz and -18 dB at 20 GHz even with the transistors off, while the bond wires and pads keep S11 and S22 near -8 and -5 dB there. K above 1 then needs S21 near 0 dB by 15 to 20 GHz, with 9 dB or more at 10.6 GHz.
+
+Three changes within one ground were tried on the schematic with ``bench/sp_high.sp`` and ``bench/sp_low.sp`` at tt and the fast and slow corners. None of them is in the design.
+
+#. Less stage-one gain: RL1 from 70 to 35 ohm with the 0.5 pF emitter capacitor Ce1 removed. The high-range gain fell to 11.6 dB, and K was 0.51 at 17 GHz at tt and -0.02 at 20 GHz at fast_cold.
+#. The output termination RT at 40 or 80 ohm instead of 56 ohm, on top of the first change. K was 0.59 and 0.43 at tt and about 0 at fast_cold.
+#. A 0.3 pF shunt at the stage-one output, on top of the second change, as a roll-off above the band. S21 at 20 GHz fell to 1.1 dB, but K was 0.82 at 20 GHz and 0.59 at 0.45 GHz at fast_cold, the in-band gain fell to 9.07 dB and S22 rose to -4.95 dB.
+
+Stronger stage-two emitter degeneration (K 0.27), cascode base resistors from a quarter to five times their value, a larger or undamped supply decoupling, a smaller CI and RC shunts at the base and the collector did not help either. A series resistor of about 13 ohm with C2 removes the failure near 0.35 GHz, where stage two's current returns through the VCC and ground bond wires below the decoupling resonance, but not the one above the band. A gain cut to 5.6 to 10.4 dB still left K at 0.28 at 23 GHz at fast_cold.
+
+Two changes do pass on the schematic, and both are outside this revision's plan. With the ground inductance at 25 pH a bond wire (6 pH in all) the present design meets every S-parameter row at the five corners, with K at 1.87 or more. With GND split into two pins of two bond wires each, one for the input network and stage one and the other for the bias generator, stage two, the supply decoupling and the output network, every S-parameter row is met at the five corners in both ranges with no value changed. Its margins are thin (S11 -7.71 dB and K 1.17 at fast_cold), and C1 at 1.5 pF widens S11 to -8.05 dB. The split changes the ports and the layout's ground, so it waits for its own design review. Until then the rows that the extracted core misses with the ground bond wires stay in ``signoff/pending``.
+
+Model compression from stage two alone
+--------------------------------------
+
+The first model bench took the limiter's current from stage two alone, driven through the interstage behind the 70 ohm of stage one's load. Stage two compressed by 1 dB only at 22 mA of collector fundamental, and the model's output P1dB came out 2.4 dB above the transistors' at tt. At that drive stage one swings about 3 mA of its 4 mA, so it compresses alongside stage two. The block run now drives both amplifier stages at the driver's operating point, with the output network and 50 ohm, and the difference fell to 1.2 dB.
+
+Model without a ground return
+-----------------------------
+
+A unilateral model matched the transistors' S21 within 0.48 dB only after a resonant pole pair was added, and its output P1dB still came out 1.2 dB high at tt. With the ground bond wires shorted for a test the difference was 0.6 dB, so the rest came from the regenerative ground loop, which also makes the transistors compress sooner. The model now returns its chip ground to the board through a fitted inductance and resistance, as the package does, and the fit refines every element on all four S-parameters. At tt the S21 difference fell to 0.13 dB.
+
+The limit current itself still depended on which of several equivalent output networks the fit chose, because the model's collector node is not the transistors' collector. Taken as the block's collector current at 1 dB compression, it put the model's P1dB 1.17 dB above the transistors' at tt and 1.40 dB above at slow_hot in run ``build/run_gnd1``. The limit is now set so that the model's own output path, with its transconductance at zero as in the block, gives the block's output voltage at 1 dB compression. With that the difference at tt is 0.10 dB and at slow_hot 0.41 dB.
+
+The first such fit let every element move, and it settled on different element sets that gave the same S-parameters, because a Norton transformation of the section behind each series capacitor leaves the ports unchanged. It then needed over a minute and sometimes ran out of evaluations. C1 and CC of the model are now held at their drawn 2 pF and 3 pF, and the fit takes about 15 seconds.
+
+Supply bursts with IREF at zero
+-------------------------------
+
+In a 60 us transient of the power bench at tt, run once outside the sign-off, the driver did not stay quiet after IREF turned off. The stage-two reference node charges from leakage until its loop turns on for a moment, and the first burst came near 10 us, peaking at about 8 mW and carrying 0.13 nJ. The mean supply power from 0.5 to 60 us was 3.5 uW, against the quiet level of about 1.9 uW that ``bench/power_down.sp`` reads 400 to 500 ns after turn-off. The DC operating point with IREF at zero settles elsewhere, at 174 uW, so the bench starts with IREF on. No fix is in this revision. A pull-down on the stage-two reference node that acts while IREF is zero would hold the loop off.
+
+Planted reference slip and class AB
+-----------------------------------
+
+The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. The slip therefore fails the model's own P1dB row only at the slow corners, where the model reads below 0 dBm, and not at every corner.

@@ -1,32 +1,32 @@
 * Nunap bias generator
-.subckt bias iref range vb1 vb2 vcas1 vcas2 vcc gnd
+.subckt bias iref range vb1 vb2 vcas1 vcas2 vcc vss
 
 * stage-one reference
-XQR1 iref bref1 eref1 gnd npn13G2 Nx=1 $ 0.2 mA, 20 times below stage one
-XRbref1 vb1 bref1 gnd rsil w=0.5u l=290u $ 4 kohm, 20 times Riso so that base drops cancel
-XReref1 eref1 gnd gnd rsil w=0.5u l=42.3u $ 600 ohm trims the 2.5 times density step to Q1a for 4 mA
+XQR1 iref bref1 eref1 vss npn13G2 Nx=1 $ 0.2 mA, 20 times below stage one
+XRbref1 vb1 bref1 vss rsil w=0.5u l=290u $ 4 kohm, 20 times Riso so that base drops cancel
+XReref1 eref1 vss vss rsil w=0.5u l=42.3u $ 600 ohm trims the 2.5 times density step to Q1a for 4 mA
 
 * stage-one line buffer
-XMN1 drive1 iref src1 gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ long, to limit the line current at power-up, wide enough to keep IREF 0.4 V under VCC
-XRsrc1 src1 gnd gnd rsil w=0.5u l=215u $ 3 kohm lowers the loop gain
+XMN1 drive1 iref src1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ long, to limit the line current at power-up, wide enough to keep IREF 0.4 V under VCC
+XRsrc1 src1 vss vss rsil w=0.5u l=215u $ 3 kohm lowers the loop gain
 XMPd1 drive1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ one unit, a quarter of the line current
 XMPo1_1 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ four units source the line
 XMPo1_2 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo1_3 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo1_4 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
-XRbleed1 vb1 gnd gnd rsil w=0.5u l=582u $ 8 kohm keeps the line buffer in its working range
+XRbleed1 vb1 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the line buffer in its working range
 XCmiller1 vb1 zero1 cap_cmim w=63u l=63u $ 6 pF Miller capacitor across QR1
-XRzero1 zero1 iref gnd rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF from reaching the line at once
+XRzero1 zero1 iref vss rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF from reaching the line at once
 
 * copy for the stage-two reference
-XQC pcopy bcopy ecopy gnd npn13G2 Nx=1 $ same as QR1
-XRbcopy vb1 bcopy gnd rsil w=0.5u l=290u $ matches Rbref1
-XRecopy ecopy gnd gnd rsil w=0.5u l=39.5u $ 560 ohm, 7 % below Reref1, makes up the IREF lost in the bench shunt
+XQC pcopy bcopy ecopy vss npn13G2 Nx=1 $ same as QR1
+XRbcopy vb1 bcopy vss rsil w=0.5u l=290u $ matches Rbref1
+XRecopy ecopy vss vss rsil w=0.5u l=39.5u $ 560 ohm, 7 % below Reref1, makes up the IREF lost in the bench shunt
 XMPa1 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.2 mA in four units
 XMPa2 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPa3 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPa4 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XRlevel pdrain pcopy gnd rsil w=0.5u l=45.8u $ 650 ohm lowers the diode's drain to that of MPb at tt
+XRlevel pdrain pcopy vss rsil w=0.5u l=45.8u $ 650 ohm lowers the diode's drain to that of MPb at tt
 XMPb1 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.5 mA in ten units
 XMPb2 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPb3 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
@@ -41,54 +41,54 @@ XMPb10 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2
 * reference gate filter
 * Filter the MPb gates, which lie outside the stage-two loop, because a reference step that reaches the
 * reference collector at once passes the Miller capacitor onto the line and overshoots by more than 10 %.
-XRfilt pcopy pfilt gnd rsil w=0.5u l=217u $ 3 kohm and Cfilt give about 9 ns
+XRfilt pcopy pfilt vss rsil w=0.5u l=217u $ 3 kohm and Cfilt give about 9 ns
 XCfilt pfilt vcc cap_cmim w=41u l=41u $ 2.5 pF to VCC, so that supply steps do not move the gates
 
 * stage-two reference
-XQR2 ref2 bref2 eref2 gnd npn13G2 Nx=1 $ 0.5 mA in one emitter, the density of stage two
-XRbref2 vb2 bref2 gnd rsil w=0.5u l=872u $ 12 kohm, 32 times the four RB2 in parallel
-XReref2 eref2 gnd gnd rsil w=2u l=25u $ 96 ohm, 8 times Re2
+XQR2 ref2 bref2 eref2 vss npn13G2 Nx=1 $ 0.5 mA in one emitter, the density of stage two
+XRbref2 vb2 bref2 vss rsil w=0.5u l=872u $ 12 kohm, 32 times the four RB2 in parallel
+XReref2 eref2 vss vss rsil w=2u l=25u $ 96 ohm, 8 times Re2
 
 * second reference for the low range
-XQR2L ref2 brefl erefl gnd npn13G2 Nx=1 $ halves the density of both legs when it conducts
-XRbrefl vb2 brefl gnd rsil w=0.5u l=872u $ high, so that the switch draws only 75 uA from the line
-XRerefl erefl gnd gnd rsil w=2u l=25u $ matches Reref2
-XMS brefl rangei gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground-referenced, so its gate sees all of VCC
+XQR2L ref2 brefl erefl vss npn13G2 Nx=1 $ halves the density of both legs when it conducts
+XRbrefl vb2 brefl vss rsil w=0.5u l=872u $ high, so that the switch draws only 75 uA from the line
+XRerefl erefl vss vss rsil w=2u l=25u $ matches Reref2
+XMS brefl rangei vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground-referenced, so its gate sees all of VCC
 
 * range pin
-XRrange range rangei gnd rsil w=0.5u l=13.3u $ 200 ohm in series with the switch gate
-XMpull rangei vcc gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, low range when open
+XRrange range rangei vss rsil w=0.5u l=13.3u $ 200 ohm in series with the switch gate
+XMpull rangei vcc vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, low range when open
 
 * stage-two line buffer
-XMN2 drive2 ref2 src2 gnd sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ wide, so that the reference collector sits 0.5 V under VCC at slow_cold
-XRsrc2 src2 gnd gnd rsil w=0.5u l=217u $ 3 kohm limits the line current at power-up and sets the loop gain
+XMN2 drive2 ref2 src2 vss sg13_hv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ wide, so that the reference collector sits 0.5 V under VCC at slow_cold
+XRsrc2 src2 vss vss rsil w=0.5u l=217u $ 3 kohm limits the line current at power-up and sets the loop gain
 XMPd2 drive2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ one unit, a quarter of the line current
 XMPo2_1 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ also sinks the range switch current in the high range
 XMPo2_2 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo2_3 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XMPo2_4 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
-XRbleed2 vb2 gnd gnd rsil w=0.5u l=582u $ 8 kohm keeps the buffer working in the low range, where the switch draws nothing
+XRbleed2 vb2 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the buffer working in the low range, where the switch draws nothing
 XCmiller2 vb2 zero2 cap_cmim w=58u l=58u $ 5 pF keeps the loop damped with 80 fF of wiring on the reference collector
-XRzero2 zero2 ref2 gnd rsil w=0.5u l=72u $ 1 kohm, near 1/gm of the buffer and mirror, so that the Miller zero cancels
+XRzero2 zero2 ref2 vss rsil w=0.5u l=72u $ 1 kohm, near 1/gm of the buffer and mirror, so that the Miller zero cancels
 
 * cascode bases
-XQK1 ck1 bk1 ek1 gnd npn13G2 Nx=1 $ 0.2 mA, same as QR1
-XRck1 vcas1 ck1 gnd rsil w=0.5u l=180u $ 2.5 kohm holds its Vce near 1.1 V, well below the 1.6 V limit
-XRbk1 vb1 bk1 gnd rsil w=0.5u l=290u $ matches Rbref1
-XRek1 ek1 gnd gnd rsil w=0.5u l=39.5u $ 560 ohm as Recopy, 0.21 mA
-XRk1 vcc vcas1 gnd rsil w=1u l=96.8u $ 680 ohm sets VCAS1 0.13 V below VCC
-XRdamp1 vcas1 dec1 gnd rsil w=2u l=2u $ 10 ohm damps the decoupling against the base wiring
-XCdec1 dec1 gnd cap_cmim w=36.5u l=36.5u $ 2 pF holds the cascode base at AC ground
+XQK1 ck1 bk1 ek1 vss npn13G2 Nx=1 $ 0.2 mA, same as QR1
+XRck1 vcas1 ck1 vss rsil w=0.5u l=180u $ 2.5 kohm holds its Vce near 1.1 V, well below the 1.6 V limit
+XRbk1 vb1 bk1 vss rsil w=0.5u l=290u $ matches Rbref1
+XRek1 ek1 vss vss rsil w=0.5u l=39.5u $ 560 ohm as Recopy, 0.21 mA
+XRk1 vcc vcas1 vss rsil w=1u l=96.8u $ 680 ohm sets VCAS1 0.13 V below VCC
+XRdamp1 vcas1 dec1 vss rsil w=2u l=2u $ 10 ohm damps the decoupling against the base wiring
+XCdec1 dec1 vss cap_cmim w=36.5u l=36.5u $ 2 pF holds the cascode base at AC ground
 
-XQK2a ck2a bk2a ek2a gnd npn13G2 Nx=1 $ two units give 0.4 mA
-XRck2a vcas2 ck2a gnd rsil w=0.5u l=180u $ as Rck1
-XRbk2a vb1 bk2a gnd rsil w=0.5u l=290u $ matches Rbref1
-XRek2a ek2a gnd gnd rsil w=0.5u l=39.5u $ as Rek1
-XQK2b ck2b bk2b ek2b gnd npn13G2 Nx=1 $ second unit
-XRck2b vcas2 ck2b gnd rsil w=0.5u l=180u $ as Rck1
-XRbk2b vb1 bk2b gnd rsil w=0.5u l=290u $ matches Rbref1
-XRek2b ek2b gnd gnd rsil w=0.5u l=39.5u $ as Rek1
-XRk2 vcc vcas2 gnd rsil w=2u l=96.3u $ 340 ohm at 0.4 mA, low enough for the stage-two base current
-XRdamp2 vcas2 dec2 gnd rsil w=2u l=2u $ as Rdamp1
-XCdec2 dec2 gnd cap_cmim w=36.5u l=36.5u $ as Cdec1
+XQK2a ck2a bk2a ek2a vss npn13G2 Nx=1 $ two units give 0.4 mA
+XRck2a vcas2 ck2a vss rsil w=0.5u l=180u $ as Rck1
+XRbk2a vb1 bk2a vss rsil w=0.5u l=290u $ matches Rbref1
+XRek2a ek2a vss vss rsil w=0.5u l=39.5u $ as Rek1
+XQK2b ck2b bk2b ek2b vss npn13G2 Nx=1 $ second unit
+XRck2b vcas2 ck2b vss rsil w=0.5u l=180u $ as Rck1
+XRbk2b vb1 bk2b vss rsil w=0.5u l=290u $ matches Rbref1
+XRek2b ek2b vss vss rsil w=0.5u l=39.5u $ as Rek1
+XRk2 vcc vcas2 vss rsil w=2u l=96.3u $ 340 ohm at 0.4 mA, low enough for the stage-two base current
+XRdamp2 vcas2 dec2 vss rsil w=2u l=2u $ as Rdamp1
+XCdec2 dec2 vss cap_cmim w=36.5u l=36.5u $ as Cdec1
 .ends bias

@@ -1,27 +1,27 @@
 * Nunap core
-.subckt core rfin base1 cold1 col iref range vcc gnd
-XBIAS iref range line1 line2 vcas1 vcas2 vcc gnd bias
+.subckt core rfin base1 cold1 col iref range vcc vss
+XBIAS iref range line1 line2 vcas1 vcas2 vcc vss bias
 
 * input band-pass
 XC1 rfin base1 cap_cmim w=36.5u l=36.5u $ 2 pF blocks DC and with L1 sets the low edge of the band-pass
-XR1 base1 cold1 gnd rsil w=4u l=33.1u $ 60 ohm sets the input match across the band
-XRiso line1 cold1 gnd rsil w=0.5u l=13.3u $ 200 ohm keeps C2 off the stage-one bias loop
-XC2 cold1 gnd cap_cmim w=57.7u l=57.7u $ 5 pF is the AC ground at the cold end of L1
+XR1 base1 cold1 vss rsil w=4u l=33.1u $ 60 ohm sets the input match across the band
+XRiso line1 cold1 vss rsil w=0.5u l=13.3u $ 200 ohm keeps C2 off the stage-one bias loop
+XC2 cold1 vss cap_cmim w=57.7u l=57.7u $ 5 pF is the AC ground at the cold end of L1
 
 * stage one
-XS1 base1 out1 vcas1 vcc gnd stage1
+XS1 base1 out1 vcas1 vcc vss stage1
 
 * interstage
 XCI out1 base2 cap_cmim w=36.5u l=36.5u $ 2 pF, 26 ohm at 3.1 GHz, small against the stage-two input
-XRB2_1 line2 base2 gnd rsil w=0.5u l=107u $ 1.5 kohm a cell, light on the interstage
-XRB2_2 line2 base2 gnd rsil w=0.5u l=107u
-XRB2_3 line2 base2 gnd rsil w=0.5u l=107u
-XRB2_4 line2 base2 gnd rsil w=0.5u l=107u
+XRB2_1 line2 base2 vss rsil w=0.5u l=107u $ 1.5 kohm a cell, light on the interstage
+XRB2_2 line2 base2 vss rsil w=0.5u l=107u
+XRB2_3 line2 base2 vss rsil w=0.5u l=107u
+XRB2_4 line2 base2 vss rsil w=0.5u l=107u
 
 * stage two
-XS2 base2 col vcas2 gnd stage2
+XS2 base2 col vcas2 vss stage2
 
 * supply decoupling
-XRvcc vcc decv gnd rsil w=10u l=3u $ 3 ohm damps the bond wire and decoupling resonance near 2.5 GHz
-XCvcc decv gnd cap_cmim w=115u l=115u $ 20 pF supply decoupling
+XRvcc vcc decv vss rsil w=10u l=3u $ 3 ohm damps the bond wire and decoupling resonance near 2.5 GHz
+XCvcc decv vss cap_cmim w=115u l=115u $ 20 pF supply decoupling
 .ends core

@@ -777,7 +777,7 @@ pin col m7 250.0 26.0 255.0 30.0
 pin iref m3 1.74 78.4 3.0 78.8
 pin range m3 1.74 171.8 3.0 172.2
 pin vcc m7 0.5 137.0 3.0 147.0
-pin gnd m3 200.0 0.5 210.0 4.0
+pin vss m3 200.0 0.5 210.0 4.0
 
 gds write $out/core.gds
 puts "wrote $out/core.gds"

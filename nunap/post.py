@@ -36,6 +36,16 @@ def time_list(text):
     return times
 
 
+def frequency_list(text):
+    try:
+        freqs = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of frequencies separated by commas") from None
+    if not all(math.isfinite(value) and value > 0 for value in freqs):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a frequency that is not a positive number")
+    return freqs
+
+
 def time_pair(text):
     times = time_list(text)
     if len(times) != 2:
@@ -60,6 +70,14 @@ def build_parser():
     p1db.add_argument("--window", type=float, default=3e-9)
     p1db.add_argument("--levels", type=int, required=True)
 
+    overdrive = kinds.add_parser("overdrive", help="highest input that keeps every npn13G2 under its Vce limit")
+    overdrive.add_argument("files", nargs="+", help="one wrdata file a carrier, in the order of --carriers")
+    overdrive.add_argument("--carriers", type=frequency_list, required=True)
+    overdrive.add_argument("--start", type=float, required=True)
+    overdrive.add_argument("--hold", type=float, required=True)
+    overdrive.add_argument("--window", type=float, default=2e-9)
+    overdrive.add_argument("--levels", type=int, required=True)
+
     burst = kinds.add_parser("burst", help="fundamental gain of a burst")
     burst.add_argument("file")
     burst.add_argument("--freq", type=float, default=6.5e9)
@@ -79,6 +97,8 @@ def build_parser():
     bias.add_argument("--average", type=float, default=5e-9)
     bias.add_argument("--high", type=time_pair, required=True)
     bias.add_argument("--low", type=time_pair, required=True)
+    bias.add_argument("--iref-on", type=float)
+    bias.add_argument("--range-steps", type=time_list, default=[])
     return parser
 
 
@@ -98,7 +118,7 @@ def check_finite(options):
 
 
 def run_sp(options, path):
-    from .rf import sp_figures
+    from .rf import group_delay, sp_figures
     from .touchstone import read_touchstone
 
     network = read_touchstone(path)
@@ -109,6 +129,9 @@ def run_sp(options, path):
     for name, (value, where) in found.items():
         if where is not None:
             print(f"{name} found at {ghz(where)}")
+    _, least, most = group_delay(network.f, network.s[:, 1, 0], options.band)
+    print(f"group delay from {1e12 * least[0]:.4g} ps near {ghz(least[1])} "
+          f"to {1e12 * most[0]:.4g} ps near {ghz(most[1])}")
     return {name: value for name, (value, _) in found.items()}
 
 
@@ -129,6 +152,38 @@ def run_p1db(options, path):
         )
     print(f"level 0 estimated compression {reference:.3g} dB from the cubic law")
     print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
+    return figures
+
+
+def run_overdrive(options, path):
+    from .overdrive import VCE_LIMIT_V, overdrive
+    from .waves import read_wrdata
+
+    if len(options.files) != len(options.carriers):
+        raise PostError(
+            f"{len(options.files)} files for {len(options.carriers)} carriers, one file a carrier is needed"
+        )
+    tables = []
+    for file, freq in zip(options.files, options.carriers):
+        tables.append(read_wrdata(resolve(file), ("time", "v(src)")))
+        print(f"reading {tables[-1].path.name} at {ghz(freq)}, {len(tables[-1].time)} time points, "
+              f"{options.levels} levels of {options.hold:g} s")
+    figures, scans, first_over, setter = overdrive(
+        tables, options.carriers, options.start, options.hold, options.window, options.levels
+    )
+    for freq, readings in scans.items():
+        print(f"carrier {ghz(freq)}, read over the last {readings[0].stop - readings[0].start:g} s of each level")
+        for reading in readings:
+            print(f"  level {reading.index} input {reading.pin_dbm:.3f} dBm, "
+                  f"peak vce {reading.vce_v:.4f} V at {reading.device}")
+    for freq in scans:
+        over = first_over.get(freq)
+        if over is None:
+            print(f"{ghz(freq)} stays at or under {VCE_LIMIT_V:g} V at every level")
+        else:
+            print(f"{ghz(freq)} first exceeds {VCE_LIMIT_V:g} V at level {over.index}, "
+                  f"input {over.pin_dbm:.3f} dBm, {over.device} at {over.vce_v:.4f} V")
+    print(f"limit set by {setter.device} at {ghz(setter.carrier)}, level {setter.index - 1} is the last that passes")
     return figures
 
 
@@ -161,21 +216,31 @@ def run_bias_step(options, path):
 
     table = read_wrdata(path, ("time", "i1", "i2"))
     print(f"reading {path.name}, {len(table.time)} time points, {len(options.steps)} steps")
-    figures, steps = bias_step(table, options.steps, options.average, options.high, options.low)
+    figures, steps = bias_step(
+        table, options.steps, options.average, options.high, options.low, options.iref_on, options.range_steps
+    )
     for step in steps:
         score = "not scored" if step.overshoot_pct is None else f"overshoot {step.overshoot_pct:.3g} %"
-        print(f"{step.column} step at {step.time:g} s from {step.initial:.4g} to {step.final:.4g}, {score}")
+        settle = "" if step.settle is None else f", within 1 % after {1e9 * step.settle:.3g} ns"
+        print(f"{step.column} step at {step.time:g} s from {step.initial:.4g} to {step.final:.4g}, {score}{settle}")
     return figures
 
 
-RUNS = {"sp": run_sp, "p1db": run_p1db, "burst": run_burst, "two_tone": run_two_tone, "bias_step": run_bias_step}
+RUNS = {
+    "sp": run_sp,
+    "p1db": run_p1db,
+    "overdrive": run_overdrive,
+    "burst": run_burst,
+    "two_tone": run_two_tone,
+    "bias_step": run_bias_step,
+}
 
 
 def main(argv=None):
     options = build_parser().parse_args(argv)
     try:
         check_finite(options)
-        path = resolve(options.file)
+        path = resolve(options.file) if "file" in vars(options) else None
         figures = RUNS[options.kind](options, path)
 
         # Refuse a figure that is not a plain number

@@ -85,6 +85,42 @@ def rollett_k(s):
     return np.where(coupling > 0, k, np.inf)
 
 
+def group_delay(freq, s21, band=BAND):
+    freq = np.asarray(freq, float)
+    s21 = np.asarray(s21, complex)
+    if freq.ndim != 1 or freq.shape != s21.shape:
+        raise PostError("frequencies and S21 differ in shape")
+    check_covered(freq, band)
+
+    # Take the band in rising frequency
+    mask = in_band(freq, band)
+    order = np.argsort(freq[mask])
+    f, h = freq[mask][order], s21[mask][order]
+    if f.size < 2:
+        raise PostError("fewer than two points in the band, group delay needs two")
+    if np.any(np.diff(f) <= 0):
+        raise PostError("a frequency appears twice in the band")
+    if np.any(h == 0):
+        raise PostError("S21 is zero in the band, its phase does not exist")
+
+    # Unwrap the phase, and refuse a sweep too coarse for it to be trusted
+    phase = np.unwrap(np.angle(h))
+    turns = np.diff(phase)
+    coarse = np.flatnonzero(np.abs(turns) > np.pi / 2)
+    if coarse.size:
+        raise PostError(
+            f"S21 phase turns more than 90 degrees from {ghz(f[coarse[0]])} to {ghz(f[coarse[0] + 1])}, "
+            "the sweep is too coarse for group delay"
+        )
+
+    # Delay of each step and of the whole band
+    delays = -turns / (2 * np.pi * np.diff(f))
+    middles = (f[1:] + f[:-1]) / 2
+    mean = -(phase[-1] - phase[0]) / (2 * np.pi * (f[-1] - f[0]))
+    least, most = int(np.argmin(delays)), int(np.argmax(delays))
+    return float(mean), (float(delays[least]), float(middles[least])), (float(delays[most]), float(middles[most]))
+
+
 def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND):
     freq = np.asarray(freq, float)
     s = np.asarray(s, complex)
@@ -110,4 +146,9 @@ def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND):
         )
     figures["k_min"] = k_min
     figures["delta_max"] = worst(freq, np.abs(determinant(s)), stability_band, max)
+
+    # Group delay of S21 in picoseconds
+    mean, least, most = group_delay(freq, s[:, 1, 0], band)
+    figures["group_delay_ps"] = (1e12 * mean, None)
+    figures["group_delay_spread_ps"] = (1e12 * (most[0] - least[0]), None)
     return figures

@@ -2,10 +2,11 @@
 
 import re
 
+import pytest
 from support import ROOT
 
 KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
-TOP_PORTS = ["rfin", "rfout", "vcc", "gnd", "iref", "range"]
+TOP_PORTS = ["rfin", "rfout", "vcc", "vss", "iref", "range"]
 
 # The extracted netlist of a drawn cell is flat, so its inner nets join the instance names with "_".
 DRAWN_CELLS = {"core"}
@@ -49,17 +50,23 @@ def flatten_npn(subcircuits, cell="nunap", prefix="xdut.", nodes=None, drawn=Fal
     return found
 
 
-def test_vce_list_covers_every_npn():
+def listed_differences(deck):
+    pattern = r"(?m)^\s*let vce_(\w+) = v\(([^)]+)\) - v\(([^)]+)\)"
+    found = re.findall(pattern, deck)
+    return {name.lower(): (collector.lower(), emitter.lower()) for name, collector, emitter in found}
+
+
+@pytest.mark.parametrize("bench", ["p1db_high", "p1db_low"])
+def test_vce_list_covers_every_npn(bench):
     # Read the driver's npn13G2 devices with their collector and emitter nets
     print("flattening ip/ from nunap")
     devices = flatten_npn(read_subcircuits())
     assert len(devices) >= 17
 
     # Read the differences that the P1dB bench writes
-    deck = (ROOT / "bench" / "p1db_high.sp").read_text()
-    listed = {name.lower(): (collector.lower(), emitter.lower())
-              for name, collector, emitter in re.findall(r"(?m)^let vce_(\w+) = v\(([^)]+)\) - v\(([^)]+)\)", deck)}
-    print(f"{len(devices)} devices in the driver, {len(listed)} in the bench")
+    deck = (ROOT / "bench" / f"{bench}.sp").read_text()
+    listed = listed_differences(deck)
+    print(f"{len(devices)} devices in the driver, {len(listed)} in {bench}")
 
     # Compare name by name
     assert listed == devices
@@ -67,6 +74,30 @@ def test_vce_list_covers_every_npn():
     # Check that every difference is written out
     written = re.search(r"(?m)^wrdata p1db\.txt (.*)$", deck)[1].split()
     assert {f"vce_{name}" for name in devices} <= set(written)
+
+
+def test_overdrive_covers_every_npn():
+    devices = flatten_npn(read_subcircuits())
+    deck = (ROOT / "bench" / "overdrive.sp").read_text()
+    listed = listed_differences(deck)
+    print(f"{len(devices)} devices in the driver, {len(listed)} in the overdrive bench")
+
+    # Check every device, written for every carrier
+    assert listed == devices
+    assert re.search(r"(?m)^foreach carrier 6\.5g 3\.1g 10\.6g$", deck)
+    written = re.search(r"(?m)^\s*wrdata overdrive_\{\$carrier\}\.txt (.*)$", deck)[1].split()
+    assert {f"vce_{name}" for name in devices} | {"vsrc"} <= set(written)
+
+
+def test_low_range_copy():
+    high = (ROOT / "bench" / "p1db_high.sp").read_text().splitlines()
+    low = (ROOT / "bench" / "p1db_low.sp").read_text().splitlines()
+    changed = [(one, other) for one, other in zip(high, low) if one != other]
+    print(f"{len(changed)} lines differ between the P1dB benches")
+
+    assert len(high) == len(low)
+    assert ("Vrange range_drive 0 {vdd}", "Vrange range_drive 0 0") in changed
+    assert all(one.startswith("*") for one, _ in changed if not one.startswith("Vrange"))
 
 
 def test_every_deck_runs_one_thread_at_the_corner_temperature():
@@ -77,3 +108,15 @@ def test_every_deck_runs_one_thread_at_the_corner_temperature():
         print(f"checking {deck.name}")
         assert "set num_threads=1" in text, deck.name
         assert not re.search(r"(?im)^\s*\.temp\b", text), deck.name
+
+
+def test_no_node_is_named_gnd():
+    # ngspice takes any node named gnd, inside a subcircuit too, for its global ground, which would
+    # short the ground bond wires of the bench package
+    decks = sorted((ROOT / "ip").glob("*.sp")) + sorted((ROOT / "bench").rglob("*.sp"))
+    for deck in decks:
+        print(f"checking {deck.relative_to(ROOT)}")
+        for number, line in enumerate(deck.read_text().splitlines(), start=1):
+            words = line.split("$")[0].split()
+            if words and not words[0].startswith("*"):
+                assert "gnd" not in [word.lower() for word in words], f"{deck.name} line {number}"

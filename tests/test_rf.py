@@ -5,7 +5,7 @@ import pytest
 from support import CASES, assert_failed, call_post, run_post
 
 from nunap import PostError
-from nunap.rf import rollett_k, determinant, sp_figures, worst
+from nunap.rf import determinant, group_delay, rollett_k, sp_figures, worst
 from nunap.touchstone import read_touchstone
 
 PAD = CASES / "attenuator_pad.s2p"
@@ -135,6 +135,69 @@ def test_gain_flatness():
     assert figures["flatness_db"][0] == pytest.approx(1.0)
 
 
+# Group delay
+
+def delay_line(delay, freq=None):
+    freq = np.arange(1, 601) * 50e6 if freq is None else freq
+    return freq, 0.8 * np.exp(-2j * np.pi * freq * delay)
+
+
+@pytest.mark.parametrize("order", ["lowest first", "highest first"])
+def test_pure_delay(order):
+    freq, s21 = delay_line(50e-12)
+    if order == "highest first":
+        freq, s21 = freq[::-1], s21[::-1]
+    print(f"50 ps delay line, frequencies {order}")
+
+    mean, least, most = group_delay(freq, s21)
+    assert mean == pytest.approx(50e-12, rel=1e-9)
+    assert most[0] - least[0] == pytest.approx(0, abs=1e-20)
+
+
+@pytest.mark.parametrize("first, second", [(40e-12, 70e-12), (70e-12, 40e-12)])
+def test_two_delays(first, second):
+    # A delay of first up to 6 GHz and of second above, with the phase continuous at 6 GHz
+    freq = np.arange(1, 601) * 50e6
+    phase = -2 * np.pi * np.where(freq <= 6e9, freq * first, 6e9 * first + (freq - 6e9) * second)
+    print(f"{first * 1e12:g} ps to 6 GHz, {second * 1e12:g} ps above")
+
+    mean, least, most = group_delay(freq, np.exp(1j * phase))
+    expected = (first * (6e9 - 3.1e9) + second * (10.6e9 - 6e9)) / (10.6e9 - 3.1e9)
+    assert mean == pytest.approx(expected, rel=1e-9)
+    assert most[0] - least[0] == pytest.approx(30e-12, rel=1e-9)
+    assert (least[1] < 6e9) == (first < second)
+
+
+def test_delay_sign():
+    freq, s21 = delay_line(50e-12)
+    print("a leading phase gives a negative delay")
+
+    mean, _, _ = group_delay(freq, np.conj(s21))
+    assert mean == pytest.approx(-50e-12, rel=1e-9)
+
+
+def test_coarse_sweep_fails():
+    freq, s21 = delay_line(0.6e-9, np.arange(1, 61) * 500e6)
+    print("0.6 ns on a 500 MHz grid turns the phase by 108 degrees a step")
+
+    with pytest.raises(PostError, match="too coarse"):
+        group_delay(freq, s21)
+
+
+def test_delay_post(tmp_path):
+    freq, s21 = delay_line(50e-12, np.arange(2, 601) * 50e6)
+    path = tmp_path / "line.s2p"
+    lines = ["# Hz S RI R 50"]
+    for f, h in zip(freq, s21):
+        lines.append(f"{f:.6e} 0.1 0 {h.real:.12e} {h.imag:.12e} {h.real:.12e} {h.imag:.12e} 0.1 0")
+    path.write_text("\n".join(lines) + "\n")
+    result, figures = run_post("sp", path.name, signoff_dir=tmp_path)
+
+    assert result.returncode == 0
+    assert figures["group_delay_ps"] == pytest.approx(50, abs=1e-4)
+    assert figures["group_delay_spread_ps"] == pytest.approx(0, abs=1e-4)
+
+
 # Touchstone files
 
 def test_pad_file():
@@ -153,7 +216,10 @@ def test_pad_post():
 
     assert result.returncode == 0
     assert "reading attenuator_pad.s2p, 300 points" in result.stdout
-    assert set(figures) == {"gain_min_db", "s11_max_db", "s22_max_db", "flatness_db", "k_min", "delta_max"}
+    assert set(figures) == {"gain_min_db", "s11_max_db", "s22_max_db", "flatness_db", "k_min", "delta_max",
+                            "group_delay_ps", "group_delay_spread_ps"}
+    assert figures["group_delay_ps"] == 0
+    assert figures["group_delay_spread_ps"] == 0
     assert figures["k_min"] == pytest.approx(3.5, rel=1e-5)
     assert figures["delta_max"] == pytest.approx(1 / 7, rel=1e-5)
     assert figures["s22_max_db"] == pytest.approx(-20 * np.log10(21), abs=1e-4)

@@ -113,3 +113,80 @@ def test_missing_column(tmp_path):
     assert_failed(*call_post(
         "bias_step", path, "--steps", "20e-9,60e-9", "--high", "10e-9,20e-9", "--low", "90e-9,100e-9"
     ))
+
+
+# Settling to 1 % of the final value
+
+SETTLE_STEPS = (5e-9, 105e-9, 205e-9)
+SETTLE_END = 305e-9
+
+
+def exponential(time, when, initial, final, tau):
+    return np.where(time < when, initial, final + (initial - final) * np.exp(-(time - when) / tau))
+
+
+def settling_file(path, taus, ripple=0.0):
+    time = jittered_time(SETTLE_END, 0.05e-9, seed=7)
+    on, down, up = SETTLE_STEPS
+
+    # Both stages turn on, then stage two halves and comes back
+    first = exponential(time, on, 0.0, 1.0, taus["i1"][0])
+    second = exponential(time, on, 0.0, 2.0, taus["i2"][0])
+    second = np.where(time < down, second, exponential(time, down, 2.0, 1.0, taus["i2"][1]))
+    second = np.where(time < up, second, exponential(time, up, 1.0, 2.0, taus["i2"][2]))
+    second = second + ripple * np.sin(2 * np.pi * 1e9 * time) * (time > up)
+    return write_wrdata(path, {"time": time, "i1": first, "i2": second})
+
+
+def settle_figures(path):
+    return bias_step(read_wrdata(path), SETTLE_STEPS, 5e-9, (95e-9, 105e-9), (195e-9, 205e-9),
+                     iref_on=SETTLE_STEPS[0], range_steps=SETTLE_STEPS[1:])
+
+
+@pytest.mark.parametrize("taus", [
+    {"i1": (6e-9, None, None), "i2": (3e-9, 4e-9, 2e-9)},
+    {"i1": (3e-9, None, None), "i2": (6e-9, 2e-9, 5e-9)},
+])
+def test_exponential_settling(tmp_path, taus):
+    path = settling_file(tmp_path / "bias.txt", taus)
+    slowest = max(taus["i1"][0], taus["i2"][0])
+    print(f"turn-on time constants {taus['i1'][0]:g} s and {taus['i2'][0]:g} s, "
+          f"range steps {taus['i2'][1]:g} s down and {taus['i2'][2]:g} s up")
+
+    # A step to a final value F from F + D settles after tau ln(|D| / 0.01 F)
+    figures, steps = settle_figures(path)
+    down = taus["i2"][1] * np.log(1 / 0.01)
+    up = taus["i2"][2] * np.log(1 / 0.02)
+    assert figures["settle_iref_ns"] == pytest.approx(1e9 * slowest * np.log(100), rel=2e-3)
+    assert figures["settle_range_ns"] == pytest.approx(1e9 * max(down, up), rel=2e-3)
+    settled = {(step.column, step.time): step.settle for step in steps}
+    assert settled[("i1", SETTLE_STEPS[1])] == 0.0
+    assert settled[("i2", SETTLE_STEPS[2])] == pytest.approx(up, rel=2e-3)
+
+
+def test_settling_post(tmp_path):
+    path = settling_file(tmp_path / "bias.txt", {"i1": (6e-9, None, None), "i2": (3e-9, 4e-9, 2e-9)})
+    result, figures = run_post(
+        "bias_step", path.name, "--steps", "5e-9,105e-9,205e-9", "--high", "95e-9,105e-9", "--low", "195e-9,205e-9",
+        "--iref-on", 5e-9, "--range-steps", "105e-9,205e-9", signoff_dir=tmp_path,
+    )
+
+    assert result.returncode == 0
+    assert figures["settle_iref_ns"] == pytest.approx(6 * np.log(100), rel=2e-3)
+    assert figures["settle_range_ns"] == pytest.approx(4 * np.log(100), rel=2e-3)
+
+
+def test_never_settles(tmp_path):
+    path = settling_file(tmp_path / "bias.txt", {"i1": (6e-9, None, None), "i2": (3e-9, 4e-9, 2e-9)}, ripple=0.05)
+    print("stage two rings by 2.5 % of its final value to the end")
+
+    with pytest.raises(PostError, match="never settles|still outside"):
+        settle_figures(path)
+
+
+def test_settle_time_not_a_step(tmp_path):
+    path = settling_file(tmp_path / "bias.txt", {"i1": (6e-9, None, None), "i2": (3e-9, 4e-9, 2e-9)})
+    assert_failed(*call_post(
+        "bias_step", path, "--steps", "5e-9,105e-9,205e-9", "--high", "95e-9,105e-9", "--low", "195e-9,205e-9",
+        "--range-steps", "105e-9,150e-9",
+    ))

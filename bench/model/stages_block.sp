@@ -1,0 +1,46 @@
+* Nunap model fit, amplifier stages as a block
+.include $header
+.include $netlist
+.include $root/ip/stage1.sp
+.include $root/ip/stage2.sp
+.include $root/ip/output_network.sp
+
+* bias at the driver's operating point
+Vcc vcc 0 dc $vcc
+Vcas1 vcas1 0 dc $vcas1
+Vline2 line2 0 dc $vline2
+Vcas2 vcas2 0 dc $vcas2
+
+* stepped 6.5 GHz drive on the stage-one base
+Venvelope envelope 0 pwl($envelope)
+Bbase base1 0 v = $vbase1 + v(envelope) * sin(2 * pi * 6.5e9 * time)
+
+* stage one and the interstage as in ip/core.sp
+Xstage1 base1 out1 vcas1 vcc 0 stage1
+XCI out1 base2 cap_cmim w=36.5u l=36.5u
+XRB2_1 line2 base2 0 rsil w=0.5u l=107u
+XRB2_2 line2 base2 0 rsil w=0.5u l=107u
+XRB2_3 line2 base2 0 rsil w=0.5u l=107u
+XRB2_4 line2 base2 0 rsil w=0.5u l=107u
+
+* stage two on the output network and 50 ohm
+Vsense col_device col dc 0
+Xstage2 base2 col_device vcas2 0 stage2
+Xout col vcc out 0 output_network
+Rload out 0 50
+
+.save v(base1) v(out) i(vsense)
+.tran 2p $stop 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vdrive = v(base1)
+let icol = i(vsense)
+let vout = v(out)
+wrdata block.txt vdrive vout icol
+echo "block waveforms written"
+.endc
+.end

@@ -1,0 +1,182 @@
+.. Template of doc/datasheet.rst. Run make datasheet, or python3 -m nunap.datasheet --run FOLDER,
+   which replaces each placeholder in double braces with the figures of one signoff run.
+
+Nunap datasheet
+===============
+
+Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontroller on IHP SG13G2. It covers 3.1 to 10.6 GHz into 50 ohm with two npn13G2 cascode stages and only two inductors, by wideband RLC matching at the input and a multi-level RLC network at the output. In its high range the driver gives at least {{least sp_high.gain_min_db}} dB of gain across the band and an output 1 dB compression point of at least {{least p1db_high.op1db_dbm}} dBm at 6.5 GHz over the corners. The low range halves the stage-two current for short links, where the battery matters more than the output power. At tt the driver draws {{typical power.pdc_high_mw}} mW from VCC in the high range and {{typical power.pdc_low_mw}} mW in the low range, the reference current included.
+
+Every figure on this page comes from the run {{run}} of ``signoff run {{config}}``. Its benches simulate the core (bias generator, stage one and stage two) from its {{source all}}, and the chokes, the output network and the pads from their schematics. Each table and plot says which netlist and which run its figures come from. {{verdict}}
+
+Use in a ranging burst
+----------------------
+
+The microcontroller drives Nunap for each ranging burst in four steps.
+
+#. Turn IREF on, with 200 uA into the pin.
+#. Wait for the bias to settle. Both stage currents are within 1 % of their final values {{greatest bias_step.settle_iref_ns}} ns after IREF turns on at the slowest corner ({{greatest_corner bias_step.settle_iref_ns}}).
+#. Send the burst through RFIN.
+#. Set IREF to zero after the burst. Between 400 and 500 ns later the driver draws at most {{greatest power_down.pdc_off_uw}} uW from VCC over the corners.
+
+Note that the driver does not stay quiet with IREF at zero. The stage-two reference node charges from leakage until its loop fires a short burst of supply current, the first near 10 us after turn-off at tt, which lifts the long-run mean above the figure in step 4. This was seen once, in a 60 us transient of the power bench at tt outside the sign-off, and is open in the design notes.
+
+Set RANGE low before IREF turns on when the link is short. If you change RANGE while IREF is on, wait {{greatest bias_step.settle_range_ns}} ns before the burst, which is the longest settling after a RANGE change over the corners.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 L1 (choke, Q 8)                      VCC             VCC
+                 |         |                           |               |
+   RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
+                        R1   (stage one)  RL1     RB2 (stage two)  |
+                        |                         |                +-- RT -- CT -- GND
+                    cold1 + C2 (behind Riso)     line2             +-- CC --+-- pad -- bond -- RFOUT
+                        |_________________________|
+                             bias generator (IREF, RANGE, VCAS1, VCAS2)
+
+A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rsil load, and stage two is four cascode cells on the collector choke L2 (3.3 nH). At the output, RT (56 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 30 40
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - 50 ohm, AC coupled
+     - RF input
+   * - RFOUT
+     - output
+     - 50 ohm, AC coupled
+     - RF output to the antenna
+   * - VCC
+     - supply
+     - 1.71 to 1.89 V
+     - the only supply
+   * - GND
+     - ground
+     - 0 V
+     - ground
+   * - IREF
+     - input
+     - 200 uA into the pin, pin at least 0.3 V below VCC
+     - reference current, zero to power down
+   * - RANGE
+     - input
+     - 0 or VCC, on-chip pull-down
+     - 1 selects the high range, 0 or open the low range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Condition
+     - Range
+   * - Supply VCC
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current IREF
+     - 200 uA into the pin
+   * - RF source and load
+     - 50 ohm
+   * - RF pads
+     - 60 fF pad and a 0.4 nH, 0.2 ohm bond wire at RFIN and RFOUT, part of the IP's netlist
+   * - Supply and ground bonding
+     - VCC through two bond wires and GND through four, each 0.4 nH and 0.2 ohm
+
+The characteristics below hold with the bonding above, which every bench uses. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
+
+{{table corners}}
+
+Absolute maximum ratings
+------------------------
+
+The overdrive bench drives RFIN past the compression point in 1 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
+
+{{table overdrive}}
+
+Keep the available RF input at or under {{least overdrive.max_input_dbm}} dBm, which is the least over the corners ({{least_corner overdrive.max_input_dbm}}). No supply above 1.89 V and no temperature outside -40 to 85 C was simulated, so this datasheet gives no supply or temperature rating beyond the operating conditions.
+
+Electrical characteristics
+--------------------------
+
+Each table gives the least, typical (tt) and greatest value over the corners of the run, and the least and greatest over the mismatch samples where a row of the sign-off samples the figure. The limit column names the row that judges the figure and its limit. A stretch row gates nothing. S21, S11, S22 and the group delay are read from 3.1 to 10.6 GHz, and Rollett K and abs(delta) from 0.1 to 30 GHz. The flatness is half of the greatest minus the least S21 in the band. The compression figures come from a stepped-drive transient at 6.5 GHz. The OIP3 comes from a two-tone run at tt alone.
+
+High range
+~~~~~~~~~~
+
+{{table high}}
+
+{{plot sparameters_high}}
+
+Low range
+~~~~~~~~~
+
+{{table low}}
+
+{{plot sparameters_low}}
+
+Supply and bias
+~~~~~~~~~~~~~~~
+
+The settling times run from the IREF or RANGE edge until both stage collector currents stay within 1 % of their final values. The DC power includes the reference current.
+
+{{table supply}}
+
+Verilog-A model
+---------------
+
+``model/nunap.va`` is a behavioural model of the driver for OpenVAF, with the ports {{model_ports}}. It carries the gain, the input and output match and the AM-AM compression of both ranges, so that you can simulate long records at system level. You compile it once and load the result in ngspice with ``pre_osdi``.
+
+.. code-block:: sh
+
+   openvaf model/nunap.va -o build/nunap.osdi
+
+The model's ``range`` parameter selects the range as the RANGE pin does, with 1 for the high range and 0 for the low range. Inside, the model is a band-pass input network, a transconductance from the base node to the collector node with a resonant pole pair, a real pole and a zero, a tanh limiter on the collector current, the output network, and an inductance and resistance that return the chip ground to the GND pin as the ground bond wires do. Its ``gnd`` port is therefore the board side of the ground bonding. The model bench fits the other parameters to the transistors at each corner of the run and writes them into ``model.inc`` in its corner folder, as the cards {{model_cards}}. You include the cards of the corner that you want and instantiate the driver as an ngspice device whose name begins with N, for example at tt:
+
+{{model_example}}
+
+The model bench then drives the model and the transistors of the same corner with the same stepped drive at 6.5 GHz and compares their output P1dB, which the sign-off holds within 1 dB (row ``model_op1db``). It also compares their S-parameters in both ranges. The S21 column gives the largest difference of S21, and the S11 and S22 columns the largest vector error, as the model bench prints them.
+
+{{table model}}
+
+{{plot compression}}
+
+{{plot amam}}
+
+Touchstone views
+----------------
+
+You can import the small-signal behaviour into a system simulator from Touchstone files. ``make views`` runs ``sp_high`` and ``sp_low`` at each corner on the extracted core and writes ``build/views/nunap_RANGE_CORNER.s2p``, for example ``build/views/nunap_high_tt.s2p``. Comment lines in each file name the range, the corner and the command that wrote it. These files come from their own ``signoff sim`` runs, not from the run on this page.
+
+Layout
+------
+
+The core is 258.3 by 257.2 um, drawn in Magic by ``layout/core.tcl`` with the npn13G2 devices from the kit's PCells. The benches simulate it as extracted with capacitance only. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, which sets much of the area. The chokes, the output network and the pads are not part of the drawn core.
+
+.. figure:: plots/core_layout.png
+   :width: 60%
+
+   The drawn core, written by ``make layout-plot`` from ``build/layout/core.gds``.
+
+Limits of the IP
+----------------
+
+* With GND bonded through four wires of 0.4 nH, the driver is not unconditionally stable. Rollett K falls below 1 above the band, and S22 passes -7 dB near the top of the band at some corners, as the tables above show. The design notes give the ground inductance that the present design needs and a split of GND into two pins that met every S-parameter row on the schematic.
+* The chokes L1 (4 nH) and L2 (3.3 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
+* The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
+* No noise figure is given, because none was simulated.
+* The DC power limits of the specification are judged at tt alone, and the OIP3 is simulated at tt alone.
+* The figures hold only for the bonding and the source and load given under operating conditions.

@@ -1,0 +1,311 @@
+"""Datasheet run reading"""
+
+import csv
+import json
+import re
+import shlex
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import PostError
+from .parsing import is_number, parse_number, read_text
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGS = ("run.log", "command.log", "post.log")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
+# ngspice's meas lines carry the time of the value after it, as in 'name = 1.2e-03 at= 5e-08'
+MEASURE_TAIL = re.compile(r"^(?:\s+(?:at|from|to)\s*=\s*\S+)*\s*$")
+EXTRACTED_CORE = re.compile(r"(?m)^\* core, extracted by Magic\s*$")
+CURVE_HEADER = ["source", "range", "freq_ghz", "pin_dbm", "pout_dbm", "gain_db"]
+CURVE_SOURCES = ("model", "transistors")
+RANGES = ("high", "low")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = ""
+    cap: str = ""
+    hbt: str = ""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    corners: tuple | None
+    samples: int
+    stretch: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    def limit(self):
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} to {self.maximum:g}"
+        if self.minimum is not None:
+            return f"at least {self.minimum:g}"
+        if self.maximum is not None:
+            return f"at most {self.maximum:g}"
+        return "no limit"
+
+
+def read_toml(path, seen=()):
+    path = Path(path)
+    if path in seen:
+        raise PostError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise PostError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PostError(f"{path}: {error}") from None
+
+    # Merge the included files first
+    merged = {"corner": [], "spec": []}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        inner = read_toml(ROOT / name, (*seen, path))
+        for key in merged:
+            merged[key] += inner[key]
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+class Plan:
+    def __init__(self, config, corners=None, samples=None):
+        data = read_toml(config)
+        self.config = Path(config)
+        every = [Corner(**{key: value for key, value in corner.items() if key in Corner.__dataclass_fields__}) for corner in data["corner"]]
+        names = [corner.name for corner in every]
+        if corners is None:
+            chosen = names
+        else:
+            unknown = [name for name in corners if name not in names]
+            if unknown:
+                raise PostError(f"{config} has no corner {', '.join(unknown)}")
+            chosen = list(corners)
+        if "tt" not in chosen:
+            raise PostError("the corners must include tt, which gives the typical value")
+        self.corners = [corner for corner in every if corner.name in chosen]
+        self.samples = samples
+        self.rows = []
+        for row in data["spec"]:
+            self.rows.append(Row(
+                row["name"], row["figure"], row.get("min"), row.get("max"),
+                tuple(row["corners"]) if "corners" in row else None, int(row.get("samples", 0)), bool(row.get("stretch", False)),
+            ))
+
+    @property
+    def corner_names(self):
+        return [corner.name for corner in self.corners]
+
+    def rows_of(self, bench, figure):
+        return [row for row in self.rows if row.figure == f"{bench}.{figure}" and not row.samples]
+
+    def bench_corners(self, bench):
+        # Take every corner where no row names the bench, so that an absent run shows as missing folders
+        rows = [row for row in self.rows if row.bench == bench and not row.samples]
+        if not rows or any(row.corners is None for row in rows):
+            return self.corner_names
+        wanted = {corner for row in rows for corner in row.corners}
+        return [name for name in self.corner_names if name in wanted]
+
+    def sample_points(self, bench, figure):
+        points = []
+        for row in self.rows:
+            if row.figure != f"{bench}.{figure}" or not row.samples:
+                continue
+            count = row.samples if self.samples is None else min(row.samples, self.samples)
+            for corner in row.corners or ("tt",):
+                if corner in self.corner_names:
+                    points += [f"{corner}_sample_{index}" for index in range(1, count + 1)]
+        return list(dict.fromkeys(points))
+
+
+@dataclass
+class Entry:
+    log: str
+    number: int
+    line: str
+    token: str
+    tail: str
+
+
+class Run:
+    def __init__(self, folder, plan):
+        self.folder = Path(folder)
+        self.plan = plan
+        self.errors = []
+        self.logs = {}
+        self.netlists = {}
+
+    def where(self, bench, point):
+        return self.folder / "spec" / bench / point
+
+    def attempt(self, function, *arguments):
+        # Keep reading after a failure, so that one pass lists everything that the run lacks
+        try:
+            return function(*arguments)
+        except PostError as error:
+            if str(error) not in self.errors:
+                self.errors.append(str(error))
+            return None
+
+    def entries(self, bench, point):
+        key = (bench, point)
+        if key not in self.logs:
+            self.logs[key] = self.read_logs(bench, point)
+        return self.logs[key]
+
+    def existing(self, bench, point):
+        folder = self.where(bench, point)
+        if not folder.parent.is_dir():
+            raise PostError(f"{bench}: the run holds no folder {folder.parent}")
+        if not folder.is_dir():
+            raise PostError(f"{bench} at {point}: the run holds no folder {folder}")
+        return folder
+
+    def read_logs(self, bench, point):
+        folder = self.existing(bench, point)
+        print(f"reading {bench} at {point}")
+        present = [name for name in LOGS if (folder / name).is_file()]
+        if not {"run.log", "command.log"} & set(present):
+            raise PostError(f"{bench} at {point}: {folder} holds neither run.log nor command.log")
+
+        # Collect every line of the form name = value
+        entries = {}
+        for name in present:
+            for number, line in enumerate(read_text(folder / name).splitlines(), start=1):
+                match = FIGURE_LINE.match(line)
+                if match:
+                    entries.setdefault(match[1].lower(), []).append(Entry(name, number, line.strip(), match[2], match[3]))
+        return entries
+
+    def figure(self, bench, point, name):
+        entries = self.entries(bench, point).get(name)
+        if not entries:
+            raise PostError(f"{bench} at {point}: the logs print no figure {name}")
+        values = set()
+        for entry in entries:
+            if not is_number(entry.token) or not MEASURE_TAIL.match(entry.tail):
+                raise PostError(
+                    f"{bench} at {point}: figure {name} is garbled in {entry.log} line {entry.number} ({entry.line!r})"
+                )
+            values.add(parse_number(entry.token))
+        if len(values) > 1:
+            raise PostError(f"{bench} at {point}: figure {name} is printed with {len(values)} different values")
+        return values.pop()
+
+    def netlist(self, bench, point):
+        key = (bench, point)
+        if key not in self.netlists:
+            path = self.existing(bench, point) / "cells.spice"
+            if not path.is_file():
+                raise PostError(f"{bench} at {point}: no cells.spice, so the netlist it simulated is unknown")
+            self.netlists[key] = "extracted layout" if EXTRACTED_CORE.search(read_text(path)) else "schematic"
+        return self.netlists[key]
+
+    def verdict(self):
+        path = self.folder / "report.json"
+        try:
+            report = json.loads(read_text(path))
+            verdict = report["verdict"]
+            checks = report.get("checks", {})
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise PostError(f"{path}: not a signoff report with a verdict") from None
+        failed = [
+            f"{check} {item['name']} ({item['status']})"
+            for check, body in checks.items()
+            for item in body.get("items", [])
+            if item.get("status") not in ("pass", "n/a")
+        ]
+        return f"SIGNOFF {verdict}", failed
+
+    def post_options(self, bench, point, kind):
+        from .post import build_parser
+
+        path = self.where(bench, point) / "post.log.cmd"
+        words = shlex.split(read_text(path))
+        command = shlex.split(words[-1]) if words else []
+        if "nunap.post" not in command:
+            raise PostError(f"{path}: not a python3 -m nunap.post command")
+        arguments = command[command.index("nunap.post") + 1:]
+        try:
+            options = build_parser().parse_args(arguments)
+        except SystemExit:
+            raise PostError(f"{path}: nunap.post does not accept {' '.join(arguments)!r}") from None
+        if options.kind != kind:
+            raise PostError(f"{path}: runs nunap.post {options.kind}, not {kind}")
+        return options
+
+    def transistor_levels(self, bench, point):
+        from .compression import read_levels
+        from .waves import read_wrdata
+
+        options = self.post_options(bench, point, "p1db")
+        try:
+            table = read_wrdata(self.where(bench, point) / options.file, ("time", "v(src)", "v(out)"))
+            levels, _ = read_levels(table, options.freq, options.start, options.hold, options.window, options.levels)
+        except PostError as error:
+            raise PostError(f"{bench} at {point}: {error}") from None
+        return options.freq, [(level.pin_dbm, level.pout_dbm, level.gain_db) for level in levels]
+
+    def curves(self, point):
+        path = self.existing("model", point) / "curves.csv"
+        lines = read_text(path).splitlines()
+        reader = csv.reader(lines)
+        if next(reader, None) != CURVE_HEADER:
+            raise PostError(f"{path}: does not start with the header {','.join(CURVE_HEADER)}")
+
+        # Group the points by source, range and frequency
+        curves = {}
+        for number, cells in enumerate(reader, start=2):
+            if len(cells) != len(CURVE_HEADER):
+                raise PostError(f"{path} line {number}: {len(cells)} cells for {len(CURVE_HEADER)} columns")
+            source, band, *numbers = cells
+            if source not in CURVE_SOURCES or band not in RANGES:
+                raise PostError(f"{path} line {number}: source {source!r} or range {band!r} is unknown")
+            try:
+                freq, pin, pout, gain = (parse_number(cell.strip()) for cell in numbers)
+            except ValueError as error:
+                raise PostError(f"{path} line {number}: {error.args[0]!r} is not a number") from None
+            curves.setdefault((source, band, round(freq, 3)), []).append((pin, pout, gain))
+        return curves
+
+    def curve(self, point, source, band, freq_ghz):
+        path = self.where("model", point) / "curves.csv"
+        found = self.curves(point).get((source, band, round(freq_ghz, 3)))
+        if not found or len(found) < 2:
+            raise PostError(f"{path}: no {source} curve of the {band} range at {freq_ghz:g} GHz")
+        found = sorted(found)
+        if any(later[0] == earlier[0] for earlier, later in zip(found, found[1:])):
+            raise PostError(f"{path}: the {source} curve of the {band} range at {freq_ghz:g} GHz repeats an input power")
+        return found
+
+    def model_cards(self, point):
+        path = self.existing("model", point) / "model.inc"
+        cards = re.findall(r"(?m)^\.model\s+(\S+)\s+(\S+)\s+range\s*=\s*(\d+)", read_text(path))
+        if not cards:
+            raise PostError(f"{path}: holds no .model card with a range parameter")
+        return [(name, module, int(value)) for name, module, value in cards]
+
+
+def model_interface(path):
+    text = read_text(Path(path))
+    module = re.search(r"(?m)^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", text)
+    if not module:
+        raise PostError(f"{path}: no module declaration")
+    ports = [port.strip() for port in module[2].split(",") if port.strip()]
+    parameters = dict(re.findall(r"(?m)^\s*parameter\s+(?:real|integer)\s+(\w+)\s*=\s*([^\s;]+)", text))
+    if "range" not in parameters:
+        raise PostError(f"{path}: module {module[1]} has no parameter range")
+    return module[1], ports, parameters

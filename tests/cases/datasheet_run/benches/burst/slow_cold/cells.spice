@@ -1,0 +1,2 @@
+* The cells of bench burst
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench overdrive
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench p1db_high
+* core, extracted by Magic

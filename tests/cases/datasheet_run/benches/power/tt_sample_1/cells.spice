@@ -1,0 +1,2 @@
+* The cells of bench power
+* core, extracted by Magic

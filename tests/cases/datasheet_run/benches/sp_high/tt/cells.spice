@@ -1,0 +1,2 @@
+* The cells of bench sp_high
+* core, extracted by Magic

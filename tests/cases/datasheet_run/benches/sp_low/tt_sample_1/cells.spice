@@ -1,0 +1,2 @@
+* The cells of bench sp_low
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench two_tone
+* core, extracted by Magic
