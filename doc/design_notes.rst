@@ -95,7 +95,7 @@ The ground node of every subcircuit, the bench package and the drawn core's port
 Unstable with the ground bond wires in place
 --------------------------------------------
 
-With the ground bond wires in place, the high range at tt on the schematic has a Rollett K of -2.8 near 0.35 GHz, where the input reflects 1.0018, and of about 0 from 15 to 20 GHz, and S22 of -2.8 dB at 10.6 GHz. The output current returns to the board through the 0.1 nH of the four ground bond wires, and the chip ground's swing reaches the input as if it were input signal, because the RF source is referenced to the board. The two stages together do not invert, so the loop is regenerative. With the input port referenced to the chip ground instead of the board, K is 37 again, which shows the path. The shared inductance also sets a reverse transmission S12 of -21 dB at 15 GHz and -18 dB at 20 GHz even with the transistors off, while the bond wires and pads keep S11 and S22 near -8 and -5 dB there. K above 1 then needs S21 near 0 dB by 15 to 20 GHz, with 9 dB or more at 10.6 GHz.
+With the ground bond wires in place, the whole run of the ``.ci/run`` on a clean clone of commit 6499754 finds K between -10.9 (fast_hot) and 0.63 in the high range and between -6.6 and 0.93 in the low range on the extracted core, S22 at -3.6 dB at tt and -2.4 dB at fast_cold, and S11 at -4.3 dB at fast_cold. On the schematic the high range at tt has a Rollett K of -2.8 near 0.35 GHz, where the input reflects 1.0018, and of about 0 from 15 to 20 GHz, and S22 of -2.8 dB at 10.6 GHz. The output current returns to the board through the 0.1 nH of the four ground bond wires, and the chip ground's swing reaches the input as if it were input signal, because the RF source is referenced to the board. The two stages together do not invert, so the loop is regenerative. With the input port referenced to the chip ground instead of the board, K is 37 again, which shows the path. The shared inductance also sets a reverse transmission S12 of -21 dB at 15 GHz and -18 dB at 20 GHz even with the transistors off, while the bond wires and pads keep S11 and S22 near -8 and -5 dB there. K above 1 then needs S21 near 0 dB by 15 to 20 GHz, with 9 dB or more at 10.6 GHz.
 
 Three changes within one ground were tried on the schematic with ``bench/sp_high.sp`` and ``bench/sp_low.sp`` at tt and the fast and slow corners. None of them is in the design.
 

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. The status column quotes the whole ``signoff run signoff/nunap.toml`` with the core drawn and extracted (run ``build/run_ext2``) at the five corners, the ``signoff run signoff/core.toml`` of the drawn core, and ``make crossings`` on the extracted core, and says plainly where a run has not been made yet. R13 to R16 come from a second review, of the first transistor cut.
+The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built.
+
+The status column of R1 to R16 quotes the whole ``signoff run signoff/nunap.toml`` on the extracted core (run ``build/run_ext2``), ``signoff run signoff/core.toml`` and ``make crossings``, which were all made while the ground bond wires of the benches had no effect (R17). Where the whole run of the ``.ci/run`` on a clean clone of commit 6499754, with the ground bond wires in place, changes a status, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +102,24 @@ The plan of Nunap was reviewed before the circuits were written, and the finding
    * - R15
      - moderate
      - Nothing states the RF input at which an npn13G2 first passes 1.6 V.
-     - The datasheet will state a maximum RF input from a stepped overdrive run at every corner.
-     - The datasheet's absolute maximum ratings.
-     - Not run. The datasheet is listed in ``signoff/pending``.
+     - ``bench/overdrive.sp`` drives RFIN from -7 to +1 dBm in 1 dB steps at 3.1, 6.5 and 10.6 GHz and scans every npn13G2. The datasheet states its least figure as the absolute maximum RF input.
+     - Own row ``max_input`` (at least -3 dBm at every corner) and the datasheet's absolute maximum ratings.
+     - Passed with the ground bond wires in place. -2.0 dBm at tt and -1.0 dBm at the other four corners, set each time by a stage-two common-base device at 3.1 GHz.
    * - R16
      - moderate
      - The crossings that the specification asks for had not been run.
      - ``make crossings`` runs ``sp_high``, ``sp_low``, ``bias_step``, ``power`` and ``p1db_high`` at slow and cold at 1.89 V, fast and hot at 1.71 V, and with the passives at the opposite corner to the transistors at both temperature ends.
      - ``doc/crossings.rst``, outside CI.
      - Run on the extracted core. Every binding and own row is met. The stretch row ``flatness_high`` misses at 1.43 dB and 1.10 dB with slow devices and fast passives. The first run, on the schematic, found ``iref_headroom`` at 0.27 V, which MN1 of 8 um now mends.
+   * - R17
+     - critical
+     - ngspice takes any node named ``gnd``, inside a subcircuit too, for its global ground, so the four ground bond wires of the bench package were shorted and every run simulated an ideal ground. With the bond wires in place, the output current's return through their 0.1 nH reaches the input as signal, and the two stages together do not invert. On the extracted core K is -6.4 at tt and -10.9 at fast_hot, and S22 is -3.6 dB at tt.
+     - The ground node is ``vss`` everywhere, and a test fails if ``gnd`` comes back. No fix of the instability is in this revision. Three attempts within one ground (less stage-one gain, a different output termination, an interstage roll-off) and several more left K below 1. A split of GND into an input-side and an output-side pin with two bond wires each met every S-parameter row at the five corners on the schematic, but it changes the ports and waits for its own review.
+     - ``k_high``, ``k_low``, ``s11_high``, ``s11_low``, ``s22_high``, ``s22_low`` at every corner, now with the ground bond wires in every bench.
+     - Open. The six rows are missed and listed in ``signoff/pending``, with ``nunap:faults:wrong_r1``, whose row now fails without the fault.
+   * - R18
+     - moderate
+     - With IREF at zero, the stage-two reference node charges from leakage until its loop fires a burst of supply current, near 10 us after turn-off at tt, so the driver is not quiet in power-down.
+     - None in this revision. A pull-down on the reference node while IREF is zero would hold the loop off.
+     - The stretch row ``power_down`` reads the quiet level only. The burst was seen in a 60 us transient of the power bench at tt, made once outside the sign-off.
+     - Open, stated in the datasheet.

@@ -7,7 +7,6 @@ import re
 import string
 import subprocess
 import sys
-import traceback
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ from . import model_fit
 from .compression import compression_point, read_levels
 from .errors import PostError
 from .parsing import parse_number, read_text
+from .post import report
 from .tones import tone, whole_periods
 from .touchstone import read_touchstone
 from .waves import read_wrdata
@@ -306,22 +306,7 @@ def run():
 
 
 def main():
-    try:
-        figures = run()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} comes out as {value}, which is not a finite number")
-    except PostError as failure:
-        print(f"error: {failure}", file=sys.stderr)
-        return 1
-    except Exception:
-        traceback.print_exc()
-        print("error: the model bench crashed, see the trace above", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(run, "the model bench")
 
 
 if __name__ == "__main__":

@@ -236,12 +236,10 @@ RUNS = {
 }
 
 
-def main(argv=None):
-    options = build_parser().parse_args(argv)
+def report(compute, what):
+    """Print the figures that compute returns, or an error and exit status 1 when it fails."""
     try:
-        check_finite(options)
-        path = resolve(options.file) if "file" in vars(options) else None
-        figures = RUNS[options.kind](options, path)
+        figures = compute()
 
         # Refuse a figure that is not a plain number
         for name, value in figures.items():
@@ -252,12 +250,23 @@ def main(argv=None):
         return 1
     except Exception:
         traceback.print_exc()
-        print("error: post-processing crashed, see the trace above", file=sys.stderr)
+        print(f"error: {what} crashed, see the trace above", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
+
+    def compute():
+        check_finite(options)
+        path = resolve(options.file) if "file" in vars(options) else None
+        return RUNS[options.kind](options, path)
+
+    return report(compute, "post-processing")
 
 
 if __name__ == "__main__":

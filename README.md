@@ -37,7 +37,7 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | RFIN | input | 50 ohm, AC coupled | RF input |
 | RFOUT | output | 50 ohm, AC coupled | RF output to the antenna |
 | VCC | supply | 1.71 to 1.89 V | the only supply |
-| GND | ground | 0 V | ground |
+| GND | ground | 0 V | ground, the node `vss` in the netlists, since ngspice takes any node named gnd for its global ground |
 | IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC | reference current, zero to power down |
 | RANGE | input | 0 or VCC, on-chip pull-down | 1 selects the high range, 0 or open the low range |
 
@@ -45,42 +45,45 @@ Every bench feeds VCC through two bond wires and GND through four (0.4 nH and 0.
 
 ## Results
 
-The figures below come from one `signoff run signoff/nunap.toml` (run `build/run_ext2`) with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ended in SIGNOFF OPEN, because only `model_op1db` is open.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 6499754 (its folder `build/signoff/nunap`), with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF OPEN, because the S11, S22 and K rows listed in `signoff/pending` are missed.
+
+Note that every earlier run, including those quoted in the design notes before "Ground bond wires had no effect", simulated an ideal ground. ngspice takes any node named `gnd` for its global ground, inside subcircuits too, so the four ground bond wires of the bench package were shorted. The ground node is now `vss`, and with the bond wires in place the driver is regenerative above the band. That is the open fault of this revision (R17 in `doc/design_review.rst`).
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
-| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 15.98 dB | 15.52 dB at fast_cold |
-| gain_low | at least 5 dB | 13.63 dB | 13.16 dB at fast_cold |
-| s11_high, s11_low | at most -7 dB | -16.22 dB, -16.23 dB | -9.46 dB at fast_cold |
-| s22_high, s22_low | at most -7 dB | -12.00 dB, -12.44 dB | -10.09 dB at fast_cold |
-| op1db_high (6.5 GHz) | at least 0 dBm | 3.80 dBm | 2.96 dBm at fast_cold |
-| k_high, k_low (0.1 to 30 GHz) | above 1.001 | 24.96, 32.49 | 13.44 at fast_cold |
-| delta_high, delta_low | below 0.999 | 0.978, 0.979 | 0.984 at fast_hot |
-| pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.37 mW | tt only |
+| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 16.30 dB | 15.87 dB at slow_hot |
+| gain_low | at least 5 dB | 14.30 dB | 13.74 dB at fast_hot |
+| s11_high | at most -7 dB | -7.66 dB | -4.29 dB at fast_cold, missed |
+| s11_low | at most -7 dB | -10.22 dB | -6.06 dB at fast_cold, missed |
+| s22_high | at most -7 dB | -3.56 dB, missed | -2.42 dB at fast_cold, missed |
+| s22_low | at most -7 dB | -5.63 dB, missed | -4.07 dB at fast_cold, missed |
+| k_high (0.1 to 30 GHz) | above 1.001 | -6.42, missed | -10.85 at fast_hot, missed |
+| k_low | above 1.001 | -3.43, missed | -6.55 at fast_hot, missed |
+| delta_high, delta_low | below 0.999 | 0.981, 0.980 | 0.986 at fast_hot |
+| op1db_high (6.5 GHz) | at least 0 dBm | 3.48 dBm | 2.72 dBm at fast_cold |
+| pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.36 mW | tt only |
 | vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.21 V | 1.40 V at fast_cold |
-| burst_gain_tt, burst_gain | at least 9 dB | 17.28 dB | 16.90 dB at slow_cold |
-| bias_overshoot | at most 10 % | 2.98 % | 7.31 % at fast_cold |
-| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 2.71 dBm |
-| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 15.62 dB, 13.18 dB |
-| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.40 mW, 26.02 mW |
-| model_op1db | at most 1 dB | not built | |
-| flatness_high (stretch) | at most 1 dB | 0.76 dB | 1.15 dB at fast_cold, not met |
-| oip3_high (stretch, tt) | at least 10 dBm | 13.74 dBm | tt only |
+| burst_gain_tt, burst_gain | at least 9 dB | 18.22 dB | 17.74 dB at fast_cold |
+| bias_overshoot | at most 10 % | 2.99 % | 7.32 % at fast_cold |
+| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 2.40 dBm |
+| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 16.15 dB, 14.05 dB |
+| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.39 mW, 26.01 mW |
+| model_op1db | at most 1 dB | 0.10 dB | 0.41 dB at slow_hot |
+| flatness_high (stretch) | at most 1 dB | 1.21 dB, missed | 1.28 dB at fast_hot, missed |
+| oip3_high (stretch, tt) | at least 10 dBm | 13.06 dBm | tt only |
 
-The project adds its own rows for the design review: `range_ratio` from 0.4 to 0.6 (0.502 at tt, 0.500 to 0.518 over corners, 0.462 to 0.518 over samples), `iref_headroom` of at least 0.3 V (0.68 V at tt, 0.49 V at slow_cold), `reference_headroom`, the stage-two reference collector below VCC, of at least 0.3 V (0.73 V at tt, 0.54 V at slow_cold), and `p1db_settle` of at most 0.05 dB (0.0014 dB at worst). At tt the stages draw 3.9 mA and 15.9 mA, against the planned 4 and 16 mA.
-
-Note that signoff's own table and `values.csv` from this run say "schematic" for every figure, although the run's note and the figures show that the core was simulated from its extracted netlist (sp_high at tt gives 15.9847 dB here and in the core's configuration, whose table says "layout"). The figures above are therefore marked as extracted by this page, not by signoff's table.
+The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.502 at tt, 0.500 to 0.518 over corners, 0.462 to 0.518 over samples), `iref_headroom` of at least 0.3 V (0.68 V at tt, 0.48 V at slow_cold), `reference_headroom` of at least 0.3 V (0.73 V at tt, 0.54 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0014 dB at worst), and `max_input`, the largest RF input at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-2.0 dBm at tt, -1.0 dBm at the other corners). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.14 dB at tt, 0.27 dB at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (3.62 dBm at tt, 2.50 dBm at fast_cold). Stretch rows: `op1db_low` of at least -6 dBm (0.33 dBm at tt, -0.98 dBm at slow_cold) and `power_down` of at most 10 uW (1.90 uW at tt, 2.99 uW at slow_hot).
 
 ![S-parameters at tt](doc/plots/sparameters.png)
 ![Compression at tt](doc/plots/compression.png)
 
-The two plots are written by `python3 -m nunap.plots build/run_ext2/spec` from the same run, at tt on the extracted core.
+The two plots are written by `python3 -m nunap.plots build/signoff/nunap/spec` from the same run, copied from the clean clone, at tt on the extracted core. The datasheet, `doc/datasheet.rst`, gives every figure of both ranges with its least, typical and greatest value.
 
 ## Layout
 
 `make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 258.3 by 257.2 um (66,424 um2, with 1.93 pF of extracted wiring), larger than the planned 250 by 200 um, because the bias generator carries 17.5 pF of Miller, filter and decoupling capacitance.
 
-`signoff run signoff/core.toml` (run `build/run_core2`) ends in SIGNOFF PASS: zero DRC errors, an LVS match, and `core_gain_high` of 15.98 dB at tt, 15.54 dB at slow_cold and 15.85 dB at fast_hot on the extracted core. Its planted fault, a via dropped from R1 in the layout script, is caught by LVS.
+`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS: zero DRC errors, an LVS match, and `core_gain_high` of 16.30 dB at tt, 16.27 dB at slow_cold and 15.95 dB at fast_hot on the extracted core, with the ground bond wires in place. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -95,11 +98,11 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, pytest, then the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen and KLayout, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit e9444f9 took 858 s on an 8-core machine and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose only open row is `model_op1db`.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit 6499754 took 1982 s on an 8-core machine, above the 30 minutes that CI aims at, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose open items are the rows and the fault listed in `signoff/pending`. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of that time.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run took 13.5 minutes with three ngspice runs at a time, on the extracted core. Every binding and own row was met there, and only the stretch row `flatness_high` missed, at 1.43 dB and 1.10 dB with slow devices and fast passives.
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run took 13.5 minutes with three ngspice runs at a time, on the extracted core, while the ground bond wires had no effect. Every binding and own row was met there, and only the stretch row `flatness_high` missed, at 1.43 dB and 1.10 dB with slow devices and fast passives.
 
 You can run one bench at one corner while you work:
 
@@ -111,15 +114,31 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sp_high`, `sp_low` | `.sp` from 0.1 to 30 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp` | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db |
+| `sp_high`, `sp_low` | `.sp` from 0.1 to 30 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp` | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps |
 | `p1db_high` | eight drive levels at 6.5 GHz from -28 to -7 dBm, 30 ns each, last 20 periods read | op1db_dbm, vce_peak_v, settle_db |
-| `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v |
+| `p1db_low` | the same drive with RANGE low | op1db_dbm, vce_peak_v, settle_db |
+| `overdrive` | nine drive levels from -7 to +1 dBm at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
+| `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
+| `power_down` | IREF off at 50 ns, quiet level read 400 to 500 ns later | pdc_off_uw |
 | `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db |
-| `bias_step` | IREF on, RANGE low and high, IREF to 150 uA and back | overshoot_pct, range_ratio |
+| `bias_step` | IREF on, RANGE low and high, IREF to 150 uA and back | overshoot_pct, range_ratio, settle_iref_ns, settle_range_ns |
 | `two_tone` | 6.45 and 6.55 GHz at -28 dBm each, 30 ns settling, 20 ns read | oip3_dbm |
+| `model` | command bench `python3 -m nunap.model_bench`: fits and drives the Verilog-A model against the transistors | op1db_error_db, op1db_dbm, s21_error_db, s11_error_db, s22_error_db |
 
 The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` on inputs with known answers, among them a tanh limiter for P1dB, an attenuator pad for K and abs(delta), unequal bands for the worst-point picker and a truncated Touchstone file.
 
+## Model
+
+`model/nunap.va` is a behavioural model of the packaged driver for OpenVAF, with the ports `rfin`, `rfout`, `vcc` and `gnd` and a `range` parameter. An input band-pass network, a transconductance with a resonant pole pair, a real pole and a zero built from internal nodes with `ddt`, a tanh limiter on the collector current, the output network and an inductance that returns the chip ground to `gnd` carry the gain, the match and the AM-AM compression. It uses no `cross`, `timer`, `transition`, `idtmod` or `absdelay`.
+
+The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors with the same ten levels at 6.5 GHz. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
+
+The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at slow_cold, so the row `model_output_p1db` catches it.
+
+## Datasheet and views
+
+`make datasheet` runs the whole `signoff run signoff/nunap.toml` and writes `doc/datasheet.rst` and its plots `doc/plots/datasheet_*.png` from that one run with `python3 -m nunap.datasheet`, which fills `doc/datasheet.template.rst`. `make datasheet RUN=folder` writes them from an existing run folder. `make views` writes a Touchstone file for each range at each corner into `build/views/`, with comment lines that name the corner, the netlist and any row that the corner misses.
+
 ## Open items
 
-`signoff/pending` lists what is not done: the Verilog-A model with its bench and its row `model_op1db`, the model fault and the datasheet. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the crossings are in `doc/crossings.rst`.
+`signoff/pending` lists what is not met: S11, S22 and Rollett K of both ranges with the ground bond wires in place (R17), and the R1 fault, whose row fails without it. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the crossings are in `doc/crossings.rst`. The crossings were run while the ground bond wires had no effect and have not been run again since.
