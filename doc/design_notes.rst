@@ -129,4 +129,4 @@ In a 60 us transient of the power bench at tt, run once outside the sign-off, th
 Planted reference slip and class AB
 -----------------------------------
 
-The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. The slip therefore fails the model's own P1dB row only at the slow corners, where the model reads below 0 dBm, and not at every corner.
+The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. With the ground bond wires in place, the fault run of the ``.ci/run`` on a clean clone of commit 6499754 read the model's P1dB under the slip at -0.26 dBm at tt, -2.08 dBm at slow_cold and -0.64 dBm at slow_hot, but at 0.89 and 2.45 dBm at the fast corners. The row ``model_output_p1db`` therefore catches the slip at three corners and not at every corner.

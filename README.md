@@ -133,7 +133,7 @@ The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` 
 
 The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors with the same ten levels at 6.5 GHz. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
 
-The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at slow_cold, so the row `model_output_p1db` catches it.
+The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at tt and at both slow corners (-2.08 dBm at slow_cold), so the row `model_output_p1db` catches it. At the fast corners it stays above 0 dBm, because stage two runs in class AB at the reduced current.
 
 ## Datasheet and views
 
