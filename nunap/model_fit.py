@@ -106,16 +106,6 @@ def transfer(gm, shape, freq):
     return gm * (1 + s / (2 * np.pi * f_zero)) / pair / (1 + s / (2 * np.pi * f_pole))
 
 
-def two_port(params, range_name, freq):
-    """S11, S21 and S22 of the model, whose sink current gm V(base) leaves the collector node."""
-    s11, base_voltage = input_network([params[name] for name in INPUT], freq)
-    collector = [params[f"{name}_{range_name}"] for name in COLLECTOR]
-    s22, port_voltage = output_network([params[name] for name in OUTPUT], collector, freq)
-    shape = [params[f"{name}_{range_name}"] for name in TRANSFER]
-    s21 = -transfer(params[f"gm_{range_name}"], shape, freq) * base_voltage * port_voltage
-    return Sparameters(freq, s11, s21, np.zeros_like(s21), s22)
-
-
 # Whole model, node by node
 
 NODES = ("rfin", "in_pad", "in_base", "in_choke", "chip", "out_col", "out_choke", "out_term", "out_pad", "rfout")
