@@ -130,3 +130,13 @@ Planted reference slip and class AB
 -----------------------------------
 
 The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. With the ground bond wires in place, the fault run of the ``.ci/run`` on a clean clone of commit 6499754 read the model's P1dB under the slip at -0.26 dBm at tt, -2.08 dBm at slow_cold and -0.64 dBm at slow_hot, but at 0.89 and 2.45 dBm at the fast corners. The row ``model_output_p1db`` therefore catches the slip at three corners and not at every corner.
+
+Overdrive transient stopped at 10.6 GHz
+---------------------------------------
+
+The first ``overdrive`` deck stepped at 4 ps and drove the three carriers side by side in one transient. slow_cold then took 22 minutes, and at fast_hot and slow_hot the 10.6 GHz drive stopped on a time step too small at +2 and +1 dBm, in Q2b and Q1a. Each carrier now runs in a transient of its own, with the levels ending at +1 dBm and the step held to 2 ps, which agrees with a 1 ps run within 5 mV of peak Vce. All runs were on the extracted core.
+
+Model fit ran out of evaluations at fast_hot
+--------------------------------------------
+
+In run ``build/run_gnd1`` the model bench failed at fast_hot, because the input network fit, which only gives the joint fit its starting point, stopped at its evaluation limit. The starting fits may now stop there, and only the joint fit must converge. The bench then passed at fast_hot with a P1dB difference of 0.05 dB in the ``.ci/run`` of commit 6499754.
