@@ -140,3 +140,8 @@ Model fit ran out of evaluations at fast_hot
 --------------------------------------------
 
 In run ``build/run_gnd1`` the model bench failed at fast_hot, because the input network fit, which only gives the joint fit its starting point, stopped at its evaluation limit. The starting fits may now stop there, and only the joint fit must converge. The bench then passed at fast_hot with a P1dB difference of 0.05 dB in the ``.ci/run`` of commit 6499754.
+
+Fault builds raced in the temporary folder
+------------------------------------------
+
+The project's CI failed on commit 0a6cf5b because the build of the planted reference slip stopped at the Makefile line that runs ``layout/npn.py``, while the same build had passed on this machine. The sign-off builds both planted faults at once, each in its own copy, and the kit's PCell library writes its preprocessed modules under fixed names in the shared temporary folder and deletes them after import. When two drawings start together, one deletes a file that the other still reads. The script now gives the library a temporary folder of its own. ``tests/test_layout.py`` starts eight drawings at once and needs each to write both cells. Against the old script it failed in five tries out of five, and with four drawings at once in one try out of five.

@@ -1,13 +1,25 @@
 # npn13G2 cells for the core
 import os
+import shutil
 import sys
+import tempfile
 
 import pya
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path.append(kit)
 sys.path.append(os.path.join(kit, "pycell4klayout-api", "source", "python"))
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary folder and deletes them after import, so two drawings at once race.
+# Give it a folder of its own.
+private = tempfile.mkdtemp(prefix="npn-")
+tempfile.tempdir = private
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(private, ignore_errors=True)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 library = pya.Library.library_by_name("SG13_dev")
