@@ -98,7 +98,7 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, pytest, then the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit 6499754 took 1982 s on an 8-core machine, above the 30 minutes that CI aims at, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose open items are the rows and the fault listed in `signoff/pending`. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of that time.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit 167e10d took 1645 s on an 8-core machine, under the 30 minutes that CI aims at but with little to spare, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose open items are the rows and the fault listed in `signoff/pending`. Its figures equal those of the run of commit 6499754 that the datasheet quotes. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of that time.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
