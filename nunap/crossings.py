@@ -4,11 +4,11 @@ import argparse
 import csv
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .parsing import parse_number
+from .errors import PostError
+from .parsing import parse_number, read_config
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/crossings")
@@ -159,21 +159,12 @@ def read_run(folder, crossing, bench):
     return run
 
 
-def read_corners(config, seen=()):
-    path = ROOT / config
-    if config in seen:
-        raise RunError(f"{config} includes itself")
+def read_corners(config):
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"cannot read {config}: {error}") from None
-    corners = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        corners.update(read_corners(name, (*seen, config)))
-    for corner in data.get("corner", []):
-        corners[corner["name"]] = corner
-    return corners
+        tables = read_config(ROOT / config)
+    except PostError as error:
+        raise RunError(str(error)) from None
+    return {corner["name"]: corner for corner in tables.get("corner", [])}
 
 
 def describe(crossing):

@@ -4,12 +4,11 @@ import csv
 import json
 import re
 import shlex
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import PostError
-from .parsing import is_number, parse_number, read_text
+from .parsing import is_number, parse_number, read_config, read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGS = ("run.log", "command.log", "post.log")
@@ -57,34 +56,11 @@ class Row:
         return "no limit"
 
 
-def read_toml(path, seen=()):
-    path = Path(path)
-    if path in seen:
-        raise PostError(f"{path} includes itself")
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PostError(f"{path}: {error}") from None
-
-    # Merge the included files first
-    merged = {"corner": [], "spec": []}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        inner = read_toml(ROOT / name, (*seen, path))
-        for key in merged:
-            merged[key] += inner[key]
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
-
-
 class Plan:
     def __init__(self, config, corners=None, samples=None):
-        data = read_toml(config)
+        data = read_config(config)
         self.config = Path(config)
-        every = [Corner(**{key: value for key, value in corner.items() if key in Corner.__dataclass_fields__}) for corner in data["corner"]]
+        every = [Corner(**{key: value for key, value in corner.items() if key in Corner.__dataclass_fields__}) for corner in data.get("corner", [])]
         names = [corner.name for corner in every]
         if corners is None:
             chosen = names
@@ -98,7 +74,7 @@ class Plan:
         self.corners = [corner for corner in every if corner.name in chosen]
         self.samples = samples
         self.rows = []
-        for row in data["spec"]:
+        for row in data.get("spec", []):
             self.rows.append(Row(
                 row["name"], row["figure"], row.get("min"), row.get("max"),
                 tuple(row["corners"]) if "corners" in row else None, int(row.get("samples", 0)), bool(row.get("stretch", False)),

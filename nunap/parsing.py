@@ -1,9 +1,12 @@
-"""Strict number parsing"""
+"""Strict parsing of numbers, text and configurations"""
 
 import re
+import tomllib
+from pathlib import Path
 
 from .errors import PostError
 
+ROOT = Path(__file__).resolve().parents[1]
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 # Characters that ngspice never writes in a number, such as those of nan, inf or 1_0
 FOREIGN = re.compile(r"[^0-9eE+\-.\s]")
@@ -38,3 +41,25 @@ def is_number(token):
 
 def foreign(line):
     return FOREIGN.search(line) is not None
+
+
+def read_config(path, seen=()):
+    """A sign-off configuration with the files it includes, the tables of each name joined in order."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise PostError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise PostError(f"{path}: not valid TOML ({error})") from None
+
+    # Join the included files' tables first, their paths taken from the project root
+    tables = {}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, found in read_config(ROOT / name, (*seen, path)).items():
+            tables.setdefault(key, []).extend(found)
+    for key, value in data.items():
+        if isinstance(value, list) and all(isinstance(item, dict) for item in value):
+            tables.setdefault(key, []).extend(value)
+    return tables

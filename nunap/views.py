@@ -5,12 +5,11 @@ import shlex
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .errors import PostError
-from .parsing import read_text
+from .parsing import read_config, read_text
 from .touchstone import read_touchstone
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,15 +20,8 @@ RANGES = ("high", "low")
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance"}
 
 
-def read_toml(path):
-    try:
-        return tomllib.loads(read_text(Path(path)))
-    except tomllib.TOMLDecodeError as error:
-        raise PostError(f"{path}: not valid TOML ({error})") from None
-
-
 def read_corners(path):
-    corners = read_toml(path).get("corner", [])
+    corners = read_config(path).get("corner", [])
     if not corners:
         raise PostError(f"{path}: no [[corner]] tables")
     for corner in corners:
@@ -40,7 +32,7 @@ def read_corners(path):
 
 
 def read_core(path):
-    core = next((cell for cell in read_toml(path).get("cell", []) if cell.get("name") == "core"), None)
+    core = next((cell for cell in read_config(path).get("cell", []) if cell.get("name") == "core"), None)
     if core is None or "layout" not in core:
         raise PostError(f"{path}: the core has no layout, so no view of the extracted core can be written")
     return core
