@@ -43,18 +43,22 @@ def in_band(freq, band):
     return (freq >= low * (1 - TOLERANCE)) & (freq <= high * (1 + TOLERANCE))
 
 
-def worst(freq, values, band, pick=min):
+def band_points(freq, values, band, name, kind=float):
+    """The points of a sweep that lie in a band it covers."""
     freq = np.asarray(freq, float)
-    values = np.asarray(values, float)
+    values = np.asarray(values, kind)
     if freq.ndim != 1 or freq.shape != values.shape:
-        raise PostError("frequencies and values differ in shape")
+        raise PostError(f"frequencies and {name} differ in shape")
     check_covered(freq, band)
-
     mask = in_band(freq, band)
-    if not mask.any():
+    return freq[mask], values[mask]
+
+
+def worst(freq, values, band, pick=min):
+    where, chosen = band_points(freq, values, band, "values")
+    if not where.size:
         low, high = band_edges(band)
         raise PostError(f"no data point between {ghz(low)} and {ghz(high)}")
-    chosen, where = values[mask], freq[mask]
     if np.isnan(chosen).any():
         raise PostError("a value in the band is not a number")
 
@@ -86,16 +90,10 @@ def rollett_k(s):
 
 
 def group_delay(freq, s21, band=BAND):
-    freq = np.asarray(freq, float)
-    s21 = np.asarray(s21, complex)
-    if freq.ndim != 1 or freq.shape != s21.shape:
-        raise PostError("frequencies and S21 differ in shape")
-    check_covered(freq, band)
-
     # Take the band in rising frequency
-    mask = in_band(freq, band)
-    order = np.argsort(freq[mask])
-    f, h = freq[mask][order], s21[mask][order]
+    where, values = band_points(freq, s21, band, "S21", complex)
+    order = np.argsort(where)
+    f, h = where[order], values[order]
     if f.size < 2:
         raise PostError("fewer than two points in the band, group delay needs two")
     if np.any(np.diff(f) <= 0):
