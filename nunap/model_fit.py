@@ -205,6 +205,12 @@ def complex_residual(error, weight):
     return np.concatenate([error.real * weight, error.imag * weight])
 
 
+def s21_scale(data):
+    """S21's size, floored so that the stop band does not dominate a relative error."""
+    size = np.abs(data.s21)
+    return np.maximum(size, 0.1 * np.max(size))
+
+
 def log_bounds(start):
     """Bounds of a factor of a thousand either side of each starting value, in log space."""
     start = np.asarray(start, float)
@@ -283,9 +289,8 @@ def fit_transfer(params, range_name, data):
     _, port_voltage = output_network([params[name] for name in OUTPUT], collector, data.freq)
     path = -base_voltage * port_voltage
 
-    # Relative error, floored so that the stop band does not dominate, and weighted to the band
-    scale = np.maximum(np.abs(data.s21), 0.1 * np.max(np.abs(data.s21)))
-    weight = weights(data.freq, 10.0) / scale
+    # Relative error, weighted to the band
+    weight = weights(data.freq, 10.0) / s21_scale(data)
 
     # Start gm from the band's median, with the sign of S21 over the path
     inside = (data.freq >= BAND[0]) & (data.freq <= BAND[1])
@@ -330,16 +335,22 @@ def fit_joint(params, ranges, step=JOINT_STEP):
         found.update(zip(signed, x[len(names):]))
         return found
 
+    # Weigh reflections by band, and transmissions relative to S21
+    weighting = {}
+    for name, data in ranges.items():
+        scale = s21_scale(data)
+        weighting[name] = (weights(data.freq), weights(data.freq, 10.0) / scale, weights(data.freq) / scale)
+
     def residual(x):
         trial = unpack(x)
         parts = []
         for name, data in ranges.items():
             model = sparameters(trial, name, data.freq)
-            scale = np.maximum(np.abs(data.s21), 0.1 * np.max(np.abs(data.s21)))
-            parts.append(complex_residual(model.s11 - data.s11, weights(data.freq)))
-            parts.append(complex_residual(model.s22 - data.s22, weights(data.freq)))
-            parts.append(complex_residual(model.s21 - data.s21, weights(data.freq, 10.0) / scale))
-            parts.append(complex_residual(model.s12 - data.s12, weights(data.freq) / scale))
+            reflected, forward, reverse = weighting[name]
+            parts.append(complex_residual(model.s11 - data.s11, reflected))
+            parts.append(complex_residual(model.s22 - data.s22, reflected))
+            parts.append(complex_residual(model.s21 - data.s21, forward))
+            parts.append(complex_residual(model.s12 - data.s12, reverse))
         return np.concatenate(parts)
 
     low, high = log_bounds(start[:len(names)])
