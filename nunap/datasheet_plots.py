@@ -20,6 +20,13 @@ COMPRESSION_GHZ = 6.5
 AMAM_COMPRESSION_DB = 6.0
 
 
+def label_axis(axis, title, xlabel):
+    axis.set_title(title, fontsize=8)
+    axis.set_xlabel(xlabel)
+    axis.grid(True, lw=0.3)
+    axis.tick_params(labelsize=7)
+
+
 def sparameters(run, band):
     bench = f"sp_{band}"
     corners = run.plan.bench_corners(bench)
@@ -38,10 +45,7 @@ def sparameters(run, band):
     for axis, name in zip(axes, ("S21", "S11", "S22")):
         axis.axvspan(3.1, 10.6, color="0.92")
         axis.set_xlim(0, PLOT_GHZ)
-        axis.set_xlabel("GHz")
-        axis.set_title(f"{name}, dB", fontsize=8)
-        axis.grid(True, lw=0.3)
-        axis.tick_params(labelsize=7)
+        label_axis(axis, f"{name}, dB", "GHz")
     axes[0].legend(fontsize=6)
     figure.tight_layout()
     source = " and ".join(dict.fromkeys(run.netlist(bench, corner) for corner in corners))
@@ -71,10 +75,7 @@ def compression(run):
         measured = points[band]
         axis.plot([point[0] for point in measured], [point[1] for point in measured], "o", color="C0", ms=4, label="output power, transistors")
         axis.plot([point[0] for point in measured], [point[2] for point in measured], "s", color="C1", ms=4, label="gain, transistors")
-        axis.set_title(f"{band.capitalize()} range at {COMPRESSION_GHZ:g} GHz, tt", fontsize=8)
-        axis.set_xlabel("available input power, dBm")
-        axis.grid(True, lw=0.3)
-        axis.tick_params(labelsize=7)
+        label_axis(axis, f"{band.capitalize()} range at {COMPRESSION_GHZ:g} GHz, tt", "available input power, dBm")
     axes[0].set_ylabel("dBm, dB")
     axes[0].legend(fontsize=6)
     figure.tight_layout()
@@ -98,10 +99,7 @@ def amam(run):
                     f"not {AMAM_COMPRESSION_DB:g} dB"
                 )
             axis.plot([point[0] for point in model], [point[2] for point in model], color=f"C{index}", lw=1, label=f"{carrier:g} GHz")
-        axis.set_title(f"{band.capitalize()} range, Verilog-A model, tt", fontsize=8)
-        axis.set_xlabel("available input power, dBm")
-        axis.grid(True, lw=0.3)
-        axis.tick_params(labelsize=7)
+        label_axis(axis, f"{band.capitalize()} range, Verilog-A model, tt", "available input power, dBm")
     axes[0].set_ylabel("gain, dB")
     axes[0].legend(fontsize=6)
     figure.tight_layout()
