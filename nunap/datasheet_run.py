@@ -123,6 +123,7 @@ class Run:
         self.errors = []
         self.logs = {}
         self.netlists = {}
+        self.model_curves = {}
 
     def where(self, bench, point):
         return self.folder / "spec" / bench / point
@@ -236,6 +237,11 @@ class Run:
         return options.freq, [(level.pin_dbm, level.pout_dbm, level.gain_db) for level in levels]
 
     def curves(self, point):
+        if point not in self.model_curves:
+            self.model_curves[point] = self.read_curves(point)
+        return self.model_curves[point]
+
+    def read_curves(self, point):
         path = self.existing("model", point) / "curves.csv"
         lines = read_text(path).splitlines()
         reader = csv.reader(lines)
