@@ -13,6 +13,7 @@ import numpy as np
 
 from . import model_fit
 from .compression import compression_point, read_levels
+from .datasheet_run import CURVE_HEADER
 from .errors import PostError
 from .parsing import parse_number, read_text
 from .post import report
@@ -24,7 +25,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
 SOURCE = ROOT / "model" / "nunap.va"
 CARRIER = 6.5e9
-BAND_EDGES = (3.1e9, 10.6e9)
 CURVE_CARRIERS = (3.1e9, 6.5e9, 10.6e9)
 RAMP = 0.2e-9
 
@@ -179,7 +179,8 @@ def stepped_levels(path, levels, start, hold, window, freq):
 # Figures
 
 def worst_errors(model, transistors):
-    inside = (transistors.freq >= BAND_EDGES[0]) & (transistors.freq <= BAND_EDGES[1])
+    low, high = model_fit.BAND
+    inside = (transistors.freq >= low) & (transistors.freq <= high)
     if model.freq.shape != transistors.freq.shape or not np.allclose(model.freq, transistors.freq):
         raise PostError("the model and the transistors were swept on different frequency grids")
     s21 = np.abs(20 * np.log10(np.abs(model.s21[inside]) / np.abs(transistors.s21[inside])))
@@ -198,7 +199,7 @@ def check_passive(data, name):
 def write_curves(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["source", "range", "freq_ghz", "pin_dbm", "pout_dbm", "gain_db"])
+        writer.writerow(CURVE_HEADER)
         for source, range_name, freq, level in rows:
             writer.writerow([source, range_name, f"{freq / 1e9:g}", f"{level.pin_dbm:.4f}",
                              f"{level.pout_dbm:.4f}", f"{level.gain_db:.4f}"])
@@ -221,7 +222,7 @@ def run():
     log("fitting the input and output networks and the transconductance")
     params = model_fit.fit_small_signal(transistors)
 
-    # Simulate stage two as a block for the compression parameter
+    # Simulate the amplifier stages as a block for the compression parameter
     for name in model_fit.RANGES:
         log(f"simulating the amplifier stages as a block at the {name}-range bias")
         load = block_compression(bench, name, bias[name])
