@@ -3,7 +3,7 @@ Design review
 
 The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built.
 
-The status column of R1 to R16 quotes the whole ``signoff run signoff/nunap.toml`` on the extracted core (run ``build/run_ext2``), ``signoff run signoff/core.toml`` and ``make crossings``, which were all made while the ground bond wires of the benches had no effect (R17). Where the whole run of the ``.ci/run`` on a clean clone of commit 6499754, with the ground bond wires in place, changes a status, the row says so.
+The status column of R1 to R15 quotes the whole ``signoff run signoff/nunap.toml`` on the extracted core (run ``build/run_ext2``) and ``signoff run signoff/core.toml``, which were made while the ground bond wires of the benches had no effect (R17). R16 quotes ``make crossings`` on commit 449619d, with the ground bond wires in place. Where the whole run of the ``.ci/run`` on a clean clone of commit 6499754, with the ground bond wires in place, changes a status, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The status column of R1 to R16 quotes the whole ``signoff run signoff/nunap.toml
      - The crossings that the specification asks for had not been run.
      - ``make crossings`` runs ``sp_high``, ``sp_low``, ``bias_step``, ``power`` and ``p1db_high`` at slow and cold at 1.89 V, fast and hot at 1.71 V, and with the passives at the opposite corner to the transistors at both temperature ends.
      - ``doc/crossings.rst``, outside CI.
-     - Run on the extracted core. Every binding and own row is met. The stretch row ``flatness_high`` misses at 1.43 dB and 1.10 dB with slow devices and fast passives. The first run, on the schematic, found ``iref_headroom`` at 0.27 V, which MN1 of 8 um now mends.
+     - Run on the extracted core with the ground bond wires in place. Every row of ``bias_step``, ``power`` and ``p1db_high`` is met. S11, S22 and K miss at the crossings as they do at the five corners (R17), and the stretch row ``flatness_high`` misses at four crossings, at 1.01 to 2.23 dB. The first run, on the schematic, found ``iref_headroom`` at 0.27 V, which MN1 of 8 um now mends.
    * - R17
      - critical
      - ngspice takes any node named ``gnd``, inside a subcircuit too, for its global ground, so the four ground bond wires of the bench package were shorted and every run simulated an ideal ground. With the bond wires in place, the output current's return through their 0.1 nH reaches the input as signal, and the two stages together do not invert. On the extracted core K is -6.4 at tt and -10.9 at fast_hot, and S22 is -3.6 dB at tt.

@@ -102,7 +102,7 @@ You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a P
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run took 13.5 minutes with three ngspice runs at a time, on the extracted core, while the ground bond wires had no effect. Every binding and own row was met there, and only the stretch row `flatness_high` missed, at 1.43 dB and 1.10 dB with slow devices and fast passives.
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 449619d, took 13 minutes with three ngspice runs at a time, on the extracted core with the ground bond wires in place. Of 120 figures, 90 met their row. The 30 misses are S11, S22 and Rollett K of both ranges, which the five corners miss too (R17), and the stretch row `flatness_high` at four crossings (1.01 to 2.23 dB). Every row of `bias_step`, `power` and `p1db_high` was met.
 
 You can run one bench at one corner while you work:
 
@@ -141,4 +141,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` lists what is not met: S11, S22 and Rollett K of both ranges with the ground bond wires in place (R17), and the R1 fault, whose row fails without it. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the crossings are in `doc/crossings.rst`. The crossings were run while the ground bond wires had no effect and have not been run again since.
+`signoff/pending` lists what is not met: S11, S22 and Rollett K of both ranges with the ground bond wires in place (R17), and the R1 fault, whose row fails without it. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the crossings are in `doc/crossings.rst`. The crossings were last run on commit 449619d, with the ground bond wires in place.
