@@ -4,7 +4,7 @@ BENCHES := sp_high sp_low p1db_high p1db_low power power_down burst bias_step tw
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest signoff crossings datasheet views layout layout-plot clean
+.PHONY: typical test pytest signoff crossings paddle datasheet views layout layout-plot clean
 
 # every bench at the typical corner, one ngspice thread each
 typical: $(VENV)/ready layout
@@ -57,6 +57,16 @@ crossings: $(VENV)/ready
 	@echo "running the crossings into build/crossings"
 	@python3 -m nunap.crossings --runs | xargs -P 3 -L 1 sh -c 'config=$$0 bench=$$1 corner=$$2 out=$$3 log=$$4; shift 4; mkdir -p "$$(dirname "$$log")"; signoff sim "$$config" "$$bench" --corner "$$corner" "$$@" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
 	@python3 -m nunap.crossings
+
+# the S-parameter benches over the shared paddle path at the five corners outside CI, three ngspice runs of one thread at a time
+# with SCHEMATIC=1 the core is simulated from its schematic in place of the drawn layout
+paddle: $(VENV)/ready $(if $(filter 1,$(SCHEMATIC)),,layout)
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@rm -rf build/paddle
+	@mkdir -p build/paddle
+	@echo "running the paddle sweep into build/paddle/sweep, log in build/paddle/sweep.log"
+	@signoff sim signoff/nunap.toml sp_high sp_low --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at paddle_inductance=0,2p,5p,10p,20p --samples 0 -j 3 --out build/paddle/sweep $(if $(filter 1,$(SCHEMATIC)),--schematic) > build/paddle/sweep.log 2>&1; echo "signoff exit $$?, which counts missed rows too"
+	@python3 -m nunap.paddle
 
 # the datasheet from a whole run of the driver, or from the run folder RUN without simulating
 datasheet: $(VENV)/ready $(if $(RUN),,layout)

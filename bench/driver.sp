@@ -3,6 +3,7 @@
 .include ../ip/choke.sp
 .include ../ip/bias.sp
 .include ../ip/stage1.sp
+.include ../ip/interstage.sp
 .include ../ip/stage2.sp
 .include ../ip/core.sp
 .include ../ip/output_network.sp

@@ -14,8 +14,8 @@ Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 Xdut rfin rfout vcc vss iref range nunap
 
-* sweep in 50 MHz steps, so that both band edges are points
-.sp lin 599 0.1g 30g
+* sweep to 50 GHz in 50 MHz steps, so that both band edges are points
+.sp lin 999 0.1g 50g
 
 .control
 set num_threads=1

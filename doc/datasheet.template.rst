@@ -16,9 +16,9 @@ The microcontroller drives Nunap for each ranging burst in four steps.
 #. Turn IREF on, with 200 uA into the pin.
 #. Wait for the bias to settle. Both stage currents are within 1 % of their final values {{greatest bias_step.settle_iref_ns}} ns after IREF turns on at the slowest corner ({{greatest_corner bias_step.settle_iref_ns}}).
 #. Send the burst through RFIN.
-#. Set IREF to zero after the burst. Between 400 and 500 ns later the driver draws at most {{greatest power_down.pdc_off_uw}} uW from VCC over the corners.
+#. Set IREF to zero after the burst. From 1 us after IREF reaches zero, the driver draws at most {{greatest power_down.pdc_off_uw}} uW from VCC on average and at most {{greatest power_down.pdc_off_peak_uw}} uW at any instant over the corners.
 
-Note that the driver does not stay quiet with IREF at zero. The stage-two reference node charges from leakage until its loop fires a short burst of supply current, the first near 10 us after turn-off at tt, which lifts the long-run mean above the figure in step 4. This was seen once, in a 60 us transient of the power bench at tt outside the sign-off, and is open in the design notes.
+A hold-off in the bias generator keeps the stage-two loop off while IREF is zero, so the driver stays quiet for as long as IREF stays at zero. The power-down figures cover 50 us after IREF falls, and also 50 us from the DC operating point at IREF zero, which is the state that the driver finds when VCC comes up before IREF.
 
 Set RANGE low before IREF turns on when the link is short. If you change RANGE while IREF is on, wait {{greatest bias_step.settle_range_ns}} ns before the burst, which is the longest settling after a RANGE change over the corners.
 
@@ -27,16 +27,16 @@ Block diagram
 
 .. code-block:: text
 
-                 L1 (choke, Q 8)                      VCC             VCC
-                 |         |                           |               |
-   RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
-                        R1   (stage one)  RL1     RB2 (stage two)  |
-                        |                         |                +-- RT -- CT -- GND
-                    cold1 + C2 (behind Riso)     line2             +-- CC --+-- pad -- bond -- RFOUT
-                        |_________________________|
+                 L1 (choke, Q 8)                            VCC             VCC
+                 |         |                                 |               |
+   RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
+                        R1   (stage one)  RL1           RB2 (stage two)  |
+                        |                               |                +-- RT -- CT -- GND
+                    cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
+                        |_______________________________|
                              bias generator (IREF, RANGE, VCAS1, VCAS2)
 
-A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rsil load, and stage two is four cascode cells on the collector choke L2 (3.3 nH). At the output, RT (56 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
+A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rsil load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells on the collector choke L2 (3.3 nH). At the output, RT (56 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
 
 Ports
 -----
@@ -64,7 +64,7 @@ Ports
    * - GND
      - ground
      - 0 V
-     - ground
+     - ground, the exposed paddle under the die
    * - IREF
      - input
      - 200 uA into the pin, pin at least 0.3 V below VCC
@@ -93,12 +93,21 @@ Operating conditions
      - 50 ohm
    * - RF pads
      - 60 fF pad and a 0.4 nH, 0.2 ohm bond wire at RFIN and RFOUT, part of the IP's netlist
-   * - Supply and ground bonding
-     - VCC through two bond wires and GND through four, each 0.4 nH and 0.2 ohm
+   * - Supply bonding
+     - VCC through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate
+   * - Ground bonding
+     - the die's ground to the exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch
+   * - Paddle to board
+     - 5 pH and 0.01 ohm from the paddle to the board's ground plane, shared by every ground current
 
-The characteristics below hold with the bonding above, which every bench uses. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
+The characteristics below hold with the bonding above, which every bench uses. The down-bonds of one side couple to each other with coupling factors of 0.28, 0.16 and 0.11 for neighbours one, two and three places apart. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
 
 {{table corners}}
+
+Mounting
+--------
+
+Mount the die on an exposed paddle that is soldered to the board's ground plane through a dense field of vias, and bond GND to the paddle with four down-bonds on each side of the die. Every ground current of the driver returns through the path from the paddle to the plane, so its inductance sets how much of the output current's return reaches stage one as input signal. A sweep of that inductance on the extracted core at the five corners (``make paddle``, run ``build/paddle/sweep``, written in ``doc/paddle.rst``) meets every S-parameter row of the sign-off up to 10 pH. At 20 pH Rollett K of the high range falls to 0.93 at fast_cold. Keep the shared path at or under 10 pH. The figures on this page hold for 5 pH.
 
 Absolute maximum ratings
 ------------------------
@@ -112,7 +121,7 @@ Keep the available RF input at or under {{least overdrive.max_input_dbm}} dBm, w
 Electrical characteristics
 --------------------------
 
-Each table gives the least, typical (tt) and greatest value over the corners of the run, and the least and greatest over the mismatch samples where a row of the sign-off samples the figure. The limit column names the row that judges the figure and its limit. A stretch row gates nothing. S21, S11, S22 and the group delay are read from 3.1 to 10.6 GHz, and Rollett K and abs(delta) from 0.1 to 30 GHz. The flatness is half of the greatest minus the least S21 in the band. The compression figures come from a stepped-drive transient at 6.5 GHz. The OIP3 comes from a two-tone run at tt alone.
+Each table gives the least, typical (tt) and greatest value over the corners of the run, and the least and greatest over the mismatch samples where a row of the sign-off samples the figure. The limit column names the row that judges the figure and its limit. A stretch row gates nothing. S21, S11, S22 and the group delay are read from 3.1 to 10.6 GHz, Rollett K and abs(delta) from 0.1 to 30 GHz, and Rollett K once more from 30 to 50 GHz. The flatness is half of the greatest minus the least S21 in the band. The compression figures come from a stepped-drive transient at 6.5 GHz. The OIP3 comes from a two-tone run at tt alone.
 
 High range
 ~~~~~~~~~~
@@ -174,7 +183,8 @@ The core is 258.3 by 257.2 um, drawn in Magic by ``layout/core.tcl`` with the np
 Limits of the IP
 ----------------
 
-* With GND bonded through four wires of 0.4 nH, the driver is not unconditionally stable. Rollett K falls below 1 above the band, and S22 passes -7 dB near the top of the band at some corners, as the tables above show. The design notes give the ground inductance that the present design needs and a split of GND into two pins that met every S-parameter row on the schematic.
+* The driver is unconditionally stable from 0.1 to 50 GHz only on the exposed paddle described under Mounting. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
+* The stretch row ``flatness_high`` is missed. The high-range S21 varies by up to {{greatest sp_high.flatness_db}} dB about its middle at {{greatest_corner sp_high.flatness_db}}, because S21 falls toward 10.6 GHz once RL1 and RI damp stage one.
 * The chokes L1 (4 nH) and L2 (3.3 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
 * The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
 * No noise figure is given, because none was simulated.

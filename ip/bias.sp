@@ -71,6 +71,13 @@ XRbleed2 vb2 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the buffer working in the
 XCmiller2 vb2 zero2 cap_cmim w=58u l=58u $ 5 pF keeps the loop damped with 80 fF of wiring on the reference collector
 XRzero2 zero2 ref2 vss rsil w=0.5u l=72u $ 1 kohm, near 1/gm of the buffer and mirror, so that the Miller zero cancels
 
+* power-down hold-off
+* Hold the stage-two reference collector low while IREF is zero, because leakage otherwise charges it
+* until the stage-two loop turns on and fires a supply burst.
+XMHpull hold vss vcc vcc sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, the only current the hold-off draws with IREF on
+XMHsense hold iref vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one Vgs on the IREF pin pulls hold low against the pull-up
+XMHold ref2 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so that it adds little to the reference collector
+
 * cascode bases
 XQK1 ck1 bk1 ek1 vss npn13G2 Nx=1 $ 0.2 mA, same as QR1
 XRck1 vcas1 ck1 vss rsil w=0.5u l=180u $ 2.5 kohm holds its Vce near 1.1 V, well below the 1.6 V limit

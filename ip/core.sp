@@ -12,11 +12,7 @@ XC2 cold1 vss cap_cmim w=57.7u l=57.7u $ 5 pF is the AC ground at the cold end o
 XS1 base1 out1 vcas1 vcc vss stage1
 
 * interstage
-XCI out1 base2 cap_cmim w=36.5u l=36.5u $ 2 pF, 26 ohm at 3.1 GHz, small against the stage-two input
-XRB2_1 line2 base2 vss rsil w=0.5u l=107u $ 1.5 kohm a cell, light on the interstage
-XRB2_2 line2 base2 vss rsil w=0.5u l=107u
-XRB2_3 line2 base2 vss rsil w=0.5u l=107u
-XRB2_4 line2 base2 vss rsil w=0.5u l=107u
+XIS out1 base2 line2 vss interstage
 
 * stage two
 XS2 base2 col vcas2 vss stage2

@@ -4,12 +4,11 @@
 * common-emitter device
 XQ1a col1 base emit1 vss npn13G2 Nx=8 $ 4 mA at 0.5 mA an emitter, far inside the 3 mA per Nx limit
 XRe1 emit1 vss vss rsil w=4u l=10.2u $ 20 ohm spends the excess gain on flatness and linearity
-XCe1 emit1 vss cap_cmim w=18u l=18u $ 0.5 pF lifts the gain toward 10.6 GHz against the interstage pole
 
 * common-base device
 XQ1b out bcas col1 vss npn13G2 Nx=8 $ same size as Q1a
 XRbcas bcas vcas vss rsil w=1u l=3u $ 30 ohm keeps the common-base device stable to 30 GHz
 
 * resistive load
-XRL1 vcc out vss rsil w=4u l=38.8u $ 70 ohm sets the stage-one gain, 4 um wide for 4 mA
+XRL1 vcc out vss rsil w=4u l=21.6u $ 40 ohm sets the stage-one gain low enough above the band for K, 4 um wide for 4 mA
 .ends stage1

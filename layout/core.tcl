@@ -265,7 +265,7 @@ device Rbcas rsil -6.45 6.97 1 w 1 l 3 bar 0 guard 0
 # collector to RL1
 rect m1 -0.925 9.13 13.875 12.9
 via -0.6 12.2 13.55 12.7 1 2
-device RL1 rsil 18.6 15.6 1 w 4 l 38.8 bar 0 guard 0
+device RL1 rsil 10.0 15.600 1 w 4 l 21.600 bar 0 guard 0
 rect m2 -1.2 12.14 -0.4 17.5
 
 # base line
@@ -273,25 +273,20 @@ rect m1 -5.0 -1.26 -0.975 -1.02
 rect m1 -5.0 -2.5 -1.2 -0.3
 via -4.8 -2.3 -1.5 -0.5 1 3
 
-# emitter to Re1 and Ce1
+# emitter to Re1
 device Re1 rsil 23.13 0 1 w 4 l 10.2 bar 0 guard 0
 rect m2 13.0 -0.785 18.0 0.77
 rect m2 17.6 -1.93 18.0 1.93
 via -0.6 -0.6 13.5 0.6 2 3
-rect m3 -0.7 -5.8 13.6 0.7
-rect m3 13.0 -0.7 18.0 0.7
+rect m3 -0.7 -0.7 18.0 0.7
+rect m3 14.3 -1.93 18.0 1.93
 via 17.7 -1.8 17.9 1.8 2 3
-via 0.4 -5.6 12.6 -3.6 3 6
-rect m6 0.0 -9.0 13.0 -5.0
-device Ce1 cap_cmim 6.475 -16.5 0 w 18 l 18 wmax 0 lmax 0
 
 # ground rail with substrate tie
 rect m1 28.28 -26.6 32.5 3.0
 rect m2 28.28 -26.6 32.5 3.0
 tie 29.8 -26.1 31.6 2.5
 via 29.0 -26.1 32.2 2.5 1 2
-rect m5 6.0 -26.6 32.5 -23.5
-via 16.5 -26.3 32.2 -25.1 2 5
 
 # Bias generator, drawn in core coordinates
 
@@ -521,6 +516,38 @@ device Rrange rsil 122.0 160.0 1 w 0.5 l 13.3 bar 0 guard 0
 mark Rrange.a 115.15 160.0
 mark Rrange.b 128.85 160.0
 
+# power-down hold-off
+nmos MHsense 205.0 1 1 1
+nmos_pins MHsense 205.0 1 0.69 1
+
+# pull-up in its own n-well, pads taken out sideways as for Mpull
+set xh 219.0
+device MHpull sg13_hv_pmos $xh $yn 0 w 0.3 l 10 nf 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+rect m1 [expr {$xh - 6.0}] 159.92 [expr {$xh - 4.68}] 160.08
+rect m1 [expr {$xh - 6.5}] 159.7 [expr {$xh - 5.9}] 160.3
+via [expr {$xh - 6.3}] 159.9 [expr {$xh - 6.1}] 160.1 1 2
+mark MHpull.d [expr {$xh - 6.2}] 160.0
+rect m1 [expr {$xh + 4.68}] 159.92 [expr {$xh + 6.0}] 160.08
+rect m1 [expr {$xh + 5.9}] 157.37 [expr {$xh + 6.5}] 160.3
+via [expr {$xh + 6.1}] 159.9 [expr {$xh + 6.3}] 160.1 1 2
+mark MHpull.s [expr {$xh + 6.2}] 160.0
+rect m1 [expr {$xh - 0.3}] 160.29 [expr {$xh + 0.3}] 165.6
+rect nwell [expr {$xh - 6.5}] 157.0 [expr {$xh + 7.0}] 161.0
+rect nsd [expr {$xh - 5.0}] 157.3 [expr {$xh + 6.5}] 157.84
+rect nsc [expr {$xh - 4.93}] 157.37 [expr {$xh + 6.43}] 157.77
+
+# Stack MHold's drain straight onto the reference collector's track, because wiring on that node upsets the stage-two loop.
+set xh 238.8
+device MHold sg13_hv_nmos $xh 156.0 0 w 1 l 0.45 nf 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+via [expr {$xh - 0.515}] 155.9 [expr {$xh - 0.315}] 156.1 1 3
+via [expr {$xh + 0.315}] 155.9 [expr {$xh + 0.515}] 156.1 1 2
+mark MHold.s1 [expr {$xh + 0.415}] 156.0
+rect m1 [expr {$xh + 0.215}] 156.64 [expr {$xh + 1.815}] 156.8
+rect m1 [expr {$xh + 1.415}] 156.615 [expr {$xh + 1.815}] 156.825
+rect via1 [expr {$xh + 1.515}] 156.62 [expr {$xh + 1.715}] 156.82
+rect m2 [expr {$xh + 1.415}] 156.6 [expr {$xh + 1.815}] 156.84
+mark MHold.g [expr {$xh + 1.615}] 156.72
+
 tie 64.0 165.6 250.0 166.0
 rect m1 63.9 165.5 250.1 166.1
 
@@ -535,17 +562,24 @@ stub MN1.g 152.0
 stub MN2.g 156.0
 stub MS.d0 152.0
 stub MS.g 155.0
+# hold-off tracks
+stub MHsense.g 152.0
+stub MHsense.d0 163.5
+stub MHpull.d 163.5
+stub MHpull.s 148.85
+stub MHold.g 163.5
+track 163.5 [px MHsense.d0] [px MHold.g]
 stub Mpull.d 155.0
 stub Rrange.a 155.0
 track 155.0 [px Mpull.d] [px MS.g]
-track 152.0 70.0 [px MN1.g]
+track 152.0 70.0 [px MHsense.g]
 track 152.0 [px QR2L.b] [px MS.d0]
 track 153.0 [px Rsrc1.a] [px MN1.s1]
 track 154.0 [px Rsrc2.a] [px MN2.s1]
 track 156.0 [px QR2L.c] [px MN2.g]
 
 # ground and range from the row
-foreach key {MS.s1 Mpull.s} {
+foreach key {MS.s1 Mpull.s MHsense.s1 MHold.s1} {
     stub $key 171.0
     via [expr {[px $key] - 0.1}] 165.7 [expr {[px $key] + 0.1}] 165.9 1 2
 }
@@ -709,15 +743,17 @@ via 49.25 36.87 49.45 37.07 2 3
 rect m4 58.0 48.0 62.0 150.0
 via 59.8 131.4 60.2 131.6 3 4
 via 59.8 148.75 60.2 148.95 3 4
-rect m4 58.0 48.0 97.4 51.0
-rect m4 94.0 44.0 97.4 51.0
-via 95.6 44.2 95.8 47.0 2 4
+rect m4 58.0 48.0 80.2 51.0
+rect m4 76.8 44.0 80.2 51.0
+via 78.4 44.2 78.6 47.0 2 4
 
-# interstage
+# interstage, RI from the stage-one collector strap to CI
+device RI rsil 79.100 40.0 1 w 4 l 7.400 bar 0 guard 0
+rect m1 71.0 39.2 75.3 41.9
+via 82.700 39.05 84.300 41.2 2 6
+rect m6 82.500 38.6 104.0 41.65
+rect m6 100.95 36.0 104.0 41.65
 device CI cap_cmim 119.0 19.7 0 w 36.5 l 36.5 wmax 0 lmax 0
-via 55.9 42.3 57.5 46.5 2 6
-rect m6 55.9 43.0 104.0 45.5
-rect m6 100.5 36.0 104.0 45.5
 rect m5 137.5 18.0 143.0 21.4
 via 138.5 18.5 142.5 20.9 4 5
 rect m4 138.5 19.2 197.6 20.2

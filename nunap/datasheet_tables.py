@@ -30,7 +30,8 @@ def range_quantities(band):
         Quantity(sp, "s22_max_db", "S22, greatest", "3.1 to 10.6 GHz", "dB", 2),
         Quantity(sp, "group_delay_ps", "Group delay of S21, mean", "3.1 to 10.6 GHz", "ps", 1),
         Quantity(sp, "group_delay_spread_ps", "Group delay spread", "3.1 to 10.6 GHz", "ps", 1),
-        Quantity(sp, "k_min", "Rollett K, least", "0.1 to 30 GHz", "", 1),
+        Quantity(sp, "k_min", "Rollett K, least", "0.1 to 30 GHz", "", 2),
+        Quantity(sp, "k_above_min", "Rollett K, least", "30 to 50 GHz", "", 2),
         Quantity(sp, "delta_max", "abs(delta), greatest", "0.1 to 30 GHz", "", 3),
         Quantity(p1db, "gain_ss_db", "Gain at the lowest drive level", "6.5 GHz", "dB", 2),
         Quantity(p1db, "op1db_dbm", "Output P1dB", "6.5 GHz", "dBm", 2),
@@ -46,7 +47,8 @@ HIGH = range_quantities("high") + [
 ]
 LOW = range_quantities("low")
 SUPPLY = [
-    Quantity("power_down", "pdc_off_uw", "DC power from VCC with IREF at zero", "400 to 500 ns after IREF turns off", "uW", None),
+    Quantity("power_down", "pdc_off_uw", "DC power from VCC with IREF at zero, mean", "1 to 50 us after IREF reaches zero", "uW", None),
+    Quantity("power_down", "pdc_off_peak_uw", "DC power from VCC with IREF at zero, peak", "1 to 50 us after IREF reaches zero", "uW", None),
     Quantity("power", "iref_pin_v", "IREF pin voltage", "200 uA, high range", "V", 3),
     Quantity("power", "iref_headroom_v", "IREF pin below VCC, least", "both ranges", "V", 3),
     Quantity("bias_step", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %", "ns", 1),

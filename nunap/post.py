@@ -61,6 +61,7 @@ def build_parser():
     sp.add_argument("file")
     sp.add_argument("--band", type=frequency_pair, default=BAND)
     sp.add_argument("--stability-band", type=frequency_pair, default=STABILITY_BAND)
+    sp.add_argument("--above-band", type=frequency_pair, help="a second band for K, k_above_min")
 
     p1db = kinds.add_parser("p1db", help="compression point from a stepped-drive transient")
     p1db.add_argument("file")
@@ -125,7 +126,9 @@ def run_sp(options, path):
     print(f"reading {path.name}, {len(network.f)} points from {ghz(network.f[0])} to {ghz(network.f[-1])}")
     print(f"band from {ghz(min(options.band))} to {ghz(max(options.band))}, "
           f"stability band from {ghz(min(options.stability_band))} to {ghz(max(options.stability_band))}")
-    found = sp_figures(network.f, network.s, options.band, options.stability_band)
+    if options.above_band:
+        print(f"band above from {ghz(min(options.above_band))} to {ghz(max(options.above_band))}")
+    found = sp_figures(network.f, network.s, options.band, options.stability_band, options.above_band)
     for name, (value, where) in found.items():
         if where is not None:
             print(f"{name} found at {ghz(where)}")

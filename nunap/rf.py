@@ -119,7 +119,7 @@ def group_delay(freq, s21, band=BAND):
     return float(mean), (float(delays[least]), float(middles[least])), (float(delays[most]), float(middles[most]))
 
 
-def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND):
+def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND, above_band=None):
     freq = np.asarray(freq, float)
     s = np.asarray(s, complex)
     if s.shape != (len(freq), 2, 2):
@@ -144,6 +144,10 @@ def sp_figures(freq, s, band=BAND, stability_band=STABILITY_BAND):
         )
     figures["k_min"] = k_min
     figures["delta_max"] = worst(freq, np.abs(determinant(s)), stability_band, max)
+
+    # Stability above the locked band
+    if above_band is not None:
+        figures["k_above_min"] = worst(freq, rollett_k(s), above_band, min)
 
     # Group delay of S21 in picoseconds
     mean, least, most = group_delay(freq, s[:, 1, 0], band)

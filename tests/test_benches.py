@@ -120,3 +120,33 @@ def test_no_node_is_named_gnd():
             words = line.split("$")[0].split()
             if words and not words[0].startswith("*"):
                 assert "gnd" not in [word.lower() for word in words], f"{deck.name} line {number}"
+
+
+def test_every_driver_bench_sits_in_the_package():
+    decks = sorted((ROOT / "bench").glob("*.sp")) + sorted((ROOT / "bench" / "model").glob("transistors_*.sp"))
+    for deck in decks:
+        text = deck.read_text()
+        if not re.search(r"(?m)^Xdut .* nunap$", text):
+            continue
+        print(f"checking {deck.relative_to(ROOT)}")
+        assert re.search(r"(?m)^Xbonds sup vcc vss bonds$", text), deck.name
+        assert re.search(r"(?m)^Vsup sup 0 ", text), deck.name
+        assert re.search(r"(?m)^Xdut \S+ \S+ vcc vss ", text), deck.name
+
+
+def test_package_has_sixteen_coupled_down_bonds():
+    text = (ROOT / "bench" / "fixture.sp").read_text()
+    bonds = re.findall(r"(?m)^L(north|east|south|west)_(\d) vss \1_\2 0\.25n$", text)
+    couplings = re.findall(r"(?m)^K(\w+)_(\d)(\d) L\1_\2 L\1_\3 (\S+)$", text)
+    print(f"{len(bonds)} down-bonds and {len(couplings)} couplings")
+
+    # Check four bonds a side, each coupled to the other three of its side
+    assert len(bonds) == 16
+    assert len(couplings) == 24
+    for side, first, second, k in couplings:
+        assert float(k) == {1: 0.28, 2: 0.16, 3: 0.11}[int(second) - int(first)], (side, first, second)
+
+    # Check the shared path to the board and the supply pads
+    assert re.search(r"(?m)^Lpaddle paddle via \{paddle_inductance\}$", text)
+    assert re.search(r"(?m)^\.param paddle_inductance = 5p$", text)
+    assert len(re.findall(r"(?m)^Cvcc_\d vcc vss 60f$", text)) == 2

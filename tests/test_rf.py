@@ -117,6 +117,31 @@ def test_k_and_delta_worst_in_stability_band():
     assert figures["delta_max"][0] == pytest.approx(0.2)
 
 
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_k_above_band(order):
+    freq = np.linspace(0.1e9, 50e9, 999)
+    _, s = constant_network(0.5, 3.0, 0.05, 0.4, freq)
+    s[np.argmin(abs(freq - 20e9)), 1, 0] = 4.0
+    s[np.argmin(abs(freq - 40e9)), 1, 0] = 5.0
+    if order == "falling":
+        freq, s = freq[::-1], s[::-1]
+    print(f"K dips at 20 and 40 GHz, frequencies {order}, each band takes its own dip")
+
+    figures = sp_figures(freq, s, above_band=(30e9, 50e9))
+    k_at = {gain: (1 - 0.25 - 0.16 + abs(0.2 - gain * 0.05) ** 2) / (2 * gain * 0.05) for gain in (4.0, 5.0)}
+    assert figures["k_min"] == (pytest.approx(k_at[4.0]), pytest.approx(20e9))
+    assert figures["k_above_min"] == (pytest.approx(k_at[5.0]), pytest.approx(40e9))
+    assert "k_above_min" not in sp_figures(freq, s)
+
+
+def test_k_above_band_not_covered():
+    freq, s = constant_network(0.5, 3.0, 0.05, 0.4)
+    print("a sweep that stops at 30 GHz cannot give K up to 50 GHz")
+
+    with pytest.raises(PostError, match="do not cover"):
+        sp_figures(freq, s, above_band=(30e9, 50e9))
+
+
 def test_unilateral_fails():
     freq, s = constant_network(0.5, 3.0, 0.0, 0.4)
     with pytest.raises(PostError, match="unilateral"):

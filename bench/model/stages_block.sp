@@ -2,6 +2,7 @@
 .include $header
 .include $netlist
 .include $root/ip/stage1.sp
+.include $root/ip/interstage.sp
 .include $root/ip/stage2.sp
 .include $root/ip/output_network.sp
 
@@ -15,13 +16,9 @@ Vcas2 vcas2 0 dc $vcas2
 Venvelope envelope 0 pwl($envelope)
 Bbase base1 0 v = $vbase1 + v(envelope) * sin(2 * pi * 6.5e9 * time)
 
-* stage one and the interstage as in ip/core.sp
+* stage one and the interstage
 Xstage1 base1 out1 vcas1 vcc 0 stage1
-XCI out1 base2 cap_cmim w=36.5u l=36.5u
-XRB2_1 line2 base2 0 rsil w=0.5u l=107u
-XRB2_2 line2 base2 0 rsil w=0.5u l=107u
-XRB2_3 line2 base2 0 rsil w=0.5u l=107u
-XRB2_4 line2 base2 0 rsil w=0.5u l=107u
+Xinterstage out1 base2 line2 0 interstage
 
 * stage two on the output network and 50 ohm
 Vsense col_device col dc 0

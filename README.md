@@ -7,13 +7,13 @@ Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontr
 The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive rsil load, and stage two sits on the collector choke L2. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
 
 ```
-              L1 (choke, Q 8)                      VCC             VCC
-              |         |                           |               |
-RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
-                     R1   (stage one)  RL1     RB2 (stage two)  |
-                     |                         |                +-- RT -- CT -- GND
-                 cold1 + C2 (behind Riso)     line2             +-- CC --+-- pad -- bond -- RFOUT
-                     |_________________________|
+              L1 (choke, Q 8)                            VCC             VCC
+              |         |                                 |               |
+RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
+                     R1   (stage one)  RL1           RB2 (stage two)  |
+                     |                               |                +-- RT -- CT -- GND
+                 cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
+                     |_______________________________|
                           bias generator (IREF, RANGE, VCAS1, VCAS2)
 ```
 
