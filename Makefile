@@ -13,23 +13,32 @@ typical: $(VENV)/ready layout
 	@printf '%s\n' $(BENCHES) | xargs -P 4 -I{} sh -c 'signoff sim signoff/nunap.toml {} --corner tt --samples 0 > build/typical.{}.log 2>&1 && echo "{} done" || { echo "{} failed, see build/typical.{}.log"; exit 1; }'
 	@python3 -m nunap.results $(BENCHES)
 
-# unit tests, then the whole sign-off
-test: pytest signoff
+# unit tests beside the whole sign-off, since the driver's runs take most of the time
+test: $(VENV)/ready
+	@mkdir -p build
+	@echo "running pytest in the background, log in build/pytest.log"
+	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || { echo "pytest failed"; status=1; }; \
+	echo "pytest:"; cat build/pytest.log; \
+	exit $$status
 
 pytest: $(VENV)/ready
 	@echo "running pytest"
 	@python3 -m pytest -q tests
 
-# the drawn core first, then the whole driver on its extracted netlist; both always run
+# the drawn core beside the whole driver on its extracted netlist; both always run
 signoff: $(VENV)/ready layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@status=0; \
-	for config in signoff/core.toml signoff/nunap.toml; do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; \
+	@echo "signoff run signoff/core.toml in the background, log in build/core.log"
+	@signoff run signoff/core.toml > build/core.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/nunap.toml"; \
+	status=0; \
+	signoff run signoff/nunap.toml || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run signoff/core.toml:"; cat build/core.log; \
 	exit $$status
 
 # the drawn core from layout/core.tcl, into build/layout

@@ -9,11 +9,12 @@ Rref iref 0 100k
 Vrange range_drive 0 {vdd}
 Rrange range_drive range 1k
 
-* nine drive levels from -7 to +1 dBm available, 5 ns each from 2 ns
+* nine drive levels from -3 to +13 dBm available in 2 dB steps, 5 ns each from 2 ns
 * Each level ramps in over its first 0.5 ns, and the last 2 ns of each level are read.
-* The levels stop at +1 dBm and the step is held to 2 ps, because with 4 ps the transient stops
-* on a time step too small at 10.6 GHz (in Q2b at +2 dBm at fast_hot, in Q1a at +1 dBm at slow_hot).
-Venvelope envelope 0 pwl(0 0 2n 0 2.5n 0.282508 7n 0.282508 7.5n 0.316979 12n 0.316979 12.5n 0.355656 17n 0.355656 17.5n 0.399052 22n 0.399052 22.5n 0.447744 27n 0.447744 27.5n 0.502377 32n 0.502377 32.5n 0.563677 37n 0.563677 37.5n 0.632456 42n 0.632456 42.5n 0.709627 47n 0.709627)
+* Hold the step to 2 ps, because with 4 ps the transient stopped on a time step too small at 10.6 GHz
+* (in Q2b at +2 dBm at fast_hot, in Q1a at +1 dBm at slow_hot). The levels start at the row's -3 dBm
+* and reach +13 dBm, since the damped gain keeps every npn13G2 under 1.6 V up to +5 dBm at four of the five corners.
+Venvelope envelope 0 pwl(0 0 2n 0 2.5n 0.447744 7n 0.447744 7.5n 0.563677 12n 0.563677 12.5n 0.709627 17n 0.709627 17.5n 0.893367 22n 0.893367 22.5n 1.124683 27n 1.124683 27.5n 1.415892 32n 1.415892 32.5n 1.782502 37n 1.782502 37.5n 2.244037 42n 2.244037 42.5n 2.825075 47n 2.825075)
 Vcarrier carrier 0 sin(0 1 6.5g)
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50

@@ -9,9 +9,9 @@ Rref iref 0 100k
 Vrange range_drive 0 {vdd}
 Rrange range_drive range 1k
 
-* eight drive levels from -28 to -7 dBm available, 30 ns each from 20 ns
+* eight drive levels from -28 to -7 dBm available, 15 ns each from 20 ns
 * Each level ramps in over its first 0.5 ns, so that its read windows at the end stay clean.
-Venvelope envelope 0 pwl(0 0 20n 0 20.5n 0.0251785 50n 0.0251785 50.5n 0.0632456 80n 0.0632456 80.5n 0.0893367 110n 0.0893367 110.5n 0.112468 140n 0.112468 140.5n 0.141589 170n 0.141589 170.5n 0.17825 200n 0.17825 200.5n 0.224404 230n 0.224404 230.5n 0.282508 260n 0.282508)
+Venvelope envelope 0 pwl(0 0 20n 0 20.5n 0.0251785 35n 0.0251785 35.5n 0.0632456 50n 0.0632456 50.5n 0.0893367 65n 0.0893367 65.5n 0.112468 80n 0.112468 80.5n 0.141589 95n 0.141589 95.5n 0.17825 110n 0.17825 110.5n 0.224404 125n 0.224404 125.5n 0.282508 140n 0.282508)
 Vcarrier carrier 0 sin(0 1 6.5g)
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
@@ -21,7 +21,7 @@ Xdut rfin rfout vcc vss iref range nunap
 * keep the nodes that the figures need
 .save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
-.tran 4p 260n 0 4p
+.tran 4p 140n 0 4p
 
 .control
 set num_threads=1
