@@ -112,7 +112,7 @@ Mount the die on an exposed paddle that is soldered to the board's ground plane 
 Absolute maximum ratings
 ------------------------
 
-The overdrive bench drives RFIN past the compression point in 1 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
+The overdrive bench drives RFIN from -3 to +13 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
 
 {{table overdrive}}
 
@@ -183,8 +183,9 @@ The core is 258.3 by 257.2 um, drawn in Magic by ``layout/core.tcl`` with the np
 Limits of the IP
 ----------------
 
-* The driver is unconditionally stable from 0.1 to 50 GHz only on the exposed paddle described under Mounting. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
-* The stretch row ``flatness_high`` is missed. The high-range S21 varies by up to {{greatest sp_high.flatness_db}} dB about its middle at {{greatest_corner sp_high.flatness_db}}, because S21 falls toward 10.6 GHz once RL1 and RI damp stage one.
+* Rollett K stays above 1 from 0.1 to 50 GHz, and abs(delta) below 1 from 0.1 to 30 GHz, only on the exposed paddle described under Mounting. abs(delta) above 30 GHz is not judged. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
+* The stretch row ``flatness_high`` is missed. The high-range S21 varies by up to {{greatest sp_high.flatness_db}} dB about its middle at {{greatest_corner sp_high.flatness_db}}, because Ce1, which lifted the gain toward 10.6 GHz, was removed to damp the gain above the band.
+* The figures hold at the five corners above. At the crossing of slow devices with fast passives at -40 C and 1.71 V, which no corner covers, the high-range S21 falls to 8.73 dB and the output P1dB to -0.04 dBm, under the specification's 9 dB and 0 dBm. These come from ``make crossings`` on the extracted core at commit 5795cfb, listed in ``doc/crossings.rst``.
 * The chokes L1 (4 nH) and L2 (3.3 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
 * The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
 * No noise figure is given, because none was simulated.

@@ -68,7 +68,7 @@ Range step rang on the extracted core
 
 The first ``signoff sim`` of ``bias_step`` on the extracted core gave 12.6 % of stage-two overshoot on the step from the low to the high range at tt, against 1.7 % on the schematic. The extraction put 81 fF of wiring on the reference collector, which is the input node of the Miller-compensated stage, and lowered the loop's second pole. Adding the same 81 fF to the schematic reproduced 9.5 %. Slowing the RANGE edge with an RC on the switch gate did not help, because the loop rang at its own frequency whatever the edge.
 
-The zero resistor is now 1 kohm, close to the inverse transconductance of MN2 with its mirror, and the Miller capacitor is 5 pF. With the extracted wiring added to the schematic, the worst overshoot fell to 5.4 % over the five corners and the six crossings.
+The zero resistor became 1 kohm, close to the inverse transconductance of MN2 with its mirror, and the Miller capacitor 5 pF. With the extracted wiring added to the schematic, the worst overshoot fell to 5.4 % over the five corners and the six crossings. The hold-off later raised the power-up overshoot, and the zero resistor is now 1.5 kohm, as "Power-up overshoot after the hold-off" explains.
 
 Input reflection above one near 250 MHz
 ---------------------------------------
@@ -105,7 +105,7 @@ Three changes within one ground were tried on the schematic with ``bench/sp_high
 
 Stronger stage-two emitter degeneration (K 0.27), cascode base resistors from a quarter to five times their value, a larger or undamped supply decoupling, a smaller CI and RC shunts at the base and the collector did not help either. A series resistor of about 13 ohm with C2 removes the failure near 0.35 GHz, where stage two's current returns through the VCC and ground bond wires below the decoupling resonance, but not the one above the band. A gain cut to 5.6 to 10.4 dB still left K at 0.28 at 23 GHz at fast_cold.
 
-Two changes do pass on the schematic, and both are outside this revision's plan. With the ground inductance at 25 pH a bond wire (6 pH in all) the present design meets every S-parameter row at the five corners, with K at 1.87 or more. With GND split into two pins of two bond wires each, one for the input network and stage one and the other for the bias generator, stage two, the supply decoupling and the output network, every S-parameter row is met at the five corners in both ranges with no value changed. Its margins are thin (S11 -7.71 dB and K 1.17 at fast_cold), and C1 at 1.5 pF widens S11 to -8.05 dB. The split changes the ports and the layout's ground, so it waits for its own design review. Until then the rows that the extracted core misses with the ground bond wires stay in ``signoff/pending``.
+Two changes do pass on the schematic, and both are outside this revision's plan. With the ground inductance at 25 pH a bond wire (6 pH in all) the present design meets every S-parameter row at the five corners, with K at 1.87 or more. With GND split into two pins of two bond wires each, one for the input network and stage one and the other for the bias generator, stage two, the supply decoupling and the output network, every S-parameter row is met at the five corners in both ranges with no value changed. Its margins are thin (S11 -7.71 dB and K 1.17 at fast_cold), and C1 at 1.5 pF widens S11 to -8.05 dB. The split changes the ports and the layout's ground, so it waited for its own design review, and that review found it unsound ("Split ground failed with the substrate counted"). The driver now sits on an exposed paddle with its gain damped above the band ("Paddle package and damping above the band").
 
 Model compression from stage two alone
 --------------------------------------
@@ -124,12 +124,14 @@ The first such fit let every element move, and it settled on different element s
 Supply bursts with IREF at zero
 -------------------------------
 
-In a 60 us transient of the power bench at tt, run once outside the sign-off, the driver did not stay quiet after IREF turned off. The stage-two reference node charges from leakage until its loop turns on for a moment, and the first burst came near 10 us, peaking at about 8 mW and carrying 0.13 nJ. The mean supply power from 0.5 to 60 us was 3.5 uW, against the quiet level of about 1.9 uW that ``bench/power_down.sp`` reads 400 to 500 ns after turn-off. The DC operating point with IREF at zero settles elsewhere, at 174 uW, so the bench starts with IREF on. No fix is in this revision. A pull-down on the stage-two reference node that acts while IREF is zero would hold the loop off.
+In a 60 us transient of the power bench at tt, run once outside the sign-off, the driver did not stay quiet after IREF turned off. The stage-two reference node charges from leakage until its loop turns on for a moment, and the first burst came near 10 us, peaking at about 8 mW and carrying 0.13 nJ. The mean supply power from 0.5 to 60 us was 3.5 uW, against the quiet level of about 1.9 uW that ``bench/power_down.sp`` reads 400 to 500 ns after turn-off. The DC operating point with IREF at zero settles elsewhere, at 174 uW, so the bench then started with IREF on.
+
+A hold-off now pulls the stage-two reference collector low while IREF is zero (``XMHold`` in ``ip/bias.sp``). A weak PMOS pulls its gate up, and an NMOS with its gate on the IREF pin pulls the gate down as soon as IREF flows, so the hold-off lets go at power-up and draws only the pull-up's current while the driver runs. ``bench/power_down.sp`` holds IREF at zero for 50 us after it falls, with the time step held to 5 ns, and starts a second run from the DC operating point at IREF zero. Both runs read the mean and the peak supply power from 1 us after IREF reaches zero. In the release run (the ``.ci/run`` on a clean clone of commit 5795cfb, extracted core), neither run shows a burst at any corner. The mean is at most 0.069 uW and the peak at most 0.96 uW, both at slow_hot.
 
 Planted reference slip and class AB
 -----------------------------------
 
-The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. With the ground bond wires in place, the fault run of the ``.ci/run`` on a clean clone of commit 6499754 read the model's P1dB under the slip at -0.26 dBm at tt, -2.08 dBm at slow_cold and -0.64 dBm at slow_hot, but at 0.89 and 2.45 dBm at the fast corners. The row ``model_output_p1db`` therefore catches the slip at three corners and not at every corner.
+The planted slip in the stage-two mirror gives QR2 eight emitters instead of one, in the netlist and the layout. It cuts the stage-two current at tt from 15.4 mA to 5.9 mA, but the transistors' output P1dB falls only from 3.80 to 0.0 dBm at tt on the extracted core with an ideal ground, and rises again to 1.68 dBm at fast_cold. Below about 6 mA stage two runs in class AB, and its gain rises with drive, so the compression point stops following the bias. With four emitters the current was 8.3 mA and the P1dB 0.55 dBm at tt. With the ground bond wires in place, the fault run of the ``.ci/run`` on a clean clone of commit 6499754 read the model's P1dB under the slip at -0.26 dBm at tt, -2.08 dBm at slow_cold and -0.64 dBm at slow_hot, but at 0.89 and 2.45 dBm at the fast corners. The row ``model_output_p1db`` therefore caught the slip at three corners and not at every corner. With the gain damped for the paddle package, the fault run of the release run reads the model's P1dB under the slip between -2.97 dBm (slow_cold) and -0.80 dBm, so the row now catches it at all five corners.
 
 Overdrive transient stopped at 10.6 GHz
 ---------------------------------------
@@ -145,3 +147,45 @@ Fault builds raced in the temporary folder
 ------------------------------------------
 
 The project's CI failed on commit 0a6cf5b because the build of the planted reference slip stopped at the Makefile line that runs ``layout/npn.py``, while the same build had passed on this machine. The sign-off builds both planted faults at once, each in its own copy, and the kit's PCell library writes its preprocessed modules under fixed names in the shared temporary folder and deletes them after import. When two drawings start together, one deletes a file that the other still reads. The script now gives the library a temporary folder of its own. ``tests/test_layout.py`` starts eight drawings at once and needs each to write both cells. Against the old script it failed in five tries out of five, and with four drawings at once in one try out of five.
+
+Split ground failed with the substrate counted
+----------------------------------------------
+
+The design review of the drawn core and its package measured the split ground of "Unstable with the ground bond wires in place" again with the substrate counted as one node. The substrate is tied to the output side, so the input pad's 60 fF, the input choke's end capacitance and the base wiring reach the output-side ground, and each input-side ground pad has 60 fF to the substrate as well. Counted that way, K fell to 0.10 at fast_cold near 27 GHz and stayed below 1 at every corner. More output-side bonds, a substrate pin of its own and damping alone left K at 0.94 or less. The split was not built. GND is one pin on an exposed paddle, as the next note describes.
+
+Paddle package and damping above the band
+-----------------------------------------
+
+Every bench now carries the paddle package of ``bench/fixture.sp``: 16 down-bonds of 0.25 nH and 0.1 ohm from the die's ground to the paddle, four a side and coupled within a side (k 0.28, 0.16 and 0.11), and 5 pH and 0.01 ohm from the paddle to the board. The 0.1 nH of the four old ground bond wires falls to about 35 pH shared, but that still closes the loop around both stages above the band, so the gain there is damped as well. Ce1, which lifted stage one's gain toward 10.6 GHz, is gone, RL1 is 40 ohm instead of 70 ohm, and a resistor RI in series with CI (``ip/interstage.sp``) loads stage one at high frequency.
+
+The first extracted runs with RI at 30 ohm met K, S11 and S22, but left S21 of the high range at 9.09 dB at slow_hot, only 0.09 dB above its 9 dB limit. The extracted interstage wiring lowers the gain at the top of the band more than the schematic shows. RI is now 15 ohm. In the release run on the extracted core, S21 of the high range is at least 10.57 dB and of the low range at least 8.22 dB, S11 is at most -9.79 dB and S22 at most -8.18 dB, and K is at least 1.33 from 0.1 to 30 GHz and at least 1.29 from 30 to 50 GHz. The damping costs output P1dB (1.47 dBm least, at fast_cold, against 2.72 dBm before) and burst gain (12.62 dB least, at slow_hot, against 17.74 dB before), and both rows keep their margins.
+
+Power-up overshoot after the hold-off
+-------------------------------------
+
+With the hold-off in place, ``bias_step`` on the extracted core gave a stage-two overshoot of 12.4 % at power-up at fast_cold, over the 10 % limit. Before, the stage-two loop started from wherever leakage had left it. Now it starts fully off, and stage two turns on abruptly about 35 ns after IREF. The schematic showed 8.8 % at the same corner.
+
+These changes were tried on the schematic at fast_cold with ``signoff sim --schematic``.
+
+#. A larger capacitor on the hold-off gate, to slow the release, left the overshoot as it was.
+#. Rfilt at 4 kohm gave 6.5 %, but ``range_ratio`` then read 0.576 at slow_hot, close to its 0.6 limit.
+#. Cmiller2 at 6 pF gave 7.7 %.
+#. Rsrc2 at 4 and 5 kohm gave 6.7 % and 6.2 %.
+#. Rzero2 at 1.5 and 2 kohm gave 6.2 % and 7.3 %.
+
+Rzero2 at 1.5 kohm with Rsrc2 at 4 kohm, and the other pairs tried, stayed at 6.2 %, where stage one's own power-up overshoot of about 6 % sets the figure. Rzero2 is now 1.5 kohm, which needs no change of the layout beyond a longer meander. On the extracted core the worst overshoot is 7.10 % at fast_cold, and 4.74 %, 3.20 %, 2.76 % and 1.10 % at fast_hot, slow_cold, tt and slow_hot.
+
+Overdrive levels below the answer
+---------------------------------
+
+With the gain damped, no level of ``overdrive`` up to +1 dBm took an npn13G2 past 1.6 V (1.44 V at most at tt), so ``max_input`` had no value at any corner in the first whole run, and the row failed. The levels now run from -3 dBm, the row's own limit, to +13 dBm in 2 dB steps. The transient keeps its 2 ps step and stopped nowhere, and every corner crosses 1.6 V within the levels.
+
+Sign-off over its time budget
+-----------------------------
+
+The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used 5400 of the 10,600 CPU seconds, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``.
+
+Slow devices with fast passives at -40 C
+----------------------------------------
+
+``make crossings`` on commit 5795cfb, on the extracted core with the paddle package, met every row at five of the six crossings. With slow devices, fast passives and 1.71 V at -40 C, the high-range S21 fell to 8.73 dB and the output P1dB to -0.04 dBm, against 9 dB and 0 dBm. Fast rsil is about 14 % low and falls further with cold, so RL1 and RT, both rsil, take gain and output swing from the slow npn13G2 at the same time, and the damping of the paddle package has spent the excess gain that used to cover it. The same crossing met both rows before the damping. No fix is in this revision, and both misses are listed in ``doc/crossings.rst``, the README and R16 of the design review. An RL1 and RT in rppd, whose temperature coefficient is far lower, is the change to try first.

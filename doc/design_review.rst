@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built.
+The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, and R19 to R30 come from the review of the drawn core and its package.
 
-The status column of R1 to R15 quotes the whole ``signoff run signoff/nunap.toml`` on the extracted core (run ``build/run_ext2``) and ``signoff run signoff/core.toml``, which were made while the ground bond wires of the benches had no effect (R17). R16 quotes ``make crossings`` on commit 449619d, with the ground bond wires in place. Where the whole run of the ``.ci/run`` on a clean clone of commit 6499754, with the ground bond wires in place, changes a status, the row says so.
+Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml`` and of ``signoff/core.toml`` in the ``.ci/run`` on a clean clone of commit 5795cfb, with the core extracted and the paddle package in every bench, and both ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -20,37 +20,37 @@ The status column of R1 to R15 quotes the whole ``signoff run signoff/nunap.toml
      - An npn emitter-follower beta helper stacks two Vbe (1.70 V at slow_cold) on the reference collector, above the 1.6 V limit and above VCC.
      - IREF enters the reference npn13G2 QR1. There is no npn helper. Each base line is driven by an sg13_hv_nmos common-source stage and an sg13_hv_pmos mirror, because a MOS source follower does not fit under 1.71 V either.
      - ``vce_peak`` (17 devices, bias included) and the own row ``iref_headroom``, at every corner.
-     - Passed. Worst Vce 1.40 V at fast_cold, least IREF headroom 0.49 V at slow_cold (0.44 V at the crossings).
+     - Passed. Worst Vce 1.40 V at fast_cold (1.4019 V, 2 mV over the budget's 1.40 V target), least IREF headroom 0.49 V at slow_cold (0.44 V at the crossings).
    * - R2
      - serious
      - A series-loss choke drops up to 0.22 V, and the cascode base sits above the supply, so the common-base device saturates at slow_cold.
      - The choke model has series and parallel loss for a peak Q of 8. L2 of 3.3 nH drops about 0.11 V. Each cascode base sits 0.13 V below VCC, set by an IREF copy through rsil. That drop grows with temperature but does not follow Vbe exactly.
      - ``op1db_high`` at the slow corners, ``vce_peak`` at fast_cold, and the crossings run outside CI.
-     - Passed at the five corners (least P1dB 2.96 dBm at fast_cold) and at the six crossings (least 1.47 dBm with slow devices and fast passives at -40 C).
+     - Passed at the five corners (least P1dB 1.47 dBm at fast_cold). Missed at one crossing, slow devices with fast passives at -40 C, where the P1dB is -0.04 dBm (R16).
    * - R3
      - serious
      - A series range switch on a base line has almost no gate overdrive at slow_cold.
      - The switch MS shunts the base of the second reference device QR2L to GND, so its gate sees all of VCC.
      - Own rows ``range_ratio`` at every corner and ``range_ratio_mismatch`` over 10 samples.
-     - Passed. 0.500 to 0.518 over corners, 0.462 to 0.518 over samples.
+     - Passed. 0.500 to 0.528 over corners, 0.487 to 0.526 over samples.
    * - R4
      - serious
      - A configuration of kind models runs no DRC, LVS or extraction, and no faults were planned.
      - The core gets its own configuration of kind analog once drawn. The input-network fault is planted now.
      - The ``[[fault]]`` entry ``tests/faults/wrong_r1.patch`` against ``s11_high``.
-     - Passed. ``signoff/core.toml`` passes DRC and LVS and ``core_gain_high``. The R1 fault and the layout fault (a dropped via, against LVS) are caught. The model fault waits for the model and is listed in ``signoff/pending``.
+     - Passed. ``signoff/core.toml`` passes DRC, LVS and ``core_gain_high``. The R1 fault, the reference fault (against ``model_output_p1db``) and the layout fault (a dropped via, against LVS) are caught.
    * - R5
      - serious
      - A -10 dBm burst compresses a design that just meets 9 dB and 0 dBm.
-     - The burst is sent at -25 dBm, 12 dB below the input P1dB of -12.9 dBm at tt.
+     - The burst is sent at -25 dBm, 15.5 dB below the input P1dB of -9.5 dBm at tt.
      - ``burst_gain_tt`` and ``burst_gain``.
-     - Passed. 17.3 dB at tt, least 16.9 dB at slow_cold. The datasheet comparison with S21 is not written yet.
+     - Passed. 13.19 dB at tt, least 12.62 dB at slow_hot.
    * - R6
      - serious
      - RT in rsil falls to 22 ohm at fast_cold, where the output current runs short.
      - Stage two is biased near 16 mA (13.9 mA simulated at tt, 3.6 mA in stage one). RT stays in rsil.
      - ``op1db_high`` at the fast corners.
-     - Passed. 2.96 dBm at fast_cold and 4.29 dBm at fast_hot.
+     - Passed. 1.47 dBm at fast_cold and 3.08 dBm at fast_hot.
    * - R7
      - moderate
      - Base current through RB2 at a beta of 300 drops 16 mV and lowers the stage-two current.
@@ -62,19 +62,19 @@ The status column of R1 to R15 quotes the whole ``signoff run signoff/nunap.toml
      - C2 on a helper-driven base line makes the stage-one loop ring for 13 ns.
      - C2 sits behind the 200 ohm Riso. Both bias loops are Miller compensated. ``bias_step`` reads both stages. The burst starts 100 ns after IREF.
      - ``bias_overshoot`` at every corner and ``burst_gain``.
-     - Passed. 2.98 % at tt, 7.31 % at fast_cold, and at most 6.29 % at the crossings.
+     - Passed. 2.76 % at tt, 7.10 % at fast_cold, and at most 5.98 % at the crossings.
    * - R9
      - moderate
      - Drive levels shorter than the thermal and bias time constants bias the fitted P1dB.
-     - Each level is held 30 ns and read over its last 20 periods (3.08 ns).
+     - Each level is held 15 ns and read over its last 20 periods (3.08 ns). Held 30 ns, the levels gave an output P1dB within 0.007 dB of these at slow_cold and fast_cold.
      - Own row ``p1db_settle`` and the CI time in the README.
-     - Passed. At most 0.0014 dB.
+     - Passed. At most 0.0011 dB.
    * - R10
      - moderate
      - The sampled rows could not fail, while the output P1dB was not sampled.
      - ``op1db_high_mismatch`` is run at slow_cold, and every mirror device is its own instance.
      - ``op1db_high_mismatch`` and ``range_ratio_mismatch``.
-     - Passed. Least P1dB 2.71 dBm over 10 samples.
+     - Passed. Least P1dB 1.59 dBm over 10 samples.
    * - R11
      - moderate
      - A ratio of 70 at 1.75 times the density misses half current in the low range.
@@ -86,40 +86,112 @@ The status column of R1 to R15 quotes the whole ``signoff run signoff/nunap.toml
      - K above 1 and abs(delta) below 1 were locked as inclusive bounds.
      - The locked rows are 1.001 and 0.999.
      - ``k_high``, ``k_low``, ``delta_high``, ``delta_low``.
-     - Passed. Least K 13.4 at fast_cold, largest abs(delta) 0.984 at fast_hot.
+     - Passed. Least K 1.33 at fast_cold, largest abs(delta) 0.985 at fast_hot.
    * - R13
      - serious
      - The stage-two bias loop was underdamped at every corner. At fast_cold the stage-two current overshot 22.2 % at power-up and 11.4 % and 10.0 % on IREF steps between 200 and 150 uA.
-     - The MPb gates sit behind a 3 kohm and 2.5 pF filter outside the loop. The stage-two zero resistor is 1 kohm with a 5 pF Miller capacitor, and the stage-one zero resistor is 10 kohm.
+     - The MPb gates sit behind a 3 kohm and 2.5 pF filter outside the loop. The stage-two zero resistor is 1.5 kohm with a 5 pF Miller capacitor, and the stage-one zero resistor is 10 kohm.
      - ``bias_overshoot`` at every corner, on the extracted core.
-     - Passed. At most 7.31 % at fast_cold, and at most 6.29 % at the crossings.
+     - Passed. At most 7.10 % at fast_cold, and at most 5.98 % at the crossings.
    * - R14
      - serious
      - MPa and MPb ran at 0.84 V and 0.43 V at tt, and MPb kept 0.23 V at slow_cold. The stages ran at 3.6 and 13.9 mA.
      - MN2 is 16 um by 1 um with 3 kohm under its source, which lowers the reference collector. A 650 ohm resistor in the MPa diode equalises the drain voltages at tt. Reref1 is 600 ohm and Recopy 560 ohm, which makes up the IREF lost in the bench shunt.
      - Own row ``reference_headroom`` (at least 0.3 V at every corner) and ``op1db_high_mismatch``.
-     - Passed. At least 0.54 V at slow_cold (0.51 V at the crossings). The drain voltages agree within 15 mV at tt and drift 0.3 V apart at slow_cold and fast_hot. The stages run at 3.9 and 15.9 mA at tt. Least mismatch P1dB 2.71 dBm.
+     - Passed. At least 0.54 V at slow_cold (0.51 V at the crossings). Least mismatch P1dB 1.59 dBm.
    * - R15
      - moderate
      - Nothing states the RF input at which an npn13G2 first passes 1.6 V.
-     - ``bench/overdrive.sp`` drives RFIN from -7 to +1 dBm in 1 dB steps at 3.1, 6.5 and 10.6 GHz and scans every npn13G2. The datasheet states its least figure as the absolute maximum RF input.
+     - ``bench/overdrive.sp`` drives RFIN from -3 to +13 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and scans every npn13G2. The datasheet states its least figure as the absolute maximum RF input.
      - Own row ``max_input`` (at least -3 dBm at every corner) and the datasheet's absolute maximum ratings.
-     - Passed with the ground bond wires in place. -2.0 dBm at tt and -1.0 dBm at the other four corners, set each time by a stage-two common-base device at 3.1 GHz.
+     - Passed. +1 dBm at fast_cold, set by the cascode-base sink QK2a at 3.1 GHz, and +5 to +7 dBm at the other corners.
    * - R16
      - moderate
      - The crossings that the specification asks for had not been run.
      - ``make crossings`` runs ``sp_high``, ``sp_low``, ``bias_step``, ``power`` and ``p1db_high`` at slow and cold at 1.89 V, fast and hot at 1.71 V, and with the passives at the opposite corner to the transistors at both temperature ends.
      - ``doc/crossings.rst``, outside CI.
-     - Run on the extracted core with the ground bond wires in place. Every row of ``bias_step``, ``power`` and ``p1db_high`` is met. S11, S22 and K miss at the crossings as they do at the five corners (R17), and the stretch row ``flatness_high`` misses at four crossings, at 1.01 to 2.23 dB. The first run, on the schematic, found ``iref_headroom`` at 0.27 V, which MN1 of 8 um now mends.
+     - Listed. Run on the extracted core with the paddle package, 128 of 132 figures met. With slow devices and fast passives at -40 C, ``gain_high`` reads 8.73 dB and ``op1db_high`` -0.04 dBm, both missed and not mended in this revision. The stretch row ``flatness_high`` misses there (1.21 dB) and with fast passives at 85 C (1.0002 dB). Every S11, S22 and K row is met at every crossing. An earlier run, on the schematic, found ``iref_headroom`` at 0.27 V, which MN1 of 8 um now mends.
    * - R17
      - critical
-     - ngspice takes any node named ``gnd``, inside a subcircuit too, for its global ground, so the four ground bond wires of the bench package were shorted and every run simulated an ideal ground. With the bond wires in place, the output current's return through their 0.1 nH reaches the input as signal, and the two stages together do not invert. On the extracted core K is -6.4 at tt and -10.9 at fast_hot, and S22 is -3.6 dB at tt.
-     - The ground node is ``vss`` everywhere, and a test fails if ``gnd`` comes back. No fix of the instability is in this revision. Three attempts within one ground (less stage-one gain, a different output termination, an interstage roll-off) and several more left K below 1. A split of GND into an input-side and an output-side pin with two bond wires each met every S-parameter row at the five corners on the schematic, but it changes the ports and waits for its own review.
-     - ``k_high``, ``k_low``, ``s11_high``, ``s11_low``, ``s22_high``, ``s22_low`` at every corner, now with the ground bond wires in every bench.
-     - Open. The six rows are missed and listed in ``signoff/pending``, with ``nunap:faults:wrong_r1``, whose row now fails without the fault.
+     - ngspice takes any node named ``gnd``, inside a subcircuit too, for its global ground, so the four ground bond wires of the bench package were shorted and every run simulated an ideal ground. With the bond wires in place, the output current's return reaches the input as signal, and the two stages together do not invert. On the extracted core K was -6.4 at tt and -10.9 at fast_hot, and S22 -3.6 dB at tt.
+     - The ground node is ``vss`` everywhere, and a test fails if ``gnd`` comes back. The die's ground reaches an exposed paddle through 16 coupled down-bonds, and the paddle reaches the board through a shared 5 pH path, which every bench models (R19, R26). Ce1 is removed, RL1 is 40 ohm, and RI of 15 ohm in series with CI damps the gain above the band.
+     - ``k_high``, ``k_low``, ``s11_high``, ``s11_low``, ``s22_high``, ``s22_low`` at every corner on the extracted core, with the paddle package in every bench.
+     - Passed, with the budget's margins. K at least 1.33 (high range) and 1.73 (low range), S11 at most -9.79 dB and S22 at most -8.18 dB, all at fast_cold.
    * - R18
      - moderate
-     - With IREF at zero, the stage-two reference node charges from leakage until its loop fires a burst of supply current, near 10 us after turn-off at tt, so the driver is not quiet in power-down.
-     - None in this revision. A pull-down on the reference node while IREF is zero would hold the loop off.
-     - The stretch row ``power_down`` reads the quiet level only. The burst was seen in a 60 us transient of the power bench at tt, made once outside the sign-off.
-     - Open, stated in the datasheet.
+     - With IREF at zero, the stage-two reference node charges from leakage until its loop fires a burst of supply current (about 8 mW, first near 10 us at tt), and the DC operating point at IREF zero lands at 174 uW.
+     - A hold-off pulls the stage-two reference collector low while IREF is zero (MHpull, MHsense and MHold in ``ip/bias.sp``), so the quiet state is the only one. The stage-two zero resistor is 1.5 kohm, because the loop now starts fully off at power-up.
+     - Own rows ``power_down`` (mean at most 10 uW) and ``power_down_peak`` (at most 100 uW) at every corner, from ``bench/power_down.sp``, which turns IREF off and holds it at zero for 50 us and also starts from the operating point at IREF zero. ``bias_overshoot`` and ``burst_gain``.
+     - Passed. Mean at most 0.069 uW and peak at most 0.96 uW, both at slow_hot, with no burst in either run. ``bias_overshoot`` at most 7.10 %.
+   * - R19
+     - critical
+     - The split ground met the S-parameter rows only while the input pad, the input choke's ends and the base wiring were counted on the input-side ground. With the substrate as one node tied to the output side, K is 0.10 at fast_cold near 27 GHz and below 1 at every corner.
+     - No split. One ground on an exposed paddle, as in R17.
+     - The S-parameter rows on the extracted core, and the own K rows above 30 GHz.
+     - Passed, as R17 and R20 give.
+   * - R20
+     - serious
+     - K reached its least value at the sweep's 30 GHz edge and was still falling. On the split schematic it crossed 1 near 34 GHz at fast_cold.
+     - ``sp_high`` and ``sp_low`` sweep to 50 GHz. The locked figures still read 0.1 to 30 GHz.
+     - Own rows ``k_high_above`` and ``k_low_above``, K above 1.001 from 30 to 50 GHz at every corner.
+     - Passed. At least 1.29 (high range) and 1.34 (low range), both at fast_hot, and 1.23 at the crossings.
+   * - R21
+     - serious
+     - A 50 us power-down transient at a 20 ps print step makes 2.5 million points, about three hours a run.
+     - ``bench/power_down.sp`` holds its time step to 5 ns.
+     - The CI time in the README.
+     - Passed. 44 to 57 s a run.
+   * - R22
+     - moderate
+     - A 20-minute CI target could not be met with the runs kept. The last CI before this revision took 27.4 minutes.
+     - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
+     - The CI time in the README, from a clean clone.
+     - Passed. 1382 s (23.0 minutes) on 8 cores.
+   * - R23
+     - moderate
+     - Read from IREF's fall, the power-down mean includes the 300 ns in which the bias generator discharges.
+     - The power-down figures are read from 1 us after IREF reaches zero.
+     - The ``power_down`` rows.
+     - Passed, as R18 gives.
+   * - R24
+     - moderate
+     - The figures depend on the shared inductance between the die's ground and the board plane.
+     - The benches carry the 5 pH paddle path. ``make paddle`` sweeps it over 0, 2, 5, 10 and 20 pH at the five corners outside CI and writes ``doc/paddle.rst``, and the datasheet states the mounting and the largest shared inductance that keeps every row.
+     - ``make paddle`` and ``doc/paddle.rst``, outside CI, and the datasheet's "Mounting" section.
+     - Passed. Every binding S-parameter row is met up to 10 pH on the extracted core. At 20 pH K of the high range is 0.93 at fast_cold.
+   * - R25
+     - minor
+     - A change of the package or of the ground ports leaves the fault patches and the model bench's block deck on the old netlists.
+     - The fault patches and the model's block deck follow the netlists in the same change.
+     - Both ``[[fault]]`` entries of ``signoff/nunap.toml`` caught, and the model rows met, in CI.
+     - Passed. The R1 fault fails ``s11_high`` at every corner (-2.52 dB at worst) and the reference fault fails ``model_output_p1db`` at every corner (-2.97 dBm at slow_cold).
+   * - R26
+     - critical
+     - The down-bonds were modelled uncoupled. Four to a side at a 160 um pitch they couple (k 0.28, 0.16 and 0.11), and the ground rises from 20.6 to about 34.5 pH, which takes K below 1 near 20 GHz at fast_cold.
+     - ``bench/fixture.sp`` couples the down-bonds of each side, and the damping is chosen against that model. The paddle sweep runs on it too.
+     - ``k_high``, ``k_low``, ``s22_*`` on the extracted core with the coupled fixture.
+     - Passed, as R17 gives. The 100 um pitch was not simulated on the extracted core.
+   * - R27
+     - serious
+     - The damping changes the core, but the layout script still drew Ce1 and had no series resistor, so LVS would fail and the extracted core would lose the damping.
+     - ``layout/core.tcl``, the core's schematic and all three fault patches change together.
+     - Core LVS in ``signoff/core.toml``, and all three faults caught.
+     - Passed. LVS matches, and each fault is caught only with its patch.
+   * - R28
+     - moderate
+     - Removing Ce1 takes the rise at the top of the band out of stage one, and ``flatness_high`` misses at slow_hot.
+     - The top-of-band rise was not restored in the output network in this revision, so the stretch row is printed as missed with its figure.
+     - ``flatness_high``, printed, and the datasheet's limits.
+     - Missed (stretch). 1.06 dB at slow_hot.
+   * - R29
+     - minor
+     - The model bench's block deck copied the interstage by hand.
+     - The interstage is one subcircuit, ``ip/interstage.sp``, which the core and the block deck both include.
+     - ``model_op1db`` and ``model_output_p1db``.
+     - Passed. ``model_op1db`` at most 0.22 dB, at slow_hot.
+   * - R30
+     - minor
+     - The abs(delta) budget said 0.9. The worst value sits near 0.25 GHz, set by the AC-coupled ports.
+     - The budget reads 0.98 with 0.018 of margin.
+     - ``delta_high``, ``delta_low``.
+     - Passed against the locked 0.999. The worst value is 0.985 at fast_hot, which leaves 0.014, less than the budget's margin of 0.018.

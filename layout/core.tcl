@@ -489,6 +489,18 @@ proc nmos_pins {name x w reach fingers} {
     mark $name.g $xg $yg
 }
 
+# Take a long-gate device's drain and source out sideways past its gate, to pads at reach from x
+proc side_pads {name x reach {source_bottom 159.7}} {
+    rect m1 [expr {$x - $reach}] 159.92 [expr {$x - $reach + 1.32}] 160.08
+    rect m1 [expr {$x - $reach - 0.5}] 159.7 [expr {$x - $reach + 0.1}] 160.3
+    via [expr {$x - $reach - 0.3}] 159.9 [expr {$x - $reach - 0.1}] 160.1 1 2
+    mark $name.d [expr {$x - $reach - 0.2}] 160.0
+    rect m1 [expr {$x + $reach - 1.32}] 159.92 [expr {$x + $reach}] 160.08
+    rect m1 [expr {$x + $reach - 0.1}] $source_bottom [expr {$x + $reach + 0.5}] 160.3
+    via [expr {$x + $reach + 0.1}] 159.9 [expr {$x + $reach + 0.3}] 160.1 1 2
+    mark $name.s [expr {$x + $reach + 0.2}] 160.0
+}
+
 nmos MN1 200.0 8 2 1
 nmos_pins MN1 200.0 8 1.19 1
 nmos MN2 234.0 8 1 2
@@ -499,14 +511,7 @@ nmos_pins MS 246.0 4 0.415 1
 # the pull-down is long, so its pads are taken out sideways past the gate
 set xm 100.75
 nmos Mpull $xm 0.3 20 1
-rect m1 [expr {$xm - 11.0}] 159.92 [expr {$xm - 9.68}] 160.08
-rect m1 [expr {$xm - 11.5}] 159.7 [expr {$xm - 10.9}] 160.3
-via [expr {$xm - 11.3}] 159.9 [expr {$xm - 11.1}] 160.1 1 2
-mark Mpull.d [expr {$xm - 11.2}] 160.0
-rect m1 [expr {$xm + 9.68}] 159.92 [expr {$xm + 11.0}] 160.08
-rect m1 [expr {$xm + 10.9}] 159.7 [expr {$xm + 11.5}] 160.3
-via [expr {$xm + 11.1}] 159.9 [expr {$xm + 11.3}] 160.1 1 2
-mark Mpull.s [expr {$xm + 11.2}] 160.0
+side_pads Mpull $xm 11.0
 rect m1 [expr {$xm - 0.3}] 160.29 [expr {$xm + 0.3}] 160.65
 rect via1 [expr {$xm - 0.1}] 160.4 [expr {$xm + 0.1}] 160.6
 rect m2 [expr {$xm - 0.2}] 160.35 [expr {$xm + 0.2}] 160.65
@@ -523,14 +528,7 @@ nmos_pins MHsense 205.0 1 0.69 1
 # pull-up in its own n-well, pads taken out sideways as for Mpull
 set xh 219.0
 device MHpull sg13_hv_pmos $xh $yn 0 w 0.3 l 10 nf 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
-rect m1 [expr {$xh - 6.0}] 159.92 [expr {$xh - 4.68}] 160.08
-rect m1 [expr {$xh - 6.5}] 159.7 [expr {$xh - 5.9}] 160.3
-via [expr {$xh - 6.3}] 159.9 [expr {$xh - 6.1}] 160.1 1 2
-mark MHpull.d [expr {$xh - 6.2}] 160.0
-rect m1 [expr {$xh + 4.68}] 159.92 [expr {$xh + 6.0}] 160.08
-rect m1 [expr {$xh + 5.9}] 157.37 [expr {$xh + 6.5}] 160.3
-via [expr {$xh + 6.1}] 159.9 [expr {$xh + 6.3}] 160.1 1 2
-mark MHpull.s [expr {$xh + 6.2}] 160.0
+side_pads MHpull $xh 6.0 157.37
 rect m1 [expr {$xh - 0.3}] 160.29 [expr {$xh + 0.3}] 165.6
 rect nwell [expr {$xh - 6.5}] 157.0 [expr {$xh + 7.0}] 161.0
 rect nsd [expr {$xh - 5.0}] 157.3 [expr {$xh + 6.5}] 157.84

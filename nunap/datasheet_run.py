@@ -115,6 +115,24 @@ class Entry:
     token: str
     tail: str
 
+def post_options(folder, kind):
+    """Options of the nunap.post command that a run folder's post step ran."""
+    from .post import build_parser
+
+    path = Path(folder) / "post.log.cmd"
+    words = shlex.split(read_text(path))
+    command = shlex.split(words[-1]) if words else []
+    if "nunap.post" not in command:
+        raise PostError(f"{path}: not a python3 -m nunap.post command")
+    arguments = command[command.index("nunap.post") + 1:]
+    try:
+        options = build_parser().parse_args(arguments)
+    except SystemExit:
+        raise PostError(f"{path}: nunap.post does not accept {' '.join(arguments)!r}") from None
+    if options.kind != kind:
+        raise PostError(f"{path}: runs nunap.post {options.kind}, not {kind}")
+    return options
+
 
 class Run:
     def __init__(self, folder, plan):
@@ -208,21 +226,7 @@ class Run:
         return f"SIGNOFF {verdict}", failed
 
     def post_options(self, bench, point, kind):
-        from .post import build_parser
-
-        path = self.where(bench, point) / "post.log.cmd"
-        words = shlex.split(read_text(path))
-        command = shlex.split(words[-1]) if words else []
-        if "nunap.post" not in command:
-            raise PostError(f"{path}: not a python3 -m nunap.post command")
-        arguments = command[command.index("nunap.post") + 1:]
-        try:
-            options = build_parser().parse_args(arguments)
-        except SystemExit:
-            raise PostError(f"{path}: nunap.post does not accept {' '.join(arguments)!r}") from None
-        if options.kind != kind:
-            raise PostError(f"{path}: runs nunap.post {options.kind}, not {kind}")
-        return options
+        return post_options(self.where(bench, point), kind)
 
     def transistor_levels(self, bench, point):
         from .compression import read_levels

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from .compression import stepped_drive
+from .datasheet_run import post_options
 from .rf import db
 from .touchstone import read_touchstone
 from .waves import read_wrdata
@@ -39,8 +40,10 @@ def sparameters(runs, out):
 
 
 def compression(runs, out):
-    table = read_wrdata(runs / "p1db_high" / "tt" / "p1db.txt")
-    figures, levels = stepped_drive(table, 6.5e9, 20e-9, 30e-9, 3e-9, 8)[:2]
+    folder = runs / "p1db_high" / "tt"
+    options = post_options(folder, "p1db")
+    table = read_wrdata(folder / options.file)
+    figures, levels = stepped_drive(table, options.freq, options.start, options.hold, options.window, options.levels)[:2]
     pin = [level.pin_dbm for level in levels]
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
     axis.plot(pin, [level.pout_dbm for level in levels], "o-", label="output power")

@@ -22,9 +22,10 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | File | Block | Contents |
 |---|---|---|
 | `ip/nunap.sp` | top | core, L1, output network, input pad |
-| `ip/core.sp` | core | bias, stage one, stage two, C1, R1, C2, Riso, CI, RB2, VCC decoupling |
-| `ip/bias.sp` | bias generator | QR1 for IREF, line buffers, the stage-two reference legs, range switch, VCAS generators |
+| `ip/core.sp` | core | bias, stage one, interstage, stage two, C1, R1, C2, Riso, VCC decoupling |
+| `ip/bias.sp` | bias generator | QR1 for IREF, line buffers, the stage-two reference legs, range switch, power-down hold-off, VCAS generators |
 | `ip/stage1.sp` | stage one | Q1a, Q1b (Nx 8), RL1, emitter and cascode base resistors |
+| `ip/interstage.sp` | interstage | RI, CI, the four RB2 |
 | `ip/stage2.sp` | stage two | four cascode cells of Nx 8 with emitter and cascode base resistors |
 | `ip/output_network.sp` | output network | L2, RT, CT, CC, output pad and bond |
 | `ip/choke.sp` | choke | lumped L with series and parallel loss for a peak Q of 8 |
@@ -37,53 +38,51 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | RFIN | input | 50 ohm, AC coupled | RF input |
 | RFOUT | output | 50 ohm, AC coupled | RF output to the antenna |
 | VCC | supply | 1.71 to 1.89 V | the only supply |
-| GND | ground | 0 V | ground, the node `vss` in the netlists, since ngspice takes any node named gnd for its global ground |
+| GND | ground | 0 V | the exposed paddle under the die, the node `vss` in the netlists, since ngspice takes any node named gnd for its global ground |
 | IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC | reference current, zero to power down |
 | RANGE | input | 0 or VCC, on-chip pull-down | 1 selects the high range, 0 or open the low range |
 
-Every bench feeds VCC through two bond wires and GND through four (0.4 nH and 0.2 ohm each), IREF from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports.
+Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 6499754 (its folder `build/signoff/nunap`), with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF OPEN, because the S11, S22 and K rows listed in `signoff/pending` are missed.
-
-Note that every earlier run, including those quoted in the design notes before "Ground bond wires had no effect", simulated an ideal ground. ngspice takes any node named `gnd` for its global ground, inside subcircuits too, so the four ground bond wires of the bench package were shorted. The ground node is now `vss`, and with the bond wires in place the driver is regenerative above the band. That is the open fault of this revision (R17 in `doc/design_review.rst`).
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 5795cfb, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and its folder is kept as `build/release`, from which the datasheet is written.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
-| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 16.30 dB | 15.87 dB at slow_hot |
-| gain_low | at least 5 dB | 14.30 dB | 13.74 dB at fast_hot |
-| s11_high | at most -7 dB | -7.66 dB | -4.29 dB at fast_cold, missed |
-| s11_low | at most -7 dB | -10.22 dB | -6.06 dB at fast_cold, missed |
-| s22_high | at most -7 dB | -3.56 dB, missed | -2.42 dB at fast_cold, missed |
-| s22_low | at most -7 dB | -5.63 dB, missed | -4.07 dB at fast_cold, missed |
-| k_high (0.1 to 30 GHz) | above 1.001 | -6.42, missed | -10.85 at fast_hot, missed |
-| k_low | above 1.001 | -3.43, missed | -6.55 at fast_hot, missed |
-| delta_high, delta_low | below 0.999 | 0.981, 0.980 | 0.986 at fast_hot |
-| op1db_high (6.5 GHz) | at least 0 dBm | 3.48 dBm | 2.72 dBm at fast_cold |
-| pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.36 mW | tt only |
-| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.21 V | 1.40 V at fast_cold |
-| burst_gain_tt, burst_gain | at least 9 dB | 18.22 dB | 17.74 dB at fast_cold |
-| bias_overshoot | at most 10 % | 2.99 % | 7.32 % at fast_cold |
-| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 2.40 dBm |
-| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 16.15 dB, 14.05 dB |
-| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.39 mW, 26.01 mW |
-| model_op1db | at most 1 dB | 0.10 dB | 0.41 dB at slow_hot |
-| flatness_high (stretch) | at most 1 dB | 1.21 dB, missed | 1.28 dB at fast_hot, missed |
-| oip3_high (stretch, tt) | at least 10 dBm | 13.06 dBm | tt only |
+| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 11.86 dB | 10.57 dB at slow_hot |
+| gain_low | at least 5 dB | 9.37 dB | 8.22 dB at slow_hot |
+| s11_high | at most -7 dB | -16.34 dB | -9.79 dB at fast_cold |
+| s11_low | at most -7 dB | -16.46 dB | -9.82 dB at fast_cold |
+| s22_high | at most -7 dB | -10.37 dB | -8.18 dB at fast_cold |
+| s22_low | at most -7 dB | -11.20 dB | -8.63 dB at fast_cold |
+| k_high (0.1 to 30 GHz) | above 1.001 | 1.85 | 1.33 at fast_cold |
+| k_low | above 1.001 | 2.17 | 1.73 at fast_cold |
+| delta_high, delta_low | below 0.999 | 0.980, 0.980 | 0.985 at fast_hot |
+| op1db_high (6.5 GHz) | at least 0 dBm | 2.66 dBm | 1.47 dBm at fast_cold |
+| pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.37 mW | tt only |
+| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.18 V | 1.40 V at fast_cold |
+| burst_gain_tt, burst_gain | at least 9 dB | 13.19 dB | 12.62 dB at slow_hot |
+| bias_overshoot | at most 10 % | 2.76 % | 7.10 % at fast_cold |
+| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 1.59 dBm |
+| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.44 dB, 9.04 dB |
+| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.59 mW, 26.81 mW |
+| model_op1db | at most 1 dB | 0.07 dB | 0.22 dB at slow_hot |
+| flatness_high (stretch) | at most 1 dB | 0.67 dB | 1.06 dB at slow_hot, missed |
+| oip3_high (stretch, tt) | at least 10 dBm | 12.86 dBm | tt only |
 
-The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.502 at tt, 0.500 to 0.518 over corners, 0.462 to 0.518 over samples), `iref_headroom` of at least 0.3 V (0.68 V at tt, 0.48 V at slow_cold), `reference_headroom` of at least 0.3 V (0.73 V at tt, 0.54 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0014 dB at worst), and `max_input`, the largest RF input at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-2.0 dBm at tt, -1.0 dBm at the other corners). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.14 dB at tt, 0.27 dB at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (3.62 dBm at tt, 2.50 dBm at fast_cold). Stretch rows: `op1db_low` of at least -6 dBm (0.33 dBm at tt, -0.98 dBm at slow_cold) and `power_down` of at most 10 uW (1.90 uW at tt, 2.99 uW at slow_hot).
+The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.500 to 0.528 over corners, 0.487 to 0.526 over samples), `iref_headroom` of at least 0.3 V (0.68 V at tt, 0.49 V at slow_cold), `reference_headroom` of at least 0.3 V (0.73 V at tt, 0.54 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0011 dB at worst), and `max_input`, the largest RF input at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (+5 dBm at tt, +1 dBm at fast_cold). `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.29 and 1.34, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero (0.055 uW and 0.74 uW at tt, at most 0.069 uW and 0.96 uW, at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.23 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (1.31 dBm at fast_cold). The stretch row `op1db_low` of at least -6 dBm is met (-0.10 to -1.90 dBm, least at slow_cold).
 
 ![S-parameters at tt](doc/plots/sparameters.png)
 ![Compression at tt](doc/plots/compression.png)
 
-The two plots are written by `python3 -m nunap.plots build/signoff/nunap/spec` from the same run, copied from the clean clone, at tt on the extracted core. The datasheet, `doc/datasheet.rst`, gives every figure of both ranges with its least, typical and greatest value.
+The two plots are written by `python3 -m nunap.plots build/release/spec` from the same run, at tt on the extracted core. The datasheet, `doc/datasheet.rst`, gives every figure of both ranges with its least, typical and greatest value.
 
 ## Layout
 
 `make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 258.3 by 257.2 um (66,424 um2, with 1.93 pF of extracted wiring), larger than the planned 250 by 200 um, because the bias generator carries 17.5 pF of Miller, filter and decoupling capacitance.
 
-`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS: zero DRC errors, an LVS match, and `core_gain_high` of 16.30 dB at tt, 16.27 dB at slow_cold and 15.95 dB at fast_hot on the extracted core, with the ground bond wires in place. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
+`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 11.86 dB at tt, 11.38 dB at slow_cold and 11.55 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -98,11 +97,13 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, pytest, then the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/core.toml` and then on `signoff/nunap.toml`, and fails on SIGNOFF FAIL in either. The last whole `.ci/run` on a clean clone of commit 167e10d took 1645 s on an 8-core machine, under the 30 minutes that CI aims at but with little to spare, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the driver, whose open items are the rows and the fault listed in `signoff/pending`. Its figures equal those of the run of commit 6499754 that the datasheet quotes. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of that time.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest and `signoff run signoff/core.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in either configuration or on a failed test. The `.ci/run` on a clean clone of commit 5795cfb took 1382 s (23.0 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. Both configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 1159 s of that and its planted faults 193 s. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of the bench time.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 449619d, took 13 minutes with three ngspice runs at a time, on the extracted core with the ground bond wires in place. Of 120 figures, 90 met their row. The 30 misses are S11, S22 and Rollett K of both ranges, which the five corners miss too (R17), and the stretch row `flatness_high` at four crossings (1.01 to 2.23 dB). Every row of `bias_step`, `power` and `p1db_high` was met.
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 5795cfb, took about 14 minutes with three ngspice runs at a time, on the extracted core with the paddle package. Of 132 figures, 128 met their row. With slow devices and fast passives at -40 C, the high-range S21 reads 8.73 dB and the output P1dB -0.04 dBm, both missed and not mended in this revision ("Slow devices with fast passives at -40 C" in `doc/design_notes.rst`). The stretch row `flatness_high` misses at that crossing (1.21 dB) and with fast passives at 85 C (1.0002 dB). Every S11, S22 and K row is met at every crossing.
+
+`make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core every binding S-parameter row holds up to 10 pH, and at 20 pH Rollett K of the high range falls to 0.93 at fast_cold.
 
 You can run one bench at one corner while you work:
 
@@ -114,12 +115,12 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `sp_high`, `sp_low` | `.sp` from 0.1 to 30 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp` | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps |
-| `p1db_high` | eight drive levels at 6.5 GHz from -28 to -7 dBm, 30 ns each, last 20 periods read | op1db_dbm, vce_peak_v, settle_db |
+| `sp_high`, `sp_low` | `.sp` from 0.1 to 50 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp`, the locked figures from 0.1 to 30 GHz | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps, k_above_min (30 to 50 GHz) |
+| `p1db_high` | eight drive levels at 6.5 GHz from -28 to -7 dBm, 15 ns each, last 20 periods read | op1db_dbm, vce_peak_v, settle_db |
 | `p1db_low` | the same drive with RANGE low | op1db_dbm, vce_peak_v, settle_db |
-| `overdrive` | nine drive levels from -7 to +1 dBm at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
+| `overdrive` | nine drive levels from -3 to +13 dBm in 2 dB steps at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
 | `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
-| `power_down` | IREF off at 50 ns, quiet level read 400 to 500 ns later | pdc_off_uw |
+| `power_down` | IREF off at 50 ns and held at zero for 50 us, then a second run from the operating point at IREF zero, both read from 1 us after IREF reaches zero | pdc_off_uw, pdc_off_peak_uw |
 | `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db |
 | `bias_step` | IREF on, RANGE low and high, IREF to 150 uA and back | overshoot_pct, range_ratio, settle_iref_ns, settle_range_ns |
 | `two_tone` | 6.45 and 6.55 GHz at -28 dBm each, 30 ns settling, 20 ns read | oip3_dbm |
@@ -133,7 +134,7 @@ The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` 
 
 The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors with the same ten levels at 6.5 GHz. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
 
-The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at tt and at both slow corners (-2.08 dBm at slow_cold), so the row `model_output_p1db` catches it. At the fast corners it stays above 0 dBm, because stage two runs in class AB at the reduced current.
+The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at every corner (from -2.97 dBm at slow_cold to -0.80 dBm), so the row `model_output_p1db` catches it.
 
 ## Datasheet and views
 
@@ -141,4 +142,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` lists what is not met: S11, S22 and Rollett K of both ranges with the ground bond wires in place (R17), and the R1 fault, whose row fails without it. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the crossings are in `doc/crossings.rst`. The crossings were last run on commit 449619d, with the ground bond wires in place.
+`signoff/pending` is empty. Nothing binding is missed at the five corners or over the mismatch samples. The stretch row `flatness_high` is missed at slow_hot (1.06 dB) and printed. Outside CI, the crossing of slow devices with fast passives at -40 C misses `gain_high` and `op1db_high`, as `doc/crossings.rst` lists. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst` and the paddle sweep is in `doc/paddle.rst`.
