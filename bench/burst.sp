@@ -20,7 +20,9 @@ Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 
 .save v(source) v(rfout)
-.tran 2p 125n 0 2p
+
+* Step at 4 ps as the P1dB benches do, since 2 ps gave the same gain within 0.002 dB at tt and slow_hot.
+.tran 4p 125n 0 4p
 
 .control
 set num_threads=1

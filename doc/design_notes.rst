@@ -158,7 +158,7 @@ Paddle package and damping above the band
 
 Every bench now carries the paddle package of ``bench/fixture.sp``: 16 down-bonds of 0.25 nH and 0.1 ohm from the die's ground to the paddle, four a side and coupled within a side (k 0.28, 0.16 and 0.11), and 5 pH and 0.01 ohm from the paddle to the board. The 0.1 nH of the four old ground bond wires falls to about 35 pH shared, but that still closes the loop around both stages above the band, so the gain there is damped as well. Ce1, which lifted stage one's gain toward 10.6 GHz, is gone, RL1 is 40 ohm instead of 70 ohm, and a resistor RI in series with CI (``ip/interstage.sp``) loads stage one at high frequency.
 
-The first extracted runs with RI at 30 ohm met K, S11 and S22, but left S21 of the high range at 9.09 dB at slow_hot, only 0.09 dB above its 9 dB limit. The extracted interstage wiring lowers the gain at the top of the band more than the schematic shows. RI is now 15 ohm. In the release run on the extracted core, S21 of the high range is at least 10.57 dB and of the low range at least 8.22 dB, S11 is at most -9.79 dB and S22 at most -8.18 dB, and K is at least 1.33 from 0.1 to 30 GHz and at least 1.29 from 30 to 50 GHz. The damping costs output P1dB (1.47 dBm least, at fast_cold, against 2.72 dBm before) and burst gain (12.62 dB least, at slow_hot, against 17.74 dB before), and both rows keep their margins.
+The first extracted runs with RI at 30 ohm met K, S11 and S22, but left S21 of the high range at 9.09 dB at slow_hot, only 0.09 dB above its 9 dB limit. On the schematic the same network gave at least 10.8 dB, so the extracted wiring takes about 1.7 dB more from the top of the band. RI is now 15 ohm. In the release run on the extracted core, S21 of the high range is at least 10.57 dB and of the low range at least 8.22 dB, S11 is at most -9.79 dB and S22 at most -8.18 dB, and K is at least 1.33 from 0.1 to 30 GHz and at least 1.29 from 30 to 50 GHz. The damping costs output P1dB (1.47 dBm least, at fast_cold, against 2.72 dBm before) and burst gain (12.62 dB least, at slow_hot, against 17.74 dB before), and both rows keep their margins.
 
 Power-up overshoot after the hold-off
 -------------------------------------
@@ -183,7 +183,7 @@ With the gain damped, no level of ``overdrive`` up to +1 dBm took an npn13G2 pas
 Sign-off over its time budget
 -----------------------------
 
-The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used 5400 of the 10,600 CPU seconds, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``.
+The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches.
 
 Slow devices with fast passives at -40 C
 ----------------------------------------

@@ -144,7 +144,7 @@ Unless a row names another run, the status column quotes the release run. That i
    * - R22
      - moderate
      - A 20-minute CI target could not be met with the runs kept. The last CI before this revision took 27.4 minutes.
-     - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
+     - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the burst bench steps at 4 ps instead of 2 ps, the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
      - The CI time in the README, from a clean clone.
      - Passed. 1382 s (23.0 minutes) on 8 cores.
    * - R23

@@ -4,7 +4,7 @@ Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontr
 
 ## Design
 
-The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive rsil load, and stage two sits on the collector choke L2. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
+The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive rsil load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero.
 
 ```
               L1 (choke, Q 8)                            VCC             VCC
@@ -46,7 +46,7 @@ Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond w
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 5795cfb, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and its folder is kept as `build/release`, from which the datasheet is written.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 5795cfb, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
@@ -94,7 +94,7 @@ You need the machine's ngspice, the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3 w
 
 ```
 make typical    # draw the core, then every bench at tt and the results table
-make test       # draw the core, pytest, then the whole sign-off of the core and the driver
+make test       # draw the core, then pytest beside the whole sign-off of the core and the driver
 ```
 
 You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest and `signoff run signoff/core.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in either configuration or on a failed test. The `.ci/run` on a clean clone of commit 5795cfb took 1382 s (23.0 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. Both configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 1159 s of that and its planted faults 193 s. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of the bench time.
