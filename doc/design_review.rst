@@ -3,7 +3,7 @@ Design review
 
 The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, and R19 to R30 come from the review of the drawn core and its package.
 
-Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml`` and of ``signoff/core.toml`` in the ``.ci/run`` on a clean clone of commit 5795cfb, with the core extracted and the paddle package in every bench, and both ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on the same commit.
+Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml`` and of ``signoff/core.toml`` in the ``.ci/run`` on a clean clone of commit c12b6d2, with the core extracted and the paddle package in every bench, and both ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 5795cfb, whose circuits and benches differ only in the burst bench's time step.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ Unless a row names another run, the status column quotes the release run. That i
      - A 20-minute CI target could not be met with the runs kept. The last CI before this revision took 27.4 minutes.
      - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the burst bench steps at 4 ps instead of 2 ps, the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
      - The CI time in the README, from a clean clone.
-     - Passed. 1382 s (23.0 minutes) on 8 cores.
+     - Passed. 1433 s (23.9 minutes) on 8 cores, and 1382 s for commit 5795cfb.
    * - R23
      - moderate
      - Read from IREF's fall, the power-down mean includes the 300 ns in which the bias generator discharges.
