@@ -18,7 +18,9 @@ Rsource rfin 0 50
 Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 
-.tran 20p 505n
+* Print every 50 ps, since 20 ps gave an overshoot only 0.08 points lower (7.10 against 7.18 % at fast_cold)
+* and the same range ratio and settling times at fast_cold, tt and slow_hot.
+.tran 50p 505n
 
 .control
 set num_threads=1

@@ -16,7 +16,8 @@ Rsource rfin 0 50
 Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 
-.tran 20p 200n
+* Print every 50 ps, since 20 ps gave the same figures at tt and slow_cold.
+.tran 50p 200n
 
 .control
 set num_threads=1
