@@ -9,13 +9,12 @@ Rref iref 0 100k
 Vrange range_drive 0 {vdd}
 Rrange range_drive range 1k
 
-* eight drive levels from -3 to +11 dBm available in 2 dB steps, 5 ns each from 2 ns
+* nine drive levels from -3 to +13 dBm available in 2 dB steps, 5 ns each from 2 ns
 * Each level ramps in over its first 0.5 ns, and the last 2 ns of each level are read.
 * Hold the step to 2 ps, because with 4 ps the transient stopped on a time step too small at 10.6 GHz
 * (in Q2b at +2 dBm at fast_hot, in Q1a at +1 dBm at slow_hot). The levels start at the row's -3 dBm
-* and reach +11 dBm, since the damped gain keeps every npn13G2 under 1.6 V up to +5 dBm at four of the five corners,
-* and some carrier passes 1.6 V by +9 dBm at every corner.
-Venvelope envelope 0 pwl(0 0 2n 0 2.5n 0.447744 7n 0.447744 7.5n 0.563677 12n 0.563677 12.5n 0.709627 17n 0.709627 17.5n 0.893367 22n 0.893367 22.5n 1.124683 27n 1.124683 27.5n 1.415892 32n 1.415892 32.5n 1.782502 37n 1.782502 37.5n 2.244037 42n 2.244037)
+* and reach +13 dBm, since the damped gain keeps every npn13G2 under 1.6 V up to +5 dBm at four of the five corners.
+Venvelope envelope 0 pwl(0 0 2n 0 2.5n 0.447744 7n 0.447744 7.5n 0.563677 12n 0.563677 12.5n 0.709627 17n 0.709627 17.5n 0.893367 22n 0.893367 22.5n 1.124683 27n 1.124683 27.5n 1.415892 32n 1.415892 32.5n 1.782502 37n 1.782502 37.5n 2.244037 42n 2.244037 42.5n 2.825075 47n 2.825075)
 Vcarrier carrier 0 sin(0 1 6.5g)
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
@@ -25,7 +24,7 @@ Xdut rfin rfout vcc vss iref range nunap
 * keep the nodes that the figures need
 .save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
-.tran 2p 42n 0 2p
+.tran 2p 47n 0 2p
 
 .control
 set num_threads=1

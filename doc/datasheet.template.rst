@@ -112,7 +112,7 @@ Mount the die on an exposed paddle that is soldered to the board's ground plane 
 Absolute maximum ratings
 ------------------------
 
-The overdrive bench drives RFIN from -3 to +11 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
+The overdrive bench drives RFIN from -3 to +13 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
 
 {{table overdrive}}
 

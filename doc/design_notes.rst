@@ -178,12 +178,14 @@ Rzero2 at 1.5 kohm with Rsrc2 at 4 kohm, and the other pairs tried, stayed near 
 Overdrive levels below the answer
 ---------------------------------
 
-With the gain damped, no level of ``overdrive`` up to +1 dBm took an npn13G2 past 1.6 V (1.44 V at most at tt), so ``max_input`` had no value at any corner in the first whole run, and the row failed. The levels now run from -3 dBm, the row's own limit, to +11 dBm in 2 dB steps. A first cut went on to +13 dBm, and the transient kept its 2 ps step and stopped nowhere. Some carrier passes 1.6 V by +9 dBm at every corner, so the top level was dropped to save time.
+With the gain damped, no level of ``overdrive`` up to +1 dBm took an npn13G2 past 1.6 V (1.44 V at most at tt), so ``max_input`` had no value at any corner in the first whole run, and the row failed. The levels now run from -3 dBm, the row's own limit, to +13 dBm in 2 dB steps. The transient keeps its 2 ps step and stopped nowhere, and every corner crosses 1.6 V within the levels.
+
+To save CI time the top level was later dropped, so that the levels stopped at +11 dBm, since some carrier passes 1.6 V by +9 dBm at every corner. In the ``.ci/run`` of commit e3dcd30, ngspice then stopped at fast_hot during the 10.6 GHz transient with "malloc(): unaligned fastbin chunk detected" and exit code -6, and ``max_input`` had no value there. The same deck with the +13 dBm level had passed at fast_hot in three runs, so the levels reach +13 dBm again. The crash lies inside ngspice, and it was not reproduced or reduced further.
 
 Sign-off over its time budget
 -----------------------------
 
-The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), and the overdrive levels stop at +11 dBm. The overdrive bench had become the longest run, up to 580 s a corner, and it starts only after the locked rows' runs.
+The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), which saves an estimated 900 CPU seconds a run. The overdrive bench is now the longest run, up to 580 s a corner, and it starts only after the locked rows' runs.
 
 Slow devices with fast passives at -40 C
 ----------------------------------------

@@ -102,7 +102,7 @@ Unless a row names another run, the status column quotes the release run. That i
    * - R15
      - moderate
      - Nothing states the RF input at which an npn13G2 first passes 1.6 V.
-     - ``bench/overdrive.sp`` drives RFIN from -3 to +11 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and scans every npn13G2. The datasheet states its least figure as the absolute maximum RF input.
+     - ``bench/overdrive.sp`` drives RFIN from -3 to +13 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and scans every npn13G2. The datasheet states its least figure as the absolute maximum RF input.
      - Own row ``max_input`` (at least -3 dBm at every corner) and the datasheet's absolute maximum ratings.
      - Passed. +1 dBm at fast_cold, set by the cascode-base sink QK2a at 3.1 GHz, and +5 to +7 dBm at the other corners.
    * - R16

@@ -118,7 +118,7 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 | `sp_high`, `sp_low` | `.sp` from 0.1 to 50 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp`, the locked figures from 0.1 to 30 GHz | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps, k_above_min (30 to 50 GHz) |
 | `p1db_high` | eight drive levels at 6.5 GHz from -28 to -7 dBm, 15 ns each, last 20 periods read | op1db_dbm, vce_peak_v, settle_db |
 | `p1db_low` | the same drive with RANGE low | op1db_dbm, vce_peak_v, settle_db |
-| `overdrive` | eight drive levels from -3 to +11 dBm in 2 dB steps at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
+| `overdrive` | nine drive levels from -3 to +13 dBm in 2 dB steps at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
 | `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
 | `power_down` | IREF off at 50 ns and held at zero for 50 us, then a second run from the operating point at IREF zero, both read from 1 us after IREF reaches zero | pdc_off_uw, pdc_off_peak_uw |
 | `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db |
