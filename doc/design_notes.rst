@@ -126,7 +126,7 @@ Supply bursts with IREF at zero
 
 In a 60 us transient of the power bench at tt, run once outside the sign-off, the driver did not stay quiet after IREF turned off. The stage-two reference node charges from leakage until its loop turns on for a moment, and the first burst came near 10 us, peaking at about 8 mW and carrying 0.13 nJ. The mean supply power from 0.5 to 60 us was 3.5 uW, against the quiet level of about 1.9 uW that ``bench/power_down.sp`` reads 400 to 500 ns after turn-off. The DC operating point with IREF at zero settles elsewhere, at 174 uW, so the bench then started with IREF on.
 
-A hold-off now pulls the stage-two reference collector low while IREF is zero (``XMHold`` in ``ip/bias.sp``). A weak PMOS pulls its gate up, and an NMOS with its gate on the IREF pin pulls the gate down as soon as IREF flows, so the hold-off lets go at power-up and draws only the pull-up's current while the driver runs. ``bench/power_down.sp`` holds IREF at zero for 50 us after it falls, with the time step held to 5 ns, and starts a second run from the DC operating point at IREF zero. Both runs read the mean and the peak supply power from 1 us after IREF reaches zero. In the release run (the ``.ci/run`` on a clean clone of commit c12b6d2, extracted core), neither run shows a burst at any corner. The mean is at most 0.069 uW and the peak at most 0.96 uW, both at slow_hot.
+A hold-off now pulls the stage-two reference collector low while IREF is zero (``XMHold`` in ``ip/bias.sp``). A weak PMOS pulls its gate up, and an NMOS with its gate on the IREF pin pulls the gate down as soon as IREF flows, so the hold-off lets go at power-up and draws only the pull-up's current while the driver runs. ``bench/power_down.sp`` holds IREF at zero for 50 us after it falls, with the time step held to 5 ns, and starts a second run from the DC operating point at IREF zero. Both runs read the mean and the peak supply power from 1 us after IREF reaches zero. In the release run (the ``.ci/run`` on a clean clone of commit 45992f5, extracted core), neither run shows a burst at any corner. The mean is at most 0.069 uW and the peak at most 0.96 uW, both at slow_hot.
 
 Planted reference slip and class AB
 -----------------------------------
@@ -173,7 +173,7 @@ These changes were tried on the schematic at fast_cold with ``signoff sim --sche
 #. Rsrc2 at 4 and 5 kohm gave 6.7 % and 6.2 %.
 #. Rzero2 at 1.5 and 2 kohm gave 6.2 % and 7.3 %.
 
-Rzero2 at 1.5 kohm with Rsrc2 at 4 kohm, and the other pairs tried, stayed near 6.2 %, where stage one's own power-up overshoot of about 6 % sets the figure. Rzero2 is now 1.5 kohm, which needs no change of the layout beyond a longer meander. On the extracted core the worst overshoot is 7.10 % at fast_cold, and 4.74 %, 3.20 %, 2.76 % and 1.10 % at fast_hot, slow_cold, tt and slow_hot.
+Rzero2 at 1.5 kohm with Rsrc2 at 4 kohm, and the other pairs tried, stayed near 6.2 %, where stage one's own power-up overshoot of about 6 % sets the figure. Rzero2 is now 1.5 kohm, which needs no change of the layout beyond a longer meander. On the extracted core the worst overshoot is 7.10 % at fast_cold, and 4.74 %, 3.20 %, 2.76 % and 1.10 % at fast_hot, slow_cold, tt and slow_hot. The release run, which prints every 50 ps, reads 7.18 % at fast_cold.
 
 Overdrive levels below the answer
 ---------------------------------
@@ -185,7 +185,7 @@ To save CI time the top level was later dropped, so that the levels stopped at +
 Sign-off over its time budget
 -----------------------------
 
-The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), which saves an estimated 900 CPU seconds a run. The overdrive bench is now the longest run, up to 580 s a corner, and it starts only after the locked rows' runs.
+The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), which saves an estimated 900 CPU seconds a run. The overdrive bench is now the longest run, up to 580 s a corner, and it starts only after the locked rows' runs. The ``.ci/run`` of commit 45992f5 took 1251 s.
 
 Slow devices with fast passives at -40 C
 ----------------------------------------

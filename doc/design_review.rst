@@ -3,7 +3,7 @@ Design review
 
 The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, and R19 to R30 come from the review of the drawn core and its package.
 
-Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml`` and of ``signoff/core.toml`` in the ``.ci/run`` on a clean clone of commit c12b6d2, with the core extracted and the paddle package in every bench, and both ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 5795cfb, whose circuits and benches differ only in the burst bench's time step.
+Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml`` and of ``signoff/core.toml`` in the ``.ci/run`` on a clean clone of commit 45992f5, with the core extracted and the paddle package in every bench, and both ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 5795cfb, whose circuits are the same and whose benches differ only in their time steps.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ Unless a row names another run, the status column quotes the release run. That i
      - C2 on a helper-driven base line makes the stage-one loop ring for 13 ns.
      - C2 sits behind the 200 ohm Riso. Both bias loops are Miller compensated. ``bias_step`` reads both stages. The burst starts 100 ns after IREF.
      - ``bias_overshoot`` at every corner and ``burst_gain``.
-     - Passed. 2.76 % at tt, 7.10 % at fast_cold, and at most 5.98 % at the crossings.
+     - Passed. 2.76 % at tt, 7.18 % at fast_cold, and at most 5.98 % at the crossings.
    * - R9
      - moderate
      - Drive levels shorter than the thermal and bias time constants bias the fitted P1dB.
@@ -92,7 +92,7 @@ Unless a row names another run, the status column quotes the release run. That i
      - The stage-two bias loop was underdamped at every corner. At fast_cold the stage-two current overshot 22.2 % at power-up and 11.4 % and 10.0 % on IREF steps between 200 and 150 uA.
      - The MPb gates sit behind a 3 kohm and 2.5 pF filter outside the loop. The stage-two zero resistor is 1.5 kohm with a 5 pF Miller capacitor, and the stage-one zero resistor is 10 kohm.
      - ``bias_overshoot`` at every corner, on the extracted core.
-     - Passed. At most 7.10 % at fast_cold, and at most 5.98 % at the crossings.
+     - Passed. At most 7.18 % at fast_cold, and at most 5.98 % at the crossings.
    * - R14
      - serious
      - MPa and MPb ran at 0.84 V and 0.43 V at tt, and MPb kept 0.23 V at slow_cold. The stages ran at 3.6 and 13.9 mA.
@@ -122,7 +122,7 @@ Unless a row names another run, the status column quotes the release run. That i
      - With IREF at zero, the stage-two reference node charges from leakage until its loop fires a burst of supply current (about 8 mW, first near 10 us at tt), and the DC operating point at IREF zero lands at 174 uW.
      - A hold-off pulls the stage-two reference collector low while IREF is zero (MHpull, MHsense and MHold in ``ip/bias.sp``), so the quiet state is the only one. The stage-two zero resistor is 1.5 kohm, because the loop now starts fully off at power-up.
      - Own rows ``power_down`` (mean at most 10 uW) and ``power_down_peak`` (at most 100 uW) at every corner, from ``bench/power_down.sp``, which turns IREF off and holds it at zero for 50 us and also starts from the operating point at IREF zero. ``bias_overshoot`` and ``burst_gain``.
-     - Passed. Mean at most 0.069 uW and peak at most 0.96 uW, both at slow_hot, with no burst in either run. ``bias_overshoot`` at most 7.10 %.
+     - Passed. Mean at most 0.069 uW and peak at most 0.96 uW, both at slow_hot, with no burst in either run. ``bias_overshoot`` at most 7.18 %.
    * - R19
      - critical
      - The split ground met the S-parameter rows only while the input pad, the input choke's ends and the base wiring were counted on the input-side ground. With the substrate as one node tied to the output side, K is 0.10 at fast_cold near 27 GHz and below 1 at every corner.
@@ -144,9 +144,9 @@ Unless a row names another run, the status column quotes the release run. That i
    * - R22
      - moderate
      - A 20-minute CI target could not be met with the runs kept. The last CI before this revision took 27.4 minutes.
-     - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the burst bench steps at 4 ps instead of 2 ps, the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
+     - The target is 25 minutes. The P1dB levels are held 15 ns instead of 30 ns (R9), the burst bench steps at 4 ps instead of 2 ps, ``bias_step`` and ``power`` print every 50 ps instead of 20 ps, the own rows of the longest benches come first, because the sign-off starts its runs in the order of the rows, and pytest and the core's sign-off run beside the driver's. No row lost a corner or a sample.
      - The CI time in the README, from a clean clone.
-     - Passed. 1433 s (23.9 minutes) on 8 cores, and 1382 s for commit 5795cfb.
+     - Passed. 1251 s (20.9 minutes) on 8 cores. Earlier trees took 1382 to 1509 s.
    * - R23
      - moderate
      - Read from IREF's fall, the power-down mean includes the 300 ns in which the bias generator discharges.

@@ -46,7 +46,7 @@ Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond w
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit c12b6d2, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 45992f5, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The figures below come from the whole `signoff run signoff/nunap.toml` of the `.
 | pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.37 mW | tt only |
 | vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.18 V | 1.40 V at fast_cold |
 | burst_gain_tt, burst_gain | at least 9 dB | 13.19 dB | 12.62 dB at slow_hot |
-| bias_overshoot | at most 10 % | 2.76 % | 7.10 % at fast_cold |
+| bias_overshoot | at most 10 % | 2.76 % | 7.18 % at fast_cold |
 | op1db_high_mismatch (slow_cold) | at least 0 dBm | | 1.59 dBm |
 | gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.44 dB, 9.04 dB |
 | pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.59 mW, 26.81 mW |
@@ -97,7 +97,7 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, then pytest beside the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest and `signoff run signoff/core.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in either configuration or on a failed test. The `.ci/run` on a clean clone of commit c12b6d2 took 1433 s (23.9 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at, and the run of commit 5795cfb before it, whose circuits and benches differ only in the burst bench's time step, took 1382 s. Both configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 1171 s of the 1433 s and its planted faults 222 s. The margin to 25 minutes is thin, since runs of the same tree on this machine have differed by several percent. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of the bench time.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest and `signoff run signoff/core.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in either configuration or on a failed test. The `.ci/run` on a clean clone of commit 45992f5 took 1251 s (20.9 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. Both configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 1013 s of that and its planted faults 207 s. Runs of one tree on this machine differ by several percent. The last tree before `bias_step` and `power` printed every 50 ps took 1433 s in one run and 1509 s in another. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of the bench time.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
