@@ -115,6 +115,7 @@ class Entry:
     token: str
     tail: str
 
+
 def post_options(folder, kind):
     """Options of the nunap.post command that a run folder's post step ran."""
     from .post import build_parser
