@@ -54,6 +54,7 @@ layout:
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	@test -s build/layout/core.gds || { echo "error: Magic wrote no build/layout/core.gds"; tail -20 build/layout/magic.log; exit 1; }
 	@grep "^drawing\|^wrote" build/layout/magic.log
+	@$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
 
 # the plot of the drawn core for the documents
 layout-plot: layout

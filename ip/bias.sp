@@ -4,7 +4,7 @@
 * stage-one reference
 XQR1 iref bref1 eref1 vss npn13G2 Nx=1 $ 0.2 mA, 20 times below stage one
 XRbref1 vb1 bref1 vss rsil w=0.5u l=290u $ 4 kohm, 20 times Riso so that base drops cancel
-XReref1 eref1 vss vss rsil w=0.5u l=42.3u $ 600 ohm trims the 2.5 times density step to Q1a for 4 mA
+XReref1 eref1 vss vss rppd w=0.5u l=0.91u $ 600 ohm trims the 2.5 times density step to Q1a for 4 mA, rppd as Re1
 
 * stage-one line buffer
 XMN1 drive1 iref src1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ long, to limit the line current at power-up, wide enough to keep IREF 0.4 V under VCC
@@ -21,13 +21,13 @@ XRzero1 zero1 iref vss rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF
 * copy for the stage-two reference
 XQC pcopy bcopy ecopy vss npn13G2 Nx=1 $ same as QR1
 XRbcopy vb1 bcopy vss rsil w=0.5u l=290u $ matches Rbref1
-XRecopy ecopy vss vss rsil w=0.5u l=39.5u $ 560 ohm, 7 % below Reref1, makes up the IREF lost in the bench shunt
-XMPa1 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.2 mA in four units
-XMPa2 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XMPa3 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-XMPa4 pdrain pcopy vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XRecopy ecopy vss vss rppd w=0.5u l=0.85u $ 570 ohm, 5 % below Reref1, makes up the IREF lost in the bench shunt and trims stage two to 19.4 mA
+XMPa1 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u $ 0.2 mA in four units of four fingers, against the 50 fingers of MPb
+XMPa2 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
+XMPa3 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
+XMPa4 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
 XRlevel pdrain pcopy vss rsil w=0.5u l=45.8u $ 650 ohm lowers the diode's drain to that of MPb at tt
-XMPb1 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.5 mA in ten units
+XMPb1 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.61 mA in ten units, 3.1 times MPa for 19.4 mA in stage two
 XMPb2 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPb3 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPb4 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
@@ -45,14 +45,14 @@ XRfilt pcopy pfilt vss rsil w=0.5u l=217u $ 3 kohm and Cfilt give about 9 ns
 XCfilt pfilt vcc cap_cmim w=41u l=41u $ 2.5 pF to VCC, so that supply steps do not move the gates
 
 * stage-two reference
-XQR2 ref2 bref2 eref2 vss npn13G2 Nx=1 $ 0.5 mA in one emitter, the density of stage two
+XQR2 ref2 bref2 eref2 vss npn13G2 Nx=1 $ 0.61 mA in one emitter, the density of stage two
 XRbref2 vb2 bref2 vss rsil w=0.5u l=872u $ 12 kohm, 32 times the four RB2 in parallel
-XReref2 eref2 vss vss rsil w=2u l=25u $ 96 ohm, 8 times Re2
+XReref2 eref2 vss vss rppd w=2.5u l=0.66u $ 96 ohm, an eighth of the width of Re2 at its length
 
 * second reference for the low range
-XQR2L ref2 brefl erefl vss npn13G2 Nx=1 $ halves the density of both legs when it conducts
+XQR2L ref2 brefl erefl vss npn13G2 Nx=1 $ takes just over half of the reference when it conducts
 XRbrefl vb2 brefl vss rsil w=0.5u l=872u $ high, so that the switch draws only 75 uA from the line
-XRerefl erefl vss vss rsil w=2u l=25u $ matches Reref2
+XRerefl erefl vss vss rppd w=3.2u l=0.5u $ 62 ohm, a third under Reref2, so that QR2L takes 53 % and the low range stays under 27 mW at tt
 XMS brefl rangei vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground-referenced, so its gate sees all of VCC
 
 * range pin
@@ -80,21 +80,21 @@ XMHold ref2 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * cascode bases
 XQK1 ck1 bk1 ek1 vss npn13G2 Nx=1 $ 0.2 mA, same as QR1
-XRck1 vcas1 ck1 vss rsil w=0.5u l=180u $ 2.5 kohm holds its Vce near 1.1 V, well below the 1.6 V limit
+XRck1 vcas1 ck1 vss rppd w=0.5u l=4.65u $ 2.5 kohm holds its Vce near 1.1 V, rppd so that it keeps its drop at -40 C
 XRbk1 vb1 bk1 vss rsil w=0.5u l=290u $ matches Rbref1
-XRek1 ek1 vss vss rsil w=0.5u l=39.5u $ 560 ohm as Recopy, 0.21 mA
+XRek1 ek1 vss vss rppd w=0.5u l=0.83u $ 560 ohm as Recopy, 0.21 mA
 XRk1 vcc vcas1 vss rsil w=1u l=96.8u $ 680 ohm sets VCAS1 0.13 V below VCC
 XRdamp1 vcas1 dec1 vss rsil w=2u l=2u $ 10 ohm damps the decoupling against the base wiring
 XCdec1 dec1 vss cap_cmim w=36.5u l=36.5u $ 2 pF holds the cascode base at AC ground
 
 XQK2a ck2a bk2a ek2a vss npn13G2 Nx=1 $ two units give 0.4 mA
-XRck2a vcas2 ck2a vss rsil w=0.5u l=180u $ as Rck1
+XRck2a vcas2 ck2a vss rppd w=0.5u l=4.65u $ as Rck1
 XRbk2a vb1 bk2a vss rsil w=0.5u l=290u $ matches Rbref1
-XRek2a ek2a vss vss rsil w=0.5u l=39.5u $ as Rek1
+XRek2a ek2a vss vss rppd w=0.5u l=0.83u $ as Rek1
 XQK2b ck2b bk2b ek2b vss npn13G2 Nx=1 $ second unit
-XRck2b vcas2 ck2b vss rsil w=0.5u l=180u $ as Rck1
+XRck2b vcas2 ck2b vss rppd w=0.5u l=4.65u $ as Rck1
 XRbk2b vb1 bk2b vss rsil w=0.5u l=290u $ matches Rbref1
-XRek2b ek2b vss vss rsil w=0.5u l=39.5u $ as Rek1
+XRek2b ek2b vss vss rppd w=0.5u l=0.83u $ as Rek1
 XRk2 vcc vcas2 vss rsil w=2u l=96.3u $ 340 ohm at 0.4 mA, low enough for the stage-two base current
 XRdamp2 vcas2 dec2 vss rsil w=2u l=2u $ as Rdamp1
 XCdec2 dec2 vss cap_cmim w=36.5u l=36.5u $ as Cdec1

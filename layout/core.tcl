@@ -190,10 +190,15 @@ foreach {index sx sy} {1 -1 1  2 1 1  3 -1 -1  4 1 -1} {
     rect m1 [expr {$xq - 0.975}] 15.13 [expr {$xq + 13.925}] 19.8
     via [expr {$xq - 0.6}] 19.3 [expr {$xq + 13.55}] 19.6 1 2
 
-    # emitter to Re2 and ground
-    device Re2_$index rsil [expr {$xq + 24.6}] 14.11 1 w 8 l 12.4 bar 0 guard 0
+    # emitter to Re2, two rppd halves with their inner heads on the emitter and outer heads on ground
+    device Re2a_$index rppd [expr {$xq + 24.6}] 12.4 0 w 10 l 0.66 bar 0 guard 0
+    device Re2b_$index rppd [expr {$xq + 24.6}] 15.8 0 w 10 l 0.66 bar 0 guard 0
     rect m2 [expr {$xq + 13.0}] 13.34 [expr {$xq + 18.4}] 14.895
     rect m2 [expr {$xq + 16.6}] 10.2 [expr {$xq + 18.4}] 18.0
+    rect m2 [expr {$xq + 18.0}] 12.782 [expr {$xq + 19.8}] 13.152
+    rect m2 [expr {$xq + 18.0}] 15.048 [expr {$xq + 19.8}] 15.418
+    rect m2 [expr {$xq + 29.4}] 11.648 [expr {$xq + 31.0}] 12.018
+    rect m2 [expr {$xq + 29.4}] 16.182 [expr {$xq + 31.0}] 16.552
     via [expr {$xq - 0.6}] 13.55 [expr {$xq + 13.5}] 14.7 2 3
     rect m3 [expr {$xq + 13.0}] 13.45 [expr {$xq + 18.4}] 14.8
     via [expr {$xq + 16.7}] 10.4 [expr {$xq + 18.3}] 17.8 2 3
@@ -265,18 +270,25 @@ device Rbcas rsil -6.45 6.97 1 w 1 l 3 bar 0 guard 0
 # collector to RL1
 rect m1 -0.925 9.13 13.875 12.9
 via -0.6 12.2 13.55 12.7 1 2
-device RL1 rsil 10.0 15.600 1 w 4 l 21.600 bar 0 guard 0
-rect m2 -1.2 12.14 -0.4 17.5
+device RL1 rppd 4.5 15.6 0 w 10 l 1.27 bar 0 guard 0
+rect m2 -1.2 12.14 -0.4 14.91
+rect m2 -1.2 14.54 0.0 14.91
+rect m2 9.0 16.29 21.16 16.66
 
 # base line
 rect m1 -5.0 -1.26 -0.975 -1.02
 rect m1 -5.0 -2.5 -1.2 -0.3
 via -4.8 -2.3 -1.5 -0.5 1 3
 
-# emitter to Re1
-device Re1 rsil 23.13 0 1 w 4 l 10.2 bar 0 guard 0
+# emitter to Re1, two rppd halves with their inner heads on the emitter and outer heads on ground
+device Re1a rppd 23.1 1.3 0 w 7.5 l 0.91 bar 0 guard 0
+device Re1b rppd 23.1 -1.3 0 w 7.5 l 0.91 bar 0 guard 0
 rect m2 13.0 -0.785 18.0 0.77
 rect m2 17.6 -1.93 18.0 1.93
+rect m2 17.6 0.4225 19.6 0.7925
+rect m2 17.6 -0.7925 19.6 -0.4225
+rect m2 26.6 1.8075 28.4 2.1775
+rect m2 26.6 -2.1775 28.4 -1.8075
 via -0.6 -0.6 13.5 0.6 2 3
 rect m3 -0.7 -0.7 18.0 0.7
 rect m3 14.3 -1.93 18.0 1.93
@@ -296,7 +308,7 @@ edit bias
 # npn with its base and emitter resistors, and a collector resistor where there is one.
 # Side -1 mirrors the group about its npn, so that a matched resistor can sit beside its partner.
 # Side 2 keeps the npn upright, base down, in the orientation of Q1a.
-proc cluster {q x side rb rblength rblegs re rewidth relength {rc ""} {rclength 0} {rclegs 0}} {
+proc cluster {q x side rb rblength rblegs re rewidth relength {rc ""} {rclength 0}} {
     set upright [expr {$side == 2}]
     set side [expr {$side < 0 ? -1 : 1}]
     set ::flip [list $side 1]
@@ -318,18 +330,23 @@ proc cluster {q x side rb rblength rblegs re rewidth relength {rc ""} {rclength 
     mark $q.b [expr {$x + 2.0}] $ybase
 
     set xe [expr {$x - 4.1 - $rewidth / 2.0}]
-    device $re rsil $xe [expr {80.3 + $relength / 2.0 + 0.2}] 0 w $rewidth l $relength bar 0 guard 0
+    device $re rppd $xe [expr {80.3 + $relength / 2.0 + 0.2}] 0 w $rewidth l $relength bar 0 guard 0
     mark $re.a $xe 80.3
     mark $re.b $xe [expr {80.3 + $relength + 0.4}]
     rect m2 [expr {$xe - 0.2}] 71.3 [expr {$x - 0.6}] 72.7
     rect m2 [expr {$xe - 0.2}] 71.3 [expr {$xe + 0.2}] 80.3
 
+    # The collector resistor keeps the 3.2 um slot of the rsil meander that it replaced, so that the row does not move.
     if {$rc ne ""} {
         set xc [expr {$end + 1.0}]
-        set end [resistor $rc $xc 80.5 0.5 $rclength $rclegs]
+        set end [expr {$xc + 3.2}]
         set xa [expr {$xc + 0.25}]
+        set ytop [expr {80.3 + $rclength + 0.4}]
+        device $rc rppd $xa [expr {80.3 + $rclength / 2.0 + 0.2}] 0 w 0.5 l $rclength bar 0 guard 0
         rect m2 [expr {$x - 0.66}] 67.85 [expr {$xa + 0.2}] 68.45
         rect m2 [expr {$xa - 0.2}] 67.85 [expr {$xa + 0.2}] 80.3
+        rect m2 [expr {$xa - 0.18}] [expr {$ytop - 0.185}] [expr {$xc + 2.95}] [expr {$ytop + 0.185}]
+        mark $rc.b [expr {$xc + 2.75}] $ytop
     }
     set outer [expr {$xe - $rewidth / 2.0 - 0.18}]
     set ::flip {1 1}
@@ -345,19 +362,19 @@ resistor Rzero1 12.0 80.5 0.5 725 19
 resistor Rbleed1 30.5 80.5 0.5 582 13
 
 # QC, QK2b and QR2L face their partners, so that Rbcopy, Rck2b and Rbrefl lie beside Rbref1, Rck2a and Rbref2
-set end [lindex [cluster QR1 70.0 2 Rbref1 290 6 Reref1 0.5 42.3] 1]
-set end [lindex [cluster QC [expr {$end + 10.4}] -1 Rbcopy 290 6 Recopy 0.5 39.5] 1]
-set end [lindex [cluster QK1 [expr {$end + 6.0}] 1 Rbk1 290 6 Rek1 0.5 39.5 Rck1 180 4] 1]
+set end [lindex [cluster QR1 70.0 2 Rbref1 290 6 Reref1 0.5 0.91] 1]
+set end [lindex [cluster QC [expr {$end + 10.4}] -1 Rbcopy 290 6 Recopy 0.5 0.85] 1]
+set end [lindex [cluster QK1 [expr {$end + 6.0}] 1 Rbk1 290 6 Rek1 0.5 0.83 Rck1 4.65] 1]
 set end [resistor Rk1 [expr {$end + 1.2}] 80.5 1 96.8 3]
-set end [lindex [cluster QK2a [expr {$end + 6.0}] 1 Rbk2a 290 6 Rek2a 0.5 39.5 Rck2a 180 4] 1]
-set end [lindex [cluster QK2b [expr {$end + 14.6}] -1 Rbk2b 290 6 Rek2b 0.5 39.5 Rck2b 180 4] 1]
+set end [lindex [cluster QK2a [expr {$end + 6.0}] 1 Rbk2a 290 6 Rek2a 0.5 0.83 Rck2a 4.65] 1]
+set end [lindex [cluster QK2b [expr {$end + 14.6}] -1 Rbk2b 290 6 Rek2b 0.5 0.83 Rck2b 4.65] 1]
 set end [resistor Rk2 [expr {$end + 1.2}] 80.5 2 96.3 3]
 set end [resistor Rsrc1 [expr {$end + 1.2}] 80.5 0.5 215 5]
 set end [resistor Rsrc2 [expr {$end + 1.2}] 80.5 0.5 217 5]
 set end [resistor Rzero2 [expr {$end + 1.2}] 80.5 0.5 108 3]
 set end [resistor Rbleed2 [expr {$end + 1.2}] 80.5 0.5 582 13]
-set end [lindex [cluster QR2 [expr {$end + 7.5}] 1 Rbref2 872 18 Reref2 2 25] 1]
-set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 2 25] 1]
+set end [lindex [cluster QR2 [expr {$end + 7.5}] 1 Rbref2 872 18 Reref2 2.5 0.66] 1]
+set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 3.2 0.5] 1]
 
 # PMOS mirror row: units interleaved, a dummy at each end, one well and an n-tap strip on VCC
 set yp 144.0
@@ -409,8 +426,9 @@ foreach {section x0 fingers pitch units} $row {
             pmos MPdummy$count $x $fingers 1
             stub MPdummy$count.s1 148.85
         } else {
-            pmos $unit $x $fingers
-            sources $unit $fingers
+            set count_fingers [expr {[string match MPa* $unit] ? 4 : $fingers}]
+            pmos $unit $x $count_fingers
+            sources $unit $count_fingers
             dict set unitx $unit $x
             if {$first eq ""} { set first $x }
             set last $x
@@ -444,9 +462,9 @@ track 148.85 2.0 251.0
 
 # stage-two reference mirror: MPa gates on PCOPY, MPb gates on the filtered PFILT
 foreach unit {MPa1 MPa2 MPa3 MPa4} {
-    gatevia $unit [dict get $unitx $unit] 5
+    gatevia $unit [dict get $unitx $unit] 4
     stub $unit.g 151.0
-    drains $unit 5 137.0
+    drains $unit 4 137.0
 }
 foreach unit {MPb1 MPb2 MPb3 MPb4 MPb5 MPb6 MPb7 MPb8 MPb9 MPb10} {
     gatevia $unit [dict get $unitx $unit] 5
@@ -745,9 +763,13 @@ rect m4 58.0 48.0 80.2 51.0
 rect m4 76.8 44.0 80.2 51.0
 via 78.4 44.2 78.6 47.0 2 4
 
-# interstage, RI from the stage-one collector strap to CI
-device RI rsil 79.100 40.0 1 w 4 l 7.400 bar 0 guard 0
+# interstage, RI below the stage-one collector strap, its top head up to CI
+device RI rppd 83.0 36.0 0 w 14 l 0.55 bar 0 guard 0
 rect m1 71.0 39.2 75.3 41.9
+via 74.6 39.5 74.9 39.8 1 2
+rect m2 74.4 35.3 75.1 40.0
+rect m2 74.4 35.3 76.3 35.67
+rect m2 82.7 36.33 84.3 39.2
 via 82.700 39.05 84.300 41.2 2 6
 rect m6 82.500 38.6 104.0 41.65
 rect m6 100.95 36.0 104.0 41.65
