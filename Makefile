@@ -1,6 +1,6 @@
 # Nunap driver
 
-BENCHES := sp_high sp_low p1db_high p1db_low power power_down burst bias_step two_tone overdrive model
+BENCHES := sp_high sp_low p1db_high p1db_low power power_down burst bias_step two_tone overdrive_3g1 overdrive_6g5 overdrive_10g6 model
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -5,6 +5,8 @@ import re
 import pytest
 from support import ROOT
 
+from nunap.parsing import read_config
+
 KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 TOP_PORTS = ["rfin", "rfout", "vcc", "vss", "iref", "range"]
 
@@ -76,17 +78,41 @@ def test_vce_list_covers_every_npn(bench):
     assert {f"vce_{name}" for name in devices} <= set(written)
 
 
-def test_overdrive_covers_every_npn():
-    devices = flatten_npn(read_subcircuits())
-    deck = (ROOT / "bench" / "overdrive.sp").read_text()
-    listed = listed_differences(deck)
-    print(f"{len(devices)} devices in the driver, {len(listed)} in the overdrive bench")
+def expanded(deck):
+    lines = []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines += expanded(deck.parent / words[1]).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
-    # Check every device, written for every carrier
+
+@pytest.mark.parametrize("carrier, value, freq", [("3g1", "3.1g", 3.1e9), ("6g5", "6.5g", 6.5e9), ("10g6", "10.6g", 10.6e9)])
+def test_overdrive_covers_every_npn(carrier, value, freq):
+    devices = flatten_npn(read_subcircuits())
+    deck = expanded(ROOT / "bench" / f"overdrive_{carrier}.sp")
+    listed = listed_differences(deck)
+    print(f"{len(devices)} devices in the driver, {len(listed)} in overdrive_{carrier}")
+
+    # Check every device, written out
     assert listed == devices
-    assert re.search(r"(?m)^foreach carrier 6\.5g 3\.1g 10\.6g$", deck)
-    written = re.search(r"(?m)^\s*wrdata overdrive_\{\$carrier\}\.txt (.*)$", deck)[1].split()
+    written = re.search(r"(?m)^\s*wrdata overdrive\.txt (.*)$", deck)[1].split()
     assert {f"vce_{name}" for name in devices} | {"vsrc"} <= set(written)
+
+    # Check the carrier and the step
+    setting = re.findall(r"(?m)^\.param carrier_freq = (\S+)$", deck)
+    assert setting == [value]
+    assert re.search(r"(?m)^Vcarrier carrier 0 sin\(0 1 \{carrier_freq\}\)$", deck)
+    assert re.search(r"(?m)^\.tran 2p 47n 0 2p$", deck)
+
+    # Check that the bench's post reads the same carrier
+    benches = {bench["name"]: bench for bench in read_config(ROOT / "signoff" / "nunap.toml")["bench"]}
+    bench = benches[f"overdrive_{carrier}"]
+    assert bench["deck"] == f"bench/overdrive_{carrier}.sp"
+    carriers = re.search(r"--carriers (\S+)", bench["post"])[1]
+    assert [float(value) for value in carriers.split(",")] == [freq]
 
 
 def test_low_range_copy():

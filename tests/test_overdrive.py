@@ -119,6 +119,16 @@ def test_post(tmp_path):
     assert "limit set by qr1 at 6.5 GHz" in result.stdout
 
 
+@pytest.mark.parametrize("freq, level", [(3.1e9, 4), (6.5e9, 6), (10.6e9, 7)])
+def test_post_one_carrier(tmp_path, freq, level):
+    paths = overdrive_files(tmp_path, {3.1e9: (4, "q1a"), 6.5e9: (6, "q2b_1"), 10.6e9: (7, "qr1")})
+    print(f"the bench at {freq / 1e9:g} GHz reads its own file alone")
+    result, figures = run_post(*post_arguments({freq: paths[freq].name}, (freq,)), signoff_dir=tmp_path)
+
+    assert result.returncode == 0
+    assert figures == {"max_input_dbm": pytest.approx(level_dbm(level - 1), abs=0.01)}
+
+
 def test_files_follow_carriers(tmp_path):
     paths = overdrive_files(tmp_path, {6.5e9: (5, "qr1")})
     swapped = dict(paths)
