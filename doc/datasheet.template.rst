@@ -112,11 +112,11 @@ Mount the die on an exposed paddle that is soldered to the board's ground plane 
 Absolute maximum ratings
 ------------------------
 
-The overdrive bench drives RFIN from -3 to +13 dBm in 2 dB steps at 3.1, 6.5 and 10.6 GHz and finds the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Its figures come from the {{source overdrive}} in run {{run}}.
+Three overdrive benches, one for each of 3.1, 6.5 and 10.6 GHz, drive RFIN from -3 to +13 dBm in 2 dB steps and find the largest available input power at which every npn13G2 of the driver, bias devices included, stays at or under 1.6 V collector-emitter voltage. Their figures come from the {{source overdrive_3g1 overdrive_6g5 overdrive_10g6}} in run {{run}}.
 
 {{table overdrive}}
 
-Keep the available RF input at or under {{least overdrive.max_input_dbm}} dBm, which is the least over the corners ({{least_corner overdrive.max_input_dbm}}). No supply above 1.89 V and no temperature outside -40 to 85 C was simulated, so this datasheet gives no supply or temperature rating beyond the operating conditions.
+Keep the available RF input at or under {{least_input}} dBm, which is the least over the corners and the three carriers ({{least_input_corner}}). No supply above 1.89 V and no temperature outside -40 to 85 C was simulated, so this datasheet gives no supply or temperature rating beyond the operating conditions.
 
 Electrical characteristics
 --------------------------

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 
 from .datasheet_plots import PLOTS, render
 from .datasheet_run import Plan, Run, model_interface
-from .datasheet_tables import QUANTITIES, TABLES, netlists, number, read_summary
+from .datasheet_tables import OVERDRIVE, QUANTITIES, TABLES, least_input, netlists, number, read_summary
 from .errors import PostError
 from .parsing import read_text
 
@@ -67,8 +67,16 @@ class Filler:
         summary = self.summary(key)
         return "missing" if summary is None else summary.greatest_corner
 
-    def fill_source(self, bench):
-        benches = list(dict.fromkeys(quantity.bench for quantity in QUANTITIES.values())) if bench == "all" else [bench]
+    def fill_least_input(self, _):
+        found = least_input([self.summary(quantity.key) for quantity in OVERDRIVE])
+        return "missing" if found is None else number(found[0], OVERDRIVE[0].decimals)
+
+    def fill_least_input_corner(self, _):
+        found = least_input([self.summary(quantity.key) for quantity in OVERDRIVE])
+        return "missing" if found is None else f"{found[1]} at {found[2]}"
+
+    def fill_source(self, argument):
+        benches = list(dict.fromkeys(quantity.bench for quantity in QUANTITIES.values())) if argument == "all" else argument.split()
         for name in benches:
             for corner in self.run.plan.bench_corners(name):
                 self.run.attempt(self.run.netlist, name, corner)

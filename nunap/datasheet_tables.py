@@ -64,8 +64,11 @@ MODEL = [
     Quantity("model", "s11_error_db", "S11 error", "", "dB", 2),
     Quantity("model", "s22_error_db", "S22 error", "", "dB", 2),
 ]
-OVERDRIVE = Quantity("overdrive", "max_input_dbm", "RF input, available power", "3.1, 6.5 and 10.6 GHz", "dBm", 1)
-QUANTITIES = {quantity.key: quantity for quantity in [*HIGH, *LOW, *SUPPLY, *MODEL, OVERDRIVE]}
+OVERDRIVE = [
+    Quantity(f"overdrive_{name}", "max_input_dbm", "RF input, available power", f"{label} GHz", "dBm", 1)
+    for name, label in [("3g1", "3.1"), ("6g5", "6.5"), ("10g6", "10.6")]
+]
+QUANTITIES = {quantity.key: quantity for quantity in [*HIGH, *LOW, *SUPPLY, *MODEL, *OVERDRIVE]}
 
 
 def number(value, decimals):
@@ -196,17 +199,32 @@ def model_table(run):
 
 
 def overdrive_table(run):
+    benches = [quantity.bench for quantity in OVERDRIVE]
+    corners = [corner for corner in run.plan.corners if any(corner.name in run.plan.bench_corners(bench) for bench in benches)]
     rows = []
-    for corner in bench_corners(run, "overdrive"):
-        value = run.attempt(run.figure, "overdrive", corner.name, OVERDRIVE.figure)
-        rows.append([corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} C", number(value, OVERDRIVE.decimals)])
-    source = netlists(run, ["overdrive"])
+    for corner in corners:
+        values = []
+        for quantity in OVERDRIVE:
+            run.attempt(run.netlist, quantity.bench, corner.name)
+            values.append(run.attempt(run.figure, quantity.bench, corner.name, quantity.figure))
+        cells = [number(value, quantity.decimals) for value, quantity in zip(values, OVERDRIVE)]
+        rows.append([corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} C", *cells])
+    source = netlists(run, benches)
     return list_table(
         f"Largest RF input with every npn13G2 at or under 1.6 V ({source}, run ``{run.folder}``)",
-        ["Corner", "Process", "VCC", "Temperature", "RF input (dBm)"],
+        ["Corner", "Process", "VCC", "Temperature", *(f"RF input at {quantity.condition} (dBm)" for quantity in OVERDRIVE)],
         rows,
-        [20, 12, 12, 14, 16],
+        [16, 10, 10, 12, 14, 14, 14],
     )
+
+
+def least_input(summaries):
+    """The least of the largest RF inputs over carriers and corners, with its corner and carrier."""
+    found = [(summary.least, summary.least_corner, quantity.condition)
+             for quantity, summary in zip(OVERDRIVE, summaries) if summary is not None]
+    if len(found) < len(OVERDRIVE):
+        return None
+    return min(found)
 
 
 def corner_table(plan):

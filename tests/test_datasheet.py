@@ -100,7 +100,8 @@ def test_page_and_plots_say_how_they_were_made(tmp_path):
     titles = [line for line in text.splitlines() if line.startswith(".. list-table:: ") and "run ``" in line]
     assert len(titles) == 5 and all("extracted layout" in title for title in titles)
     assert ".. list-table:: Verilog-A model against the transistors of the extracted layout" in text
-    assert "Keep the available RF input at or under -4.0 dBm" in text
+    assert "Keep the available RF input at or under -5.0 dBm" in text
+    assert "the least over the corners and the three carriers (slow_cold at 10.6 GHz)" in text
 
     for name in PLOTS:
         path = plots / f"datasheet_{name}.png"
@@ -110,6 +111,17 @@ def test_page_and_plots_say_how_they_were_made(tmp_path):
         assert image.text["Comment"] == header.splitlines()[0][3:]
         assert image.text["Description"] in text
     assert "come from the model alone" in Image.open(plots / "datasheet_amam.png").text["Description"]
+
+
+def test_overdrive_table_gives_every_carrier(tmp_path):
+    code, page, _, _ = generate(tmp_path)
+    assert code == 0
+    title = "Largest RF input with every npn13G2 at or under 1.6 V"
+    header = table_row(page, title, "Corner")
+    print(f"overdrive table header: {header}")
+    assert header[4:] == [f"RF input at {carrier} GHz (dBm)" for carrier in ("3.1", "6.5", "10.6")]
+    assert table_row(page, title, "tt")[4:] == ["1.0", "-2.0", "0.0"]
+    assert table_row(page, title, "slow_cold")[4:] == ["-1.0", "-4.0", "-5.0"]
 
 
 def test_schematic_run_is_marked_as_such(tmp_path):
@@ -135,11 +147,11 @@ def test_missing_figure_is_named(tmp_path):
 
 def test_missing_bench_and_corner_folders_are_named(tmp_path):
     run = copy_run(tmp_path)
-    shutil.rmtree(run / "spec" / "overdrive")
+    shutil.rmtree(run / "spec" / "overdrive_10g6")
     shutil.rmtree(run / "spec" / "burst" / "slow_cold")
     code, page, _, stderr = generate(tmp_path, run)
     assert code == 1
-    assert f"overdrive: the run holds no folder {run / 'spec' / 'overdrive'}" in stderr
+    assert f"overdrive_10g6: the run holds no folder {run / 'spec' / 'overdrive_10g6'}" in stderr
     assert f"burst at slow_cold: the run holds no folder {run / 'spec' / 'burst' / 'slow_cold'}" in stderr
     assert not page.exists()
 

@@ -1,2 +1,0 @@
-* The cells of bench overdrive
-* core, extracted by Magic

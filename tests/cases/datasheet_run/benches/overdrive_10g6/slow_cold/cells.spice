@@ -1,0 +1,2 @@
+* The cells of bench overdrive_10g6
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench overdrive_3g1
+* core, extracted by Magic

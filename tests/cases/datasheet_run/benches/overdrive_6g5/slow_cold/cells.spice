@@ -1,0 +1,2 @@
+* The cells of bench overdrive_6g5
+* core, extracted by Magic
