@@ -27,18 +27,22 @@ pytest: $(VENV)/ready
 	@echo "running pytest"
 	@python3 -m pytest -q tests
 
-# the drawn core beside the whole driver on its extracted netlist; both always run
+# the drawn core and the held crossing beside the whole driver on its extracted netlist; all three always run
 signoff: $(VENV)/ready layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@echo "signoff run signoff/core.toml in the background, log in build/core.log"
+	@echo "signoff run signoff/crossing.toml in the background, log in build/crossing.log"
 	@signoff run signoff/core.toml > build/core.log 2>&1 & core=$$!; \
+	signoff run signoff/crossing.toml > build/crossing.log 2>&1 & crossing=$$!; \
 	echo "signoff run signoff/nunap.toml"; \
 	status=0; \
 	signoff run signoff/nunap.toml || status=1; \
 	wait $$core || status=1; \
+	wait $$crossing || status=1; \
 	echo "signoff run signoff/core.toml:"; cat build/core.log; \
+	echo "signoff run signoff/crossing.toml:"; cat build/crossing.log; \
 	exit $$status
 
 # the drawn core from layout/core.tcl, into build/layout
