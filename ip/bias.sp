@@ -21,13 +21,13 @@ XRzero1 zero1 iref vss rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF
 * copy for the stage-two reference
 XQC pcopy bcopy ecopy vss npn13G2 Nx=1 $ same as QR1
 XRbcopy vb1 bcopy vss rsil w=0.5u l=290u $ matches Rbref1
-XRecopy ecopy vss vss rppd w=0.5u l=0.85u $ 570 ohm, 5 % below Reref1, makes up the IREF lost in the bench shunt and trims stage two to 19.4 mA
+XRecopy ecopy vss vss rppd w=0.5u l=0.9u $ 595 ohm, 1 % under Reref1, sets the copy that MPa mirrors and so stage two at 18.8 mA
 XMPa1 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u $ 0.2 mA in four units of four fingers, against the 50 fingers of MPb
 XMPa2 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
 XMPa3 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
 XMPa4 pdrain pcopy vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.4p ad=4.4p ps=25.8u pd=25.8u
 XRlevel pdrain pcopy vss rsil w=0.5u l=45.8u $ 650 ohm lowers the diode's drain to that of MPb at tt
-XMPb1 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.61 mA in ten units, 3.1 times MPa for 19.4 mA in stage two
+XMPb1 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 0.59 mA in ten units, 3.1 times MPa for 18.8 mA in stage two
 XMPb2 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPb3 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 XMPb4 ref2 pfilt vcc vcc sg13_hv_pmos w=25u l=0.5u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
@@ -45,14 +45,14 @@ XRfilt pcopy pfilt vss rsil w=0.5u l=217u $ 3 kohm and Cfilt give about 9 ns
 XCfilt pfilt vcc cap_cmim w=41u l=41u $ 2.5 pF to VCC, so that supply steps do not move the gates
 
 * stage-two reference
-XQR2 ref2 bref2 eref2 vss npn13G2 Nx=1 $ 0.61 mA in one emitter, the density of stage two
+XQR2 ref2 bref2 eref2 vss npn13G2 Nx=1 $ 0.59 mA in one emitter, the density of stage two
 XRbref2 vb2 bref2 vss rsil w=0.5u l=872u $ 12 kohm, 32 times the four RB2 in parallel
 XReref2 eref2 vss vss rppd w=2.5u l=0.66u $ 96 ohm, an eighth of the width of Re2 at its length
 
 * second reference for the low range
 XQR2L ref2 brefl erefl vss npn13G2 Nx=1 $ takes just over half of the reference when it conducts
 XRbrefl vb2 brefl vss rsil w=0.5u l=872u $ high, so that the switch draws only 75 uA from the line
-XRerefl erefl vss vss rppd w=3.2u l=0.5u $ 62 ohm, a third under Reref2, so that QR2L takes 53 % and the low range stays under 27 mW at tt
+XRerefl erefl vss vss rppd w=3u l=0.6u $ 75 ohm, a fifth under Reref2, so that QR2L takes 52 % and the low range stays under 27 mW at tt
 XMS brefl rangei vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ground-referenced, so its gate sees all of VCC
 
 * range pin

@@ -1,6 +1,6 @@
 * Nunap stage two
 .subckt stage2 base col vcas vss
-XQ2a_1 mid_1 base emit_1 vss npn13G2 Nx=8 $ four cells at 0.61 mA an emitter make 19.4 mA for the output swing
+XQ2a_1 mid_1 base emit_1 vss npn13G2 Nx=8 $ four cells at 0.59 mA an emitter make 18.8 mA for the output swing
 XRe2_1 emit_1 vss vss rppd w=10u l=0.66u m=2 $ 12 ohm, eight times the width of Reref2 at its length, so that the contacts keep the same share
 XQ2b_1 col bcas_1 mid_1 vss npn13G2 Nx=8 $ same size as Q2a
 XRbcas_1 bcas_1 vcas vss rsil w=1u l=4.5u $ 40 ohm a cell keeps the common-base devices stable to 30 GHz

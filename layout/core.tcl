@@ -363,7 +363,7 @@ resistor Rbleed1 30.5 80.5 0.5 582 13
 
 # QC, QK2b and QR2L face their partners, so that Rbcopy, Rck2b and Rbrefl lie beside Rbref1, Rck2a and Rbref2
 set end [lindex [cluster QR1 70.0 2 Rbref1 290 6 Reref1 0.5 0.91] 1]
-set end [lindex [cluster QC [expr {$end + 10.4}] -1 Rbcopy 290 6 Recopy 0.5 0.85] 1]
+set end [lindex [cluster QC [expr {$end + 10.4}] -1 Rbcopy 290 6 Recopy 0.5 0.9] 1]
 set end [lindex [cluster QK1 [expr {$end + 6.0}] 1 Rbk1 290 6 Rek1 0.5 0.83 Rck1 4.65] 1]
 set end [resistor Rk1 [expr {$end + 1.2}] 80.5 1 96.8 3]
 set end [lindex [cluster QK2a [expr {$end + 6.0}] 1 Rbk2a 290 6 Rek2a 0.5 0.83 Rck2a 4.65] 1]
@@ -374,7 +374,7 @@ set end [resistor Rsrc2 [expr {$end + 1.2}] 80.5 0.5 217 5]
 set end [resistor Rzero2 [expr {$end + 1.2}] 80.5 0.5 108 3]
 set end [resistor Rbleed2 [expr {$end + 1.2}] 80.5 0.5 582 13]
 set end [lindex [cluster QR2 [expr {$end + 7.5}] 1 Rbref2 872 18 Reref2 2.5 0.66] 1]
-set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 3.2 0.5] 1]
+set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 3 0.6] 1]
 
 # PMOS mirror row: units interleaved, a dummy at each end, one well and an n-tap strip on VCC
 set yp 144.0
