@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .crossings import ROW_LINE, SUMMARY_LINE, RunError, list_table, netlists, read_values
 from .errors import PostError
-from .parsing import NUMBER, parse_number, read_config, read_text
+from .parsing import NUMBER, parse_number, parse_value, read_config, read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/paddle")
@@ -23,7 +23,6 @@ PARAMETER = "paddle_inductance"
 INDUCTANCES = ("0", "2p", "5p", "10p", "20p")
 JOBS = 3
 COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 POINT_LINE = re.compile(r"^(\S+) (\S+) (\w+)=(\S+): (.*)$")
 FIGURE_WORD = re.compile(rf"(\w+)=(?:none|({NUMBER.pattern})(?:\.\.({NUMBER.pattern}))?)")
 DEFAULT_LINE = re.compile(rf"^\.param\s+{PARAMETER}\s*=\s*(\S+)\s*$", re.I | re.M)
@@ -103,13 +102,6 @@ class Sweep:
     inductances: list
     rows: list
     cells: dict
-
-
-def parse_value(text):
-    match = re.fullmatch(r"(.+?)(meg|[tgkmunpf])?", text, re.I)
-    if not match:
-        raise ValueError(text)
-    return parse_number(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
 def inductance(text):

@@ -10,12 +10,21 @@ ROOT = Path(__file__).resolve().parents[1]
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 # Characters that ngspice never writes in a number, such as those of nan, inf or 1_0
 FOREIGN = re.compile(r"[^0-9eE+\-.\s]")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def parse_number(token):
     if not NUMBER.fullmatch(token):
         raise ValueError(token)
     return float(token)
+
+
+def parse_value(text):
+    """A SPICE number, with or without a scale suffix such as n or meg."""
+    match = re.fullmatch(r"(.+?)(meg|[tgkmunpf])?", text, re.I)
+    if not match:
+        raise ValueError(text)
+    return parse_number(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
 def parse_numbers(tokens):
