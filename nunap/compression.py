@@ -93,15 +93,22 @@ def compression_point(levels):
     return figures, crossing, reference
 
 
+def device_name(column):
+    return column.split("vce_", 1)[-1].rstrip(")")
+
+
 def vce_peak(table, level):
+    """Highest collector-emitter voltage over a level, with the device that reaches it."""
     columns = table.columns_containing("vce")
     if not columns:
         raise PostError(f"{table.path.name}: no column whose name holds vce")
-    return max(peak(table.time, values, level.start, level.stop) for values in columns.values())
+    peaks = {name: peak(table.time, values, level.start, level.stop) for name, values in columns.items()}
+    highest = max(peaks, key=peaks.get)
+    return peaks[highest], device_name(highest)
 
 
 def stepped_drive(table, freq, start, hold, window, count):
     levels, length = read_levels(table, freq, start, hold, window, count)
     figures, crossing, reference = compression_point(levels)
-    figures["vce_peak_v"] = vce_peak(table, crossing)
-    return figures, levels, crossing, length, reference
+    figures["vce_peak_v"], device = vce_peak(table, crossing)
+    return figures, levels, crossing, length, reference, device

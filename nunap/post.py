@@ -144,7 +144,7 @@ def run_p1db(options, path):
 
     table = read_wrdata(path, ("time", "v(src)", "v(out)"))
     print(f"reading {path.name}, {len(table.time)} time points, {options.levels} levels of {options.hold:g} s")
-    figures, levels, crossing, length, reference = stepped_drive(
+    figures, levels, crossing, length, reference, device = stepped_drive(
         table, options.freq, options.start, options.hold, options.window, options.levels
     )
     print(f"reading the last {length * options.freq:.0f} periods of each level, {length:g} s")
@@ -155,6 +155,7 @@ def run_p1db(options, path):
         )
     print(f"level 0 estimated compression {reference:.3g} dB from the cubic law")
     print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
+    print(f"vce peak {figures['vce_peak_v']:.4f} V at {device}")
     return figures
 
 

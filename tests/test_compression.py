@@ -90,6 +90,7 @@ def test_tanh_limiter(tmp_path):
     assert 0.4 < figures["op1db_dbm"] - cubic_op1db < 0.9
     assert figures["settle_db"] < 0.01
     assert figures["vce_peak_v"] == pytest.approx(1.4 + 0.01 * crossing, abs=0.003)
+    assert f"vce peak {figures['vce_peak_v']:.4f} V at q2\n" in result.stdout
 
 
 def test_settling_drift(tmp_path):
