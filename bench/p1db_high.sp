@@ -1,53 +1,7 @@
 * Nunap high-range output P1dB
-.include driver.sp
+.param carrier = 6.5g
+.include p1db_drive.sp
 
-* supply and bias
-Vsup sup 0 {vdd}
-Xbonds sup vcc vss bonds
-Iref 0 iref dc 200u
-Rref iref 0 100k
+* RANGE held high
 Vrange range_drive 0 {vdd}
-Rrange range_drive range 1k
-
-* eight drive levels from -28 to -7 dBm available, 15 ns each from 20 ns
-* Each level ramps in over its first 0.5 ns, so that its read windows at the end stay clean.
-Venvelope envelope 0 pwl(0 0 20n 0 20.5n 0.0251785 35n 0.0251785 35.5n 0.0632456 50n 0.0632456 50.5n 0.0893367 65n 0.0893367 65.5n 0.112468 80n 0.112468 80.5n 0.141589 95n 0.141589 95.5n 0.17825 110n 0.17825 110.5n 0.224404 125n 0.224404 125.5n 0.282508 140n 0.282508)
-Vcarrier carrier 0 sin(0 1 6.5g)
-Bsource source 0 v = v(envelope)*v(carrier)
-Rsource source rfin 50
-Rload rfout 0 50
-Xdut rfin rfout vcc vss iref range nunap
-
-* keep the nodes that the figures need
-.save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
-
-.tran 4p 140n 0 4p
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-let vsrc = v(source)
-let vout = v(rfout)
-let vce_q1a = v(xdut.xcore.xs1_col1) - v(xdut.xcore.xs1_emit1)
-let vce_q1b = v(xdut.xcore.out1) - v(xdut.xcore.xs1_col1)
-let vce_q2a_1 = v(xdut.xcore.xs2_mid_1) - v(xdut.xcore.xs2_emit_1)
-let vce_q2a_2 = v(xdut.xcore.xs2_mid_2) - v(xdut.xcore.xs2_emit_2)
-let vce_q2a_3 = v(xdut.xcore.xs2_mid_3) - v(xdut.xcore.xs2_emit_3)
-let vce_q2a_4 = v(xdut.xcore.xs2_mid_4) - v(xdut.xcore.xs2_emit_4)
-let vce_q2b_1 = v(xdut.col) - v(xdut.xcore.xs2_mid_1)
-let vce_q2b_2 = v(xdut.col) - v(xdut.xcore.xs2_mid_2)
-let vce_q2b_3 = v(xdut.col) - v(xdut.xcore.xs2_mid_3)
-let vce_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2_mid_4)
-let vce_qr1 = v(iref) - v(xdut.xcore.xbias_eref1)
-let vce_qc = v(xdut.xcore.xbias_pcopy) - v(xdut.xcore.xbias_ecopy)
-let vce_qr2 = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_eref2)
-let vce_qr2l = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_erefl)
-let vce_qk1 = v(xdut.xcore.xbias_ck1) - v(xdut.xcore.xbias_ek1)
-let vce_qk2a = v(xdut.xcore.xbias_ck2a) - v(xdut.xcore.xbias_ek2a)
-let vce_qk2b = v(xdut.xcore.xbias_ck2b) - v(xdut.xcore.xbias_ek2b)
-wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b
-echo "waveforms written"
-.endc
 .end

@@ -1,15 +1,25 @@
 """Bench deck checks"""
 
 import re
+import shlex
 
 import pytest
 from support import ROOT
+
+from nunap import PostError
+from nunap.drive import read_drive
+from nunap.parsing import parse_value, read_config
+from nunap.post import build_parser
 
 KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 TOP_PORTS = ["rfin", "rfout", "vcc", "vss", "iref", "range"]
 
 # The extracted netlist of a drawn cell is flat, so its inner nets join the instance names with "_".
 DRAWN_CELLS = {"core"}
+P1DB_BENCHES = {
+    "p1db_high": ("6.5g", "{vdd}"),
+    "p1db_low": ("6.5g", "0"),
+}
 
 
 def read_subcircuits():
@@ -56,17 +66,16 @@ def listed_differences(deck):
     return {name.lower(): (collector.lower(), emitter.lower()) for name, collector, emitter in found}
 
 
-@pytest.mark.parametrize("bench", ["p1db_high", "p1db_low"])
-def test_vce_list_covers_every_npn(bench):
+def test_vce_list_covers_every_npn():
     # Read the driver's npn13G2 devices with their collector and emitter nets
     print("flattening ip/ from nunap")
     devices = flatten_npn(read_subcircuits())
     assert len(devices) >= 17
 
-    # Read the differences that the P1dB bench writes
-    deck = (ROOT / "bench" / f"{bench}.sp").read_text()
+    # Read the differences that the P1dB benches write
+    deck = (ROOT / "bench" / "p1db_drive.sp").read_text()
     listed = listed_differences(deck)
-    print(f"{len(devices)} devices in the driver, {len(listed)} in {bench}")
+    print(f"{len(devices)} devices in the driver, {len(listed)} in the P1dB drive")
 
     # Compare name by name
     assert listed == devices
@@ -89,15 +98,37 @@ def test_overdrive_covers_every_npn():
     assert {f"vce_{name}" for name in devices} | {"vsrc"} <= set(written)
 
 
-def test_low_range_copy():
-    high = (ROOT / "bench" / "p1db_high.sp").read_text().splitlines()
-    low = (ROOT / "bench" / "p1db_low.sp").read_text().splitlines()
-    changed = [(one, other) for one, other in zip(high, low) if one != other]
-    print(f"{len(changed)} lines differ between the P1dB benches")
+def test_p1db_benches_differ_only_in_carrier_and_range():
+    for bench, (carrier, level) in P1DB_BENCHES.items():
+        print(f"checking {bench}")
+        lines = [line for line in (ROOT / "bench" / f"{bench}.sp").read_text().splitlines()
+                 if line.strip() and not line.startswith("*")]
+        assert lines == [f".param carrier = {carrier}", ".include p1db_drive.sp", f"Vrange range_drive 0 {level}", ".end"]
 
-    assert len(high) == len(low)
-    assert ("Vrange range_drive 0 {vdd}", "Vrange range_drive 0 0") in changed
-    assert all(one.startswith("*") for one, _ in changed if not one.startswith("Vrange"))
+
+def test_p1db_post_options_follow_the_drive():
+    drive = read_drive()
+    print(f"drive from {drive.start:g} s, {drive.hold:g} s a level, levels {drive.levels_dbm}")
+    benches = {bench["name"]: bench for bench in read_config(ROOT / "signoff" / "nunap.toml")["bench"]}
+    for bench, (carrier, _) in P1DB_BENCHES.items():
+        options = build_parser().parse_args(shlex.split(benches[bench]["post"])[3:])
+        print(f"{bench}: --freq {options.freq:g} --start {options.start:g} --hold {options.hold:g} --levels {options.levels}")
+        assert bench in benches and benches[bench]["deck"] == f"bench/{bench}.sp"
+        assert options.freq == pytest.approx(parse_value(carrier))
+        assert options.start == pytest.approx(drive.start)
+        assert options.hold == pytest.approx(drive.hold)
+        assert options.levels == len(drive.levels_dbm)
+
+
+def test_p1db_levels_reach_past_compression_in_small_steps():
+    levels = read_drive().levels_dbm
+    print(f"levels {levels}")
+
+    # One level far below compression for the gain, then at most 2 dB apart up to -1 dBm
+    assert levels[0] <= -25
+    assert levels[-1] >= -1
+    assert all(later - earlier <= 2.01 for earlier, later in zip(levels[1:], levels[2:]))
+    assert levels[1] <= -13
 
 
 def test_every_deck_runs_one_thread_at_the_corner_temperature():
@@ -150,3 +181,25 @@ def test_package_has_sixteen_coupled_down_bonds():
     assert re.search(r"(?m)^Lpaddle paddle via \{paddle_inductance\}$", text)
     assert re.search(r"(?m)^\.param paddle_inductance = 5p$", text)
     assert len(re.findall(r"(?m)^Cvcc_\d vcc vss 60f$", text)) == 2
+
+
+def test_drive_levels_read_from_a_deck(tmp_path):
+    deck = tmp_path / "drive.sp"
+    deck.write_text("* drive\nVenvelope envelope 0 pwl(0 0 1n 0 1.5n 0.0251785 3n 0.0251785 3.5n 0.2 5n 0.2)\n")
+    drive = read_drive(deck)
+    print(f"levels read from a two-level deck: {drive.levels_dbm}")
+    assert drive.levels_dbm == (-28.0, -10.0)
+    assert (drive.start, drive.hold, drive.ramp) == pytest.approx((1e-9, 2e-9, 0.5e-9))
+
+
+@pytest.mark.parametrize("envelope, message", [
+    ("0 0 1n 0 1.5n 0.02 3n 0.02 3.5n 0.2 5.5n 0.2", "level 1 of the envelope is not a ramp"),
+    ("0 0 1n 0 1.5n 0.2 3n 0.2 3.5n 0.02 5n 0.02", "levels do not rise"),
+    ("0 0 1n 0 1.5n 0.02 3n 0.02 3.5n 0.2 5n", "not pairs of time and value"),
+    ("0 0 1n 0 1.5n 0.02 3n 0.02 3.5n 0.2x 5n 0.2", "not a number"),
+])
+def test_drive_that_is_not_equal_steps_fails(tmp_path, envelope, message):
+    deck = tmp_path / "drive.sp"
+    deck.write_text(f"* drive\nVenvelope envelope 0 pwl({envelope})\n")
+    with pytest.raises(PostError, match=message):
+        read_drive(deck)
