@@ -19,6 +19,8 @@ DRAWN_CELLS = {"core"}
 P1DB_BENCHES = {
     "p1db_high": ("6.5g", "{vdd}"),
     "p1db_low": ("6.5g", "0"),
+    "p1db_high_3g1": ("3.1g", "{vdd}"),
+    "p1db_high_10g6": ("10.6g", "{vdd}"),
 }
 
 
