@@ -14,6 +14,7 @@ import numpy as np
 from . import model_fit
 from .compression import compression_point, read_levels
 from .datasheet_run import CURVE_HEADER
+from .drive import P1DB_DRIVE, read_drive
 from .errors import PostError
 from .parsing import parse_number, read_text
 from .post import report
@@ -28,8 +29,8 @@ CARRIER = 6.5e9
 CURVE_CARRIERS = (3.1e9, 6.5e9, 10.6e9)
 RAMP = 0.2e-9
 
-# Stepped drive that both the model and the transistors get, level 0 as the gain reference
-COMPARISON_DBM = (-28, -16, -15, -14, -13, -12, -11, -10, -9, -8)
+# Stepped drive that both the model and the transistors get, at the levels of the P1dB benches
+# Their holds stay shorter than the P1dB benches' to keep the bench's time down.
 COMPARISON_START = 5e-9
 COMPARISON_HOLD = 7e-9
 COMPARISON_WINDOW = 3e-9
@@ -72,6 +73,10 @@ def envelope(amplitudes, start, hold):
         begin = start + k * hold
         points += [(begin + RAMP, amplitude), (begin + hold, amplitude)]
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points), start + len(amplitudes) * hold
+
+
+def comparison_levels():
+    return read_drive(P1DB_DRIVE).levels_dbm
 
 
 # Decks and runs
@@ -256,12 +261,14 @@ def run():
             worst[key] = max(worst[key], value)
 
     # Drive the model at 6.5 GHz
-    pwl, stop = envelope([emf(level) for level in COMPARISON_DBM], COMPARISON_START, COMPARISON_HOLD)
-    log("driving the high-range model at 6.5 GHz")
+    comparison_dbm = comparison_levels()
+    pwl, stop = envelope([emf(level) for level in comparison_dbm], COMPARISON_START, COMPARISON_HOLD)
+    log(f"driving the high-range model at 6.5 GHz, {len(comparison_dbm)} levels from {comparison_dbm[0]:g} "
+        f"to {comparison_dbm[-1]:g} dBm as in {P1DB_DRIVE.relative_to(ROOT)}")
     deck = bench.deck("model_drive.sp", "model_drive.sp", card=card, osdi=osdi, model="nunap_high",
                       envelope=pwl, stop=f"{stop:.6g}", freq="6.5g", step="2p", waves="model_drive.txt")
     bench.simulate(deck, "model_drive.txt")
-    model_levels = stepped_levels(bench.folder / "model_drive.txt", COMPARISON_DBM, COMPARISON_START,
+    model_levels = stepped_levels(bench.folder / "model_drive.txt", comparison_dbm, COMPARISON_START,
                                   COMPARISON_HOLD, COMPARISON_WINDOW, CARRIER)
     model_figures, _, _ = compression_point(model_levels)
 
@@ -283,7 +290,7 @@ def run():
     log("driving the high-range transistors at 6.5 GHz, the longest run")
     deck = bench.deck("transistors_drive.sp", "transistors_drive.sp", envelope=pwl, stop=f"{stop:.6g}")
     bench.simulate(deck, "drive.txt")
-    transistor_levels = stepped_levels(bench.folder / "drive.txt", COMPARISON_DBM, COMPARISON_START,
+    transistor_levels = stepped_levels(bench.folder / "drive.txt", comparison_dbm, COMPARISON_START,
                                        COMPARISON_HOLD, COMPARISON_WINDOW, CARRIER)
     transistor_figures, _, _ = compression_point(transistor_levels)
     rows += [("transistors", "high", CARRIER, level) for level in transistor_levels]

@@ -6,7 +6,7 @@ import shlex
 import pytest
 from support import ROOT
 
-from nunap import PostError
+from nunap import PostError, model_bench
 from nunap.drive import read_drive
 from nunap.parsing import parse_value, read_config
 from nunap.post import build_parser
@@ -183,6 +183,13 @@ def test_package_has_sixteen_coupled_down_bonds():
     assert re.search(r"(?m)^Lpaddle paddle via \{paddle_inductance\}$", text)
     assert re.search(r"(?m)^\.param paddle_inductance = 5p$", text)
     assert len(re.findall(r"(?m)^Cvcc_\d vcc vss 60f$", text)) == 2
+
+
+def test_model_bench_follows_the_p1db_levels():
+    levels = model_bench.comparison_levels()
+    print(f"model bench levels {levels}")
+    assert levels == read_drive().levels_dbm
+    assert levels[-1] >= -2
 
 
 def test_drive_levels_read_from_a_deck(tmp_path):
