@@ -130,6 +130,10 @@ High range
 
 {{plot sparameters_high}}
 
+A ranging burst spans the whole band, so the table below gives the high-range output P1dB and its peak Vce at 3.1 and 10.6 GHz beside 6.5 GHz. The benches ``p1db_high_3g1`` and ``p1db_high_10g6`` drive the high range with the levels and post-processing of ``p1db_high`` and differ only in the carrier. The table lists every corner that the run holds for each bench, and says "not run" for a bench that the run left out. ``make band-edge`` runs all three at the five corners and writes ``doc/band_edge.rst``.
+
+{{table band}}
+
 Low range
 ~~~~~~~~~
 

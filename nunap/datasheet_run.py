@@ -16,6 +16,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 # ngspice's meas lines carry the time of the value after it, as in 'name = 1.2e-03 at= 5e-08'
 MEASURE_TAIL = re.compile(r"^(?:\s+(?:at|from|to)\s*=\s*\S+)*\s*$")
 EXTRACTED_CORE = re.compile(r"(?m)^\* core, extracted by Magic\s*$")
+VCE_DEVICE_LINE = re.compile(r"(?m)^vce peak (\S+) V at (\w+)\s*$")
 CURVE_HEADER = ["source", "range", "freq_ghz", "pin_dbm", "pout_dbm", "gain_db"]
 CURVE_SOURCES = ("model", "transistors")
 RANGES = ("high", "low")
@@ -200,6 +201,13 @@ class Run:
         if len(values) > 1:
             raise PostError(f"{bench} at {point}: figure {name} is printed with {len(values)} different values")
         return values.pop()
+
+    def vce_device(self, bench, point):
+        path = self.existing(bench, point) / "post.log"
+        found = VCE_DEVICE_LINE.findall(read_text(path))
+        if len(found) != 1:
+            raise PostError(f"{bench} at {point}: post.log names the device of the peak Vce {len(found)} times, not once")
+        return found[0][1]
 
     def netlist(self, bench, point):
         key = (bench, point)

@@ -65,6 +65,7 @@ MODEL = [
     Quantity("model", "s22_error_db", "S22 error", "", "dB", 2),
 ]
 OVERDRIVE = Quantity("overdrive", "max_input_dbm", "RF input, available power", "3.1, 6.5 and 10.6 GHz", "dBm", 1)
+BAND = {"p1db_high_3g1": 3.1, "p1db_high": 6.5, "p1db_high_10g6": 10.6}
 QUANTITIES = {quantity.key: quantity for quantity in [*HIGH, *LOW, *SUPPLY, *MODEL, OVERDRIVE]}
 
 
@@ -209,6 +210,27 @@ def overdrive_table(run):
     )
 
 
+def band_table(run):
+    rows = []
+    for bench, carrier in BAND.items():
+        corners = [corner for corner in run.plan.corner_names if run.where(bench, corner).is_dir()]
+        if not corners:
+            rows.append([f"{carrier:g}", "not run", "not run", "not run", "not run"])
+            continue
+        for corner in corners:
+            op1db = run.attempt(run.figure, bench, corner, "op1db_dbm")
+            vce = run.attempt(run.figure, bench, corner, "vce_peak_v")
+            device = run.attempt(run.vce_device, bench, corner)
+            run.attempt(run.netlist, bench, corner)
+            rows.append([f"{carrier:g}", corner, number(op1db, 2), number(vce, 2), f"``{device}``" if device else "missing"])
+    return list_table(
+        f"High-range output P1dB and peak Vce across the band ({netlists(run, BAND)}, run ``{run.folder}``)",
+        ["Carrier (GHz)", "Corner", "Output P1dB (dBm)", "Peak Vce at P1dB (V)", "Device of the peak Vce"],
+        rows,
+        [14, 16, 18, 18, 20],
+    )
+
+
 def corner_table(plan):
     rows = [
         [corner.name, corner.process, corner.hbt or "typical", corner.res or "typical", corner.cap or "typical", f"{corner.vdd:g} V", f"{corner.temp:g} C"]
@@ -228,5 +250,6 @@ TABLES = {
     "supply": lambda run: characteristics(run, SUPPLY, "Supply and bias"),
     "model": model_table,
     "overdrive": overdrive_table,
+    "band": band_table,
     "corners": lambda run: corner_table(run.plan),
 }

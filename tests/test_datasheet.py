@@ -87,6 +87,48 @@ def test_tables_give_least_typical_and_greatest(tmp_path, corners):
     assert table_row(page, "Supply and bias", "Settling after IREF turns on")[2:5] == ["40.0", "40.0", "60.0"]
 
 
+def band_rows(page):
+    lines = page.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".. list-table:: High-range output P1dB and peak Vce across the band"))
+    rows, row = [], None
+    for line in lines[start + 4:]:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:])
+        elif not line.strip():
+            break
+    return rows[1:]
+
+
+def test_band_table_lists_the_corners_that_the_run_holds(tmp_path):
+    code, page, _, _ = generate(tmp_path)
+    assert code == 0
+    rows = band_rows(page)
+    for row in rows:
+        print(" | ".join(row))
+
+    # Both corners at 3.1 and 6.5 GHz, and no run at 10.6 GHz
+    assert rows == [
+        ["3.1", "tt", "4.25", "1.38", "``qk2a``"],
+        ["3.1", "slow_cold", "3.50", "1.25", "``q2b_2``"],
+        ["6.5", "tt", "3.75", "1.25", "``q2b_1``"],
+        ["6.5", "slow_cold", "3.00", "1.12", "``q2b_3``"],
+        ["10.6", "not run", "not run", "not run", "not run"],
+    ]
+
+
+def test_band_table_without_the_device_fails(tmp_path):
+    run = copy_run(tmp_path)
+    log = run / "spec" / "p1db_high_3g1" / "slow_cold" / "post.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("vce peak 1")))
+    code, page, _, stderr = generate(tmp_path, run)
+    assert code == 1
+    assert "p1db_high_3g1 at slow_cold: post.log names the device of the peak Vce 0 times, not once" in stderr
+    assert not page.exists()
+
+
 def test_page_and_plots_say_how_they_were_made(tmp_path):
     code, page, plots, _ = generate(tmp_path)
     assert code == 0
@@ -98,7 +140,7 @@ def test_page_and_plots_say_how_they_were_made(tmp_path):
 
     # Mark every table and the model's plots
     titles = [line for line in text.splitlines() if line.startswith(".. list-table:: ") and "run ``" in line]
-    assert len(titles) == 5 and all("extracted layout" in title for title in titles)
+    assert len(titles) == 6 and all("extracted layout" in title for title in titles)
     assert ".. list-table:: Verilog-A model against the transistors of the extracted layout" in text
     assert "Keep the available RF input at or under -4.0 dBm" in text
 
