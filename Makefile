@@ -4,7 +4,7 @@ BENCHES := sp_high sp_low p1db_high p1db_low power power_down burst bias_step tw
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest signoff crossings paddle datasheet views layout layout-plot clean
+.PHONY: typical test pytest signoff crossings paddle band-edge datasheet views layout layout-plot clean
 
 # every bench at the typical corner, one ngspice thread each
 typical: $(VENV)/ready layout
@@ -76,6 +76,16 @@ paddle: $(VENV)/ready $(if $(filter 1,$(SCHEMATIC)),,layout)
 	@echo "running the paddle sweep into build/paddle/sweep, log in build/paddle/sweep.log"
 	@signoff sim signoff/nunap.toml sp_high sp_low --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at paddle_inductance=0,2p,5p,10p,20p --samples 0 -j 3 --out build/paddle/sweep $(if $(filter 1,$(SCHEMATIC)),--schematic) > build/paddle/sweep.log 2>&1; echo "signoff exit $$?, which counts missed rows too"
 	@python3 -m nunap.paddle
+
+# the high-range P1dB benches at 3.1, 6.5 and 10.6 GHz at the five corners outside CI, two ngspice runs of one thread at a time
+band-edge: $(VENV)/ready layout
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@rm -rf build/band_edge
+	@mkdir -p build/band_edge
+	@git describe --always --dirty > build/band_edge/commit.txt
+	@echo "running the band-edge benches on $$(cat build/band_edge/commit.txt) into build/band_edge"
+	@python3 -m nunap.band_edge --runs | xargs -P 2 -L 1 sh -c 'bench=$$0 corner=$$1 out=$$2 log=$$3; mkdir -p "$$(dirname "$$log")"; signoff sim signoff/nunap.toml "$$bench" --corner "$$corner" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
+	@python3 -m nunap.band_edge
 
 # the datasheet from a whole run of the driver, or from the run folder RUN without simulating
 datasheet: $(VENV)/ready $(if $(RUN),,layout)
