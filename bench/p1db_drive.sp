@@ -8,10 +8,11 @@ Iref 0 iref dc 200u
 Rref iref 0 100k
 Rrange range_drive range 1k
 
-* nine drive levels available, -28 dBm for the gain, then -15 to -1 dBm in 2 dB steps, 12 ns each from 5 ns
+* eight drive levels available, -28 dBm for the gain, then -13 to -1 dBm in 2 dB steps, 12 ns each from 5 ns
 * Each level ramps in over its first 0.5 ns, so that its read windows at the end stay clean.
-* The top level of -1 dBm leaves room for the 3.1 GHz carrier, which compresses later than 6.5 GHz.
-Venvelope envelope 0 pwl(0 0 5n 0 5.5n 0.0251785 17n 0.0251785 17.5n 0.112468 29n 0.112468 29.5n 0.141589 41n 0.141589 41.5n 0.17825 53n 0.17825 53.5n 0.224404 65n 0.224404 65.5n 0.282508 77n 0.282508 77.5n 0.355656 89n 0.355656 89.5n 0.447744 101n 0.447744 101.5n 0.563677 113n 0.563677)
+* No level sits between -28 and -13 dBm, since no run compresses 1 dB at -13 dBm and each level costs about
+* a tenth of the run. The top level of -1 dBm lets the 3.1 GHz carrier, which compresses later, reach 1 dB.
+Venvelope envelope 0 pwl(0 0 5n 0 5.5n 0.0251785 17n 0.0251785 17.5n 0.141589 29n 0.141589 29.5n 0.17825 41n 0.17825 41.5n 0.224404 53n 0.224404 53.5n 0.282508 65n 0.282508 65.5n 0.355656 77n 0.355656 77.5n 0.447744 89n 0.447744 89.5n 0.563677 101n 0.563677)
 Vcarrier carrier 0 sin(0 1 {carrier})
 Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
@@ -21,7 +22,7 @@ Xdut rfin rfout vcc vss iref range nunap
 * keep the nodes that the figures need
 .save v(source) v(rfout) v(iref) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
-.tran 4p 113n 0 4p
+.tran 4p 101n 0 4p
 
 .control
 set num_threads=1
