@@ -79,6 +79,11 @@ def compression_point(levels):
     if crossing is None:
         most = max(level.compression_db for level in levels)
         raise PostError(f"no level reaches {COMPRESSION_DB:g} dB compression, the most is {most:.3g} dB")
+    if crossing.index == 1:
+        raise PostError(
+            f"level 1 already compresses {crossing.compression_db:.3g} dB, so the point would be interpolated "
+            "from the gain reference, add a level below it"
+        )
     below = levels[crossing.index - 1]
 
     # Interpolate in compression and output power

@@ -135,6 +135,19 @@ def test_level_zero_compressed(tmp_path):
     assert "level 0 is already compressed" in result.stderr
 
 
+def test_first_level_past_compression(tmp_path):
+    # Put level 1 2 dB past the compression point and level 0 17 dB under it, far enough to pass as the reference
+    knee_ratio, _ = exact_compression_point()
+    top = 2 * KNEE * knee_ratio * 10 ** (2 / 20)
+    path = limiter_file(tmp_path / "p1db.txt", [top * 10 ** (-17 / 20), top])
+    print("level 1 compresses more than 1 dB")
+
+    result, figures = run_p1db(path, 2)
+    assert_failed(result, figures)
+    assert "level 1 already compresses" in result.stderr
+    assert "add a level below it" in result.stderr
+
+
 def test_levels_beyond_data(tmp_path):
     amplitudes = level_amplitudes(*SHORT_DRIVE)
     path = limiter_file(tmp_path / "p1db.txt", amplitudes)
