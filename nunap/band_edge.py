@@ -10,7 +10,7 @@ from .crossings import SUMMARY_LINE, list_table, literal
 from .datasheet_run import Run
 from .datasheet_tables import number
 from .errors import PostError
-from .parsing import read_text
+from .parsing import ROOT, read_config, read_text
 
 FOLDER = Path("build/band_edge")
 PAGE = Path("doc/band_edge.rst")
@@ -120,7 +120,18 @@ def carrier_sentences(results):
     return sentences
 
 
-def render(results, commit, dirty, folder, command):
+def rows_of_edges(config):
+    edges = [bench for bench in CARRIERS if bench != "p1db_high"]
+    return [row["name"] for row in read_config(ROOT / config).get("spec", []) if row["figure"].split(".")[0] in edges]
+
+
+def rows_sentence(rows):
+    if not rows:
+        return f"No row of ``{CONFIG}`` names the band-edge benches yet, so ``signoff run`` leaves them out."
+    return f"The rows {', '.join(literal(row) for row in rows)} of ``{CONFIG}`` judge them in ``signoff run`` at their own corners."
+
+
+def render(results, commit, dirty, folder, command, config=CONFIG):
     source = f"commit {commit}" + (" with changes that were not committed" if dirty else "")
     unread = [result for result in results if result.state != "read"]
     lines = [
@@ -154,7 +165,7 @@ def render(results, commit, dirty, folder, command):
         "at the five corners with ``--samples 0``. "
         "Two ngspice runs go at a time, each with one thread, and each run writes into its own folder "
         f"``{folder}/CORNER/BENCH`` with its log beside it as ``BENCH.log``. The target then writes this page. "
-        "It is not part of CI. No row of the sign-off names the band-edge benches yet, so ``signoff run`` leaves them out.",
+        "The target is not part of CI. " + rows_sentence(rows_of_edges(config)),
         "",
         "You can rerun one bench at one corner while you work, for example:",
         "",

@@ -163,3 +163,14 @@ def test_runs_list_every_bench_at_every_corner(capsys):
     print(f"{len(lines)} runs")
     assert len(lines) == 15
     assert "p1db_high_10g6 fast_hot build/band_edge/fast_hot/p1db_high_10g6 build/band_edge/fast_hot/p1db_high_10g6.log" in lines
+
+
+def test_rows_that_judge_the_edges_are_named(tmp_path):
+    config = tmp_path / "edges.toml"
+    config.write_text('[[spec]]\nname = "op1db_high_3g1"\nfigure = "p1db_high_3g1.op1db_dbm"\nmin = 0\n\n'
+                      '[[spec]]\nname = "op1db_high"\nfigure = "p1db_high.op1db_dbm"\nmin = 0\n')
+    rows = band_edge.rows_of_edges(config)
+    print(f"rows on the band edges: {rows}")
+    assert rows == ["op1db_high_3g1"]
+    assert "``op1db_high_3g1``" in band_edge.rows_sentence(rows)
+    assert "No row" in band_edge.rows_sentence(band_edge.rows_of_edges(band_edge.CONFIG))
