@@ -90,6 +90,7 @@ def test_tanh_limiter(tmp_path):
     assert 0.4 < figures["op1db_dbm"] - cubic_op1db < 0.9
     assert figures["settle_db"] < 0.01
     assert figures["vce_peak_v"] == pytest.approx(1.4 + 0.01 * crossing, abs=0.003)
+    assert f"vce peak {figures['vce_peak_v']:.4f} V at q2\n" in result.stdout
 
 
 def test_settling_drift(tmp_path):
@@ -132,6 +133,19 @@ def test_level_zero_compressed(tmp_path):
     result, figures = run_p1db(path, len(amplitudes))
     assert_failed(result, figures)
     assert "level 0 is already compressed" in result.stderr
+
+
+def test_first_level_past_compression(tmp_path):
+    # Put level 1 2 dB past the compression point and level 0 17 dB under it, far enough to pass as the reference
+    knee_ratio, _ = exact_compression_point()
+    top = 2 * KNEE * knee_ratio * 10 ** (2 / 20)
+    path = limiter_file(tmp_path / "p1db.txt", [top * 10 ** (-17 / 20), top])
+    print("level 1 compresses more than 1 dB")
+
+    result, figures = run_p1db(path, 2)
+    assert_failed(result, figures)
+    assert "level 1 already compresses" in result.stderr
+    assert "add a level below it" in result.stderr
 
 
 def test_levels_beyond_data(tmp_path):
