@@ -89,7 +89,7 @@ band-edge: $(VENV)/ready layout
 	@mkdir -p build/band_edge
 	@git describe --always --dirty > build/band_edge/commit.txt
 	@echo "running the band-edge benches on $$(cat build/band_edge/commit.txt) into build/band_edge"
-	@python3 -m nunap.band_edge --runs | xargs -P 2 -L 1 sh -c 'bench=$$0 corner=$$1 out=$$2 log=$$3; mkdir -p "$$(dirname "$$log")"; signoff sim signoff/nunap.toml "$$bench" --corner "$$corner" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
+	@python3 -m nunap.band_edge --runs | xargs -P 3 -L 1 sh -c 'bench=$$0 corner=$$1 out=$$2 log=$$3; mkdir -p "$$(dirname "$$log")"; signoff sim signoff/nunap.toml "$$bench" --corner "$$corner" --samples 0 -j 1 --out "$$out" > "$$log" 2>&1; echo "$$out done, signoff exit $$?"'
 	@python3 -m nunap.band_edge
 
 # the datasheet from a whole run of the driver, or from the run folder RUN without simulating
