@@ -82,7 +82,7 @@ paddle: $(VENV)/ready $(if $(filter 1,$(SCHEMATIC)),,layout)
 	@signoff sim signoff/nunap.toml sp_high sp_low --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at paddle_inductance=0,2p,5p,10p,20p --samples 0 -j 3 --out build/paddle/sweep $(if $(filter 1,$(SCHEMATIC)),--schematic) > build/paddle/sweep.log 2>&1; echo "signoff exit $$?, which counts missed rows too"
 	@python3 -m nunap.paddle
 
-# the high-range P1dB benches at 3.1, 6.5 and 10.6 GHz at the five corners outside CI, two ngspice runs of one thread at a time
+# the high-range P1dB benches at 3.1, 6.5 and 10.6 GHz at the five corners outside CI, three ngspice runs of one thread at a time
 band-edge: $(VENV)/ready layout
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@rm -rf build/band_edge
