@@ -165,7 +165,7 @@ def render(results, commit, dirty, folder, command, config=CONFIG):
         "at the five corners with ``--samples 0``. "
         "Two ngspice runs go at a time, each with one thread, and each run writes into its own folder "
         f"``{folder}/CORNER/BENCH`` with its log beside it as ``BENCH.log``. The target then writes this page. "
-        "The target is not part of CI. " + rows_sentence(rows_of_edges(config)),
+        "It is not part of CI. " + rows_sentence(rows_of_edges(config)),
         "",
         "You can rerun one bench at one corner while you work, for example:",
         "",
