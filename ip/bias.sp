@@ -69,7 +69,7 @@ XMPo2_3 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.
 XMPo2_4 vb2 drive2 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XRbleed2 vb2 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the buffer working in the low range, where the switch draws nothing
 XCmiller2 vb2 zero2 cap_cmim w=58u l=58u $ 5 pF keeps the loop damped with 80 fF of wiring on the reference collector
-XRzero2 zero2 ref2 vss rsil w=0.5u l=108u $ 1.5 kohm, above 1/gm of the buffer and mirror, damps the power-up from the held-off loop
+XRzero2 zero2 ref2 vss rsil w=0.5u l=86.5u $ 1.2 kohm, above 1/gm of the buffer and mirror, damps the power-up from the held-off loop without ringing on a range step
 
 * power-down hold-off
 * Hold the stage-two reference collector low while IREF is zero, because leakage otherwise charges it

@@ -371,7 +371,7 @@ set end [lindex [cluster QK2b [expr {$end + 14.6}] -1 Rbk2b 290 6 Rek2b 0.5 0.83
 set end [resistor Rk2 [expr {$end + 1.2}] 80.5 2 96.3 3]
 set end [resistor Rsrc1 [expr {$end + 1.2}] 80.5 0.5 215 5]
 set end [resistor Rsrc2 [expr {$end + 1.2}] 80.5 0.5 217 5]
-set end [resistor Rzero2 [expr {$end + 1.2}] 80.5 0.5 108 3]
+set end [resistor Rzero2 [expr {$end + 1.2}] 80.5 0.5 86.5 3]
 set end [resistor Rbleed2 [expr {$end + 1.2}] 80.5 0.5 582 13]
 set end [lindex [cluster QR2 [expr {$end + 7.5}] 1 Rbref2 872 18 Reref2 2.5 0.66] 1]
 set end [lindex [cluster QR2L [expr {$end + 21.2}] -1 Rbrefl 872 18 Rerefl 3 0.6] 1]
