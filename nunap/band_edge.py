@@ -163,7 +163,7 @@ def render(results, commit, dirty, folder, command, config=CONFIG):
         f"The target draws the core, records the commit in ``{folder}/{COMMIT_FILE}`` and runs "
         f"{', '.join(literal(bench) for bench in list(CARRIERS)[:-1])} and {literal(list(CARRIERS)[-1])} "
         "at the five corners with ``--samples 0``. "
-        "Two ngspice runs go at a time, each with one thread, and each run writes into its own folder "
+        "Three ngspice runs go at a time, each with one thread, and each run writes into its own folder "
         f"``{folder}/CORNER/BENCH`` with its log beside it as ``BENCH.log``. The target then writes this page. "
         "It is not part of CI. " + rows_sentence(rows_of_edges(config)),
         "",

@@ -173,4 +173,6 @@ def test_rows_that_judge_the_edges_are_named(tmp_path):
     print(f"rows on the band edges: {rows}")
     assert rows == ["op1db_high_3g1"]
     assert "``op1db_high_3g1``" in band_edge.rows_sentence(rows)
-    assert "No row" in band_edge.rows_sentence(band_edge.rows_of_edges(band_edge.CONFIG))
+    bare = tmp_path / "bare.toml"
+    bare.write_text('[[spec]]\nname = "op1db_high"\nfigure = "p1db_high.op1db_dbm"\nmin = 0\n')
+    assert "No row" in band_edge.rows_sentence(band_edge.rows_of_edges(bare))
