@@ -36,7 +36,7 @@ Block diagram
                         |_______________________________|
                              bias generator (IREF, RANGE, VCAS1, VCAS2)
 
-A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rsil load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells on the collector choke L2 (3.3 nH). At the output, RT (56 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror.
+A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rppd load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells at 18.8 mA on the collector choke L2 (3.9 nH). At the output, RT (80 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, which holds its value from -40 C to 85 C.
 
 Ports
 -----
@@ -107,7 +107,7 @@ The characteristics below hold with the bonding above, which every bench uses. T
 Mounting
 --------
 
-Mount the die on an exposed paddle that is soldered to the board's ground plane through a dense field of vias, and bond GND to the paddle with four down-bonds on each side of the die. Every ground current of the driver returns through the path from the paddle to the plane, so its inductance sets how much of the output current's return reaches stage one as input signal. A sweep of that inductance on the extracted core at the five corners (``make paddle``, run ``build/paddle/sweep``, written in ``doc/paddle.rst``) meets every S-parameter row of the sign-off up to 10 pH. At 20 pH Rollett K of the high range falls to 0.93 at fast_cold. Keep the shared path at or under 10 pH. The figures on this page hold for 5 pH.
+Mount the die on an exposed paddle that is soldered to the board's ground plane through a dense field of vias, and bond GND to the paddle with four down-bonds on each side of the die. Every ground current of the driver returns through the path from the paddle to the plane, so its inductance sets how much of the output current's return reaches stage one as input signal. A sweep of that inductance on the extracted core at the five corners (``make paddle``, run ``build/paddle/sweep``, written in ``doc/paddle.rst``) meets every S-parameter row of the sign-off up to 20 pH, the largest value swept, but at 20 pH Rollett K of the high range falls to 1.01 at fast_cold and S11 rises to -8.75 dB there. At 10 pH K stays at 1.25 or more and S11 at -9.45 dB or less. Keep the shared path at or under 10 pH. The figures on this page hold for 5 pH.
 
 Absolute maximum ratings
 ------------------------
@@ -188,9 +188,8 @@ Limits of the IP
 ----------------
 
 * Rollett K stays above 1 from 0.1 to 50 GHz, and abs(delta) below 1 from 0.1 to 30 GHz, only on the exposed paddle described under Mounting. abs(delta) above 30 GHz is not judged. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
-* The stretch row ``flatness_high`` is missed. The high-range S21 varies by up to {{greatest sp_high.flatness_db}} dB about its middle at {{greatest_corner sp_high.flatness_db}}, because Ce1, which lifted the gain toward 10.6 GHz, was removed to damp the gain above the band.
 * The figures hold at the five corners above. At the crossing of slow devices with fast passives at -40 C and 1.71 V, which no corner covers, the high-range S21 falls to 8.73 dB and the output P1dB to -0.04 dBm, under the specification's 9 dB and 0 dBm. These come from ``make crossings`` on the extracted core at commit 5795cfb, listed in ``doc/crossings.rst``.
-* The chokes L1 (4 nH) and L2 (3.3 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
+* The chokes L1 (4 nH) and L2 (3.9 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
 * The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
 * No noise figure is given, because none was simulated.
 * The DC power limits of the specification are judged at tt alone, and the OIP3 is simulated at tt alone.

@@ -191,3 +191,30 @@ Slow devices with fast passives at -40 C
 ----------------------------------------
 
 ``make crossings`` on commit 5795cfb, on the extracted core with the paddle package, met every binding row at five of the six crossings. With slow devices, fast passives and 1.71 V at -40 C, the high-range S21 fell to 8.73 dB and the output P1dB to -0.04 dBm, against 9 dB and 0 dBm. Fast rsil is about 14 % low and falls further with cold, so RL1 and RT, both rsil, take gain and output swing from the slow npn13G2 at the same time, and the damping of the paddle package has spent the excess gain that used to cover it. The same crossing met both rows before the damping. No fix is in this revision, and both misses are listed in ``doc/crossings.rst``, the README and R16 of the design review. An RL1 and RT in rppd, whose temperature coefficient is far lower, is the change to try first.
+
+Loads and mirror resistors in rppd
+----------------------------------
+
+rsil loses about 20 % of its value from 27 C to -40 C (3100 ppm/K), on top of its fast corner. That takes gain and output swing from RL1 and RT, and it moves the mirror ratios, which is why the crossing above missed. rppd holds its value within about 1 % over the same range. RL1, RI, Re1, the four Re2, RT, the reference emitter resistors (Reref1, Recopy, Reref2, Rerefl, Rek1, Rek2a, Rek2b) and the cascode-base collector resistors (Rck1, Rck2a, Rck2b) are now rppd. A short rppd carries a large share of contact resistance, whose temperature coefficient is -950 ppm/K, so each emitter resistor has the length of its reference partner and a width in the ratio of the currents. Re1 is 30 times the width of Reref1 and Re2 eight times that of Reref2, both at the same length. A small deck of the kit's rppd model read 24.0 ohm for one Re2 half and 95.7 ohm for Reref2 at 27 C, 24.3 and 96.8 ohm at -40 C.
+
+The wide rppd resistors did not fit the slots of the rsil meanders that they replaced. Re1 and each Re2 are now two halves of half the width, drawn one above the other with their inner heads on the emitter and their outer heads on the ground rail, and netlisted as one device with ``m=2``. RI, 14 um wide, moved below the stage-one collector strap. Each Rck keeps the 3.2 um slot of its meander, so the bias row did not move. Magic's extraction rounds lengths to 10 nm (0.825 um became 0.83 um), so every rppd length is now on that grid. Magic also writes rppd without EXTBlock, which the kit's PCell draws over the whole pSD of the resistor, so ``layout/extblock.py`` copies the pSD of every rppd cell onto EXTBlock after Magic has written the GDS. DRC and LVS of ``signoff/core.toml`` pass.
+
+Low-range power with the stronger output stage
+----------------------------------------------
+
+With stage two near 19.7 mA and Rerefl 5 % under Reref2, ``power`` at tt on the schematic read 46.15 mW in the high range and 28.32 mW in the low range, where 27 mW leaves room for the 2.4 mW that the mismatch samples add. A smaller Rerefl lets QR2L take more of the reference. With Recopy trimming stage two to 19.4 mA and Rerefl at 62 ohm, chosen in an operating-point deck of the schematic, the low range read 26.83 mW on the extracted core. The range ratio then read 0.461 at tt and 0.420 at its worst mismatch sample (``signoff sim`` of ``power`` and ``bias_step`` with 10 samples on commit 9475c97), 0.02 from its 0.4 limit. Recopy at 595 ohm now sets stage two at 18.8 mA, and Rerefl at 75 ohm gives a ratio of 0.477 at tt and at least 0.437 over the samples, with 44.47 mW and 26.80 mW at tt and at most 28.46 mW in the low range over the samples (the same run on commit bac9f6b).
+
+Flatness with the stronger output stage
+---------------------------------------
+
+With the rppd loads and RT at 70 ohm, ``sp_high`` on the extracted core of commit 6a504d8 read a flatness of 0.92 dB at tt and 1.05 dB at fast_hot, over the stretch row's 1 dB. The least S21 sits at the 3.1 GHz edge, where L2 still shunts the collector. CC at about 4 pF instead of 3 pF made it worse (1.10 dB at fast_hot). L2 at 3.9 nH instead of 3.3 nH gave 0.85 dB at fast_hot, 0.74 dB at tt and at most 0.78 dB at the slow corners, with K and S22 held and the output P1dB at slow_hot unchanged at 3.97 dBm. L2 is now 3.9 nH. It drops about 0.17 V at 18.8 mA.
+
+P1dB drive too short for the stronger stage
+-------------------------------------------
+
+The stronger output stage compresses later. On the extracted core of commit 6a504d8 the input P1dB at 6.5 GHz moved to -7.7 dBm at slow_cold, and at 3.1 GHz the P1dB deck's top level of -7 dBm compressed the core of the release by only 0.68 to 1.04 dB, so the post-processor would have found no 1 dB point at most corners. The drive, now shared by every P1dB bench in ``bench/p1db_drive.sp``, keeps -28 dBm as the gain reference and then steps from -13 to -1 dBm in 2 dB steps, 12 ns a level after a 5 ns lead, 101 ns in all against 140 ns. On the extracted core of the release, run side by side with the old deck at the five corners, the output P1dB moved by at most 0.013 dB and ``settle_db`` read at most 0.0042 dB, and the seven runs took 694 s against 841 s. The -15 dBm level was dropped as well, since no run compressed more than 0.74 dB at -13 dBm. The post-processor now refuses a P1dB that it would have to interpolate from the gain reference level. The model bench reads the same levels from the deck, with its own 7 ns holds, so it compresses the model and the transistors as far as the P1dB benches do.
+
+Overdrive carriers in one deck
+------------------------------
+
+The overdrive bench ran its three carriers one after another in one ngspice run of about 300 s at tt, and it was the last run of the sign-off to end. It is now three benches, ``overdrive_3g1``, ``overdrive_6g5`` and ``overdrive_10g6``, which share ``bench/overdrive_body.sp`` and each have their own ``max_input`` row, so that the sign-off runs them side by side. At tt on the extracted core of the release they took 89, 106 and 117 s and gave +5, +9 and +11 dBm, where the old bench gave +5 dBm for all three. The 6.5 GHz waveforms equal the old deck's first carrier to four digits. At the lowest level the old deck read 1.391 V at 3.1 GHz where the new one reads 1.270 V, and 1.332 V against 1.295 V at 10.6 GHz, with higher levels within 0.013 V. The old deck ran those carriers second and third in the same ngspice session, and the cause of the difference was not looked into.

@@ -4,7 +4,7 @@ Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontr
 
 ## Design
 
-The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive rsil load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero.
+The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, whose value holds within about 1 % from -40 C to 85 C, where rsil loses about a fifth of it in the cold.
 
 ```
               L1 (choke, Q 8)                            VCC             VCC
@@ -116,9 +116,10 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 | Bench | Analysis | Figures |
 |---|---|---|
 | `sp_high`, `sp_low` | `.sp` from 0.1 to 50 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp`, the locked figures from 0.1 to 30 GHz | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps, k_above_min (30 to 50 GHz) |
-| `p1db_high` | eight drive levels at 6.5 GHz from -28 to -7 dBm, 15 ns each, last 20 periods read | op1db_dbm, vce_peak_v, settle_db |
+| `p1db_high` | eight drive levels at 6.5 GHz, -28 dBm as the gain reference and -13 to -1 dBm in 2 dB steps, 12 ns each after a 5 ns lead, last 3 ns read | op1db_dbm, vce_peak_v, settle_db |
 | `p1db_low` | the same drive with RANGE low | op1db_dbm, vce_peak_v, settle_db |
-| `overdrive` | nine drive levels from -3 to +13 dBm in 2 dB steps at 6.5, 3.1 and 10.6 GHz, 5 ns each, every npn13G2 scanned | max_input_dbm |
+| `p1db_high_3g1`, `p1db_high_10g6` | the same drive at 3.1 and 10.6 GHz | op1db_dbm, vce_peak_v, settle_db |
+| `overdrive_3g1`, `overdrive_6g5`, `overdrive_10g6` | nine drive levels from -3 to +13 dBm in 2 dB steps, one carrier a bench, 5 ns each, every npn13G2 scanned | max_input_dbm |
 | `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
 | `power_down` | IREF off at 50 ns and held at zero for 50 us, then a second run from the operating point at IREF zero, both read from 1 us after IREF reaches zero | pdc_off_uw, pdc_off_peak_uw |
 | `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db |
@@ -132,7 +133,7 @@ The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` 
 
 `model/nunap.va` is a behavioural model of the packaged driver for OpenVAF, with the ports `rfin`, `rfout`, `vcc` and `gnd` and a `range` parameter. An input band-pass network, a transconductance with a resonant pole pair, a real pole and a zero built from internal nodes with `ddt`, a tanh limiter on the collector current, the output network and an inductance that returns the chip ground to `gnd` carry the gain, the match and the AM-AM compression. It uses no `cross`, `timer`, `transition`, `idtmod` or `absdelay`.
 
-The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors with the same ten levels at 6.5 GHz. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
+The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors at 6.5 GHz with the levels of the P1dB benches, which it reads from `bench/p1db_drive.sp`. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
 
 The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at every corner (from -2.97 dBm at slow_cold to -0.80 dBm), so the row `model_output_p1db` catches it.
 
