@@ -107,7 +107,7 @@ The characteristics below hold with the bonding above, which every bench uses. T
 Mounting
 --------
 
-Mount the die on an exposed paddle that is soldered to the board's ground plane through a dense field of vias, and bond GND to the paddle with four down-bonds on each side of the die. Every ground current of the driver returns through the path from the paddle to the plane, so its inductance sets how much of the output current's return reaches stage one as input signal. A sweep of that inductance on the extracted core at the five corners (``make paddle``, run ``build/paddle/sweep``, written in ``doc/paddle.rst``) meets every S-parameter row of the sign-off up to 20 pH, the largest value swept, but at 20 pH Rollett K of the high range falls to 1.01 at fast_cold and S11 rises to -8.75 dB there. At 10 pH K stays at 1.25 or more and S11 at -9.45 dB or less. Keep the shared path at or under 10 pH. The figures on this page hold for 5 pH.
+Mount the die on an exposed paddle that is soldered to the board's ground plane through a dense field of vias, and bond GND to the paddle with four down-bonds on each side of the die. Every ground current of the driver returns through the path from the paddle to the plane, so its inductance sets how much of the output current's return reaches stage one as input signal. A sweep of that inductance on the extracted core at the five corners (``make paddle``, run ``build/paddle/sweep``, written in ``doc/paddle.rst``) meets every S-parameter row of the sign-off up to 10 pH, where Rollett K of the high range is 1.19 at fast_cold. At 20 pH it falls to 0.96 there. Keep the shared path at or under 10 pH. The figures on this page hold for 5 pH.
 
 Absolute maximum ratings
 ------------------------
