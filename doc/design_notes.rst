@@ -190,7 +190,7 @@ The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 
 Slow devices with fast passives at -40 C
 ----------------------------------------
 
-``make crossings`` on commit 5795cfb, on the extracted core with the paddle package, met every binding row at five of the six crossings. With slow devices, fast passives and 1.71 V at -40 C, the high-range S21 fell to 8.73 dB and the output P1dB to -0.04 dBm, against 9 dB and 0 dBm. Fast rsil is about 14 % low and falls further with cold, so RL1 and RT, both rsil, take gain and output swing from the slow npn13G2 at the same time, and the damping of the paddle package has spent the excess gain that used to cover it. The same crossing met both rows before the damping. No fix is in this revision, and both misses are listed in ``doc/crossings.rst``, the README and R16 of the design review. An RL1 and RT in rppd, whose temperature coefficient is far lower, is the change to try first.
+``make crossings`` on commit 5795cfb, on the extracted core with the paddle package, met every binding row at five of the six crossings. With slow devices, fast passives and 1.71 V at -40 C, the high-range S21 fell to 8.73 dB and the output P1dB to -0.04 dBm, against 9 dB and 0 dBm. Fast rsil is about 14 % low and falls further with cold, so RL1 and RT, both rsil, took gain and output swing from the slow npn13G2 at the same time, and the damping of the paddle package had spent the excess gain that used to cover it. The loads are now rppd and stage two is stronger (the next notes), and ``make crossings`` on commit 99ec70b reads 11.10 dB and 4.42 dBm at that crossing. ``signoff/crossing.toml`` holds ``gain_high`` and ``op1db_high`` there in CI.
 
 Loads and mirror resistors in rppd
 ----------------------------------
@@ -218,3 +218,24 @@ Overdrive carriers in one deck
 ------------------------------
 
 The overdrive bench ran its three carriers one after another in one ngspice run of about 300 s at tt, and it was the last run of the sign-off to end. It is now three benches, ``overdrive_3g1``, ``overdrive_6g5`` and ``overdrive_10g6``, which share ``bench/overdrive_body.sp`` and each have their own ``max_input`` row, so that the sign-off runs them side by side. At tt on the extracted core of the release they took 89, 106 and 117 s and gave +5, +9 and +11 dBm, where the old bench gave +5 dBm for all three. The 6.5 GHz waveforms equal the old deck's first carrier to four digits. At the lowest level the old deck read 1.391 V at 3.1 GHz where the new one reads 1.270 V, and 1.332 V against 1.295 V at 10.6 GHz, with higher levels within 0.013 V. The old deck ran those carriers second and third in the same ngspice session, and the cause of the difference was not looked into.
+
+Range step rang after the rppd mirror
+-------------------------------------
+
+With the rppd mirror, ``bias_step`` on the extracted core read 9.2 % at fast_hot and 9.7 % with fast devices at 1.71 V and 85 C, against the 10 % limit. The largest overshoot came from the step from the low to the high range, where QR2L turns off and the whole reference moves into QR2. The schematic read only 2.8 % at fast_hot, so the trials were run on the extracted netlist of that run with one value changed each. Rzero2 at 1 kohm gave 0.09 % on that step and Rsrc2 at 4 kohm 2.8 %, while Cmiller2 at 6 pF gave 9.1 % and Rzero2 at 2 kohm 23 %. At fast_cold the power-up of stage one sets the figure (7.63 %), and none of the changes moved it. Rzero2 is now 1.2 kohm, with which the range step settles with 0.76 % at fast_hot and the stage-two power-up at fast_cold reads 5.2 %. The five corners then read at most 7.63 % (fast_cold, stage one at power-up) and the crossing at 1.71 V and 85 C 2.98 %.
+
+Output P1dB at slow devices with fast passives at 85 C
+------------------------------------------------------
+
+With RT at 70 ohm, ``make crossings`` on commit 6c0960d read an output P1dB of 2.63 dBm at 6.5 GHz with slow devices, fast passives and 1.71 V at 85 C, and ``signoff sim`` of ``p1db_high_10g6`` at that crossing read 1.34 dBm, against the margin targets of 3 dBm and 2 dBm. Fast rppd is 10 % low, and RT takes that share of the swing. Three values of RT were run at that crossing on the extracted core.
+
+#. RT at 70 ohm gave 2.63 dBm at 6.5 GHz and 1.34 dBm at 10.6 GHz.
+#. RT at 80 ohm gave 3.09 dBm and 1.85 dBm, with S22 at -9.15 dB at slow_hot.
+#. RT at 90 ohm gave 3.46 dBm and 2.25 dBm, but S22 rose to -8.39 dB at slow_hot, over the -9 dB target.
+
+RT is now 80 ohm. The 10.6 GHz target of 2 dBm at that crossing stays missed, with 1.85 dBm as its best figure. The locked limit of 0 dBm is met there, and every corner meets the 2 dBm target (2.92 dBm at slow_hot is the least, ``doc/band_edge.rst``). RT at 80 ohm also lowers Rollett K, so the paddle sweep now holds every row up to 10 pH only, where K of the high range is 1.19 at fast_cold, and at 20 pH it falls to 0.96.
+
+Crossings lost the drawn core
+-----------------------------
+
+The first ``make crossings`` on the design with RT at 80 ohm ran beside ``make band-edge``, and every ``p1db_high`` and ``power`` run of the crossings stopped with "there is no file build/layout/core.gds". The ``layout`` target removes the GDS before Magic draws it again, and the band-edge target redrew it while the crossings started their runs. Run the make targets that draw the core one after another, or draw it once before you start them side by side. The crossings were run again with the GDS in place.
