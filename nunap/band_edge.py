@@ -1,12 +1,11 @@
 """Band-edge compression page"""
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .crossings import SUMMARY_LINE, list_table, literal
+from .crossings import SUMMARY_LINE, list_table, literal, page_main
 from .datasheet_run import Run
 from .datasheet_tables import number
 from .errors import PostError
@@ -233,15 +232,7 @@ def print_runs(folder=FOLDER):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nunap.band_edge", description="Write the band-edge page from the signoff sim runs.")
-    parser.add_argument("--folder", default=str(FOLDER), help="where the runs are")
-    parser.add_argument("--page", default=str(PAGE), help="the page to write")
-    parser.add_argument("--runs", action="store_true", help="print one line for each run, for the Makefile, and read nothing")
-    arguments = parser.parse_args(argv)
-    if arguments.runs:
-        print_runs(arguments.folder)
-        return 0
-    return generate(arguments.folder, arguments.page)
+    return page_main(argv, "nunap.band_edge", "Write the band-edge page from the signoff sim runs.", FOLDER, PAGE, print_runs, generate)
 
 
 if __name__ == "__main__":

@@ -380,16 +380,21 @@ def print_runs(folder=FOLDER, crossings=CROSSINGS, benches=BENCHES):
             print(crossing.config, bench, crossing.corner, out, log, *crossing.options())
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nunap.crossings", description="Write the crossings page from the signoff sim runs.")
-    parser.add_argument("--folder", default=str(FOLDER), help="where the runs are")
-    parser.add_argument("--page", default=str(PAGE), help="the page to write")
+def page_main(argv, module, description, folder, page, print_runs, generate):
+    """Command line of a page writer: print its runs for the Makefile, or write its page."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("--folder", default=str(folder), help="where the runs are")
+    parser.add_argument("--page", default=str(page), help="the page to write")
     parser.add_argument("--runs", action="store_true", help="print one line for each run, for the Makefile, and read nothing")
     arguments = parser.parse_args(argv)
     if arguments.runs:
         print_runs(arguments.folder)
         return 0
     return generate(arguments.folder, arguments.page)
+
+
+def main(argv=None):
+    return page_main(argv, "nunap.crossings", "Write the crossings page from the signoff sim runs.", FOLDER, PAGE, print_runs, generate)
 
 
 if __name__ == "__main__":
