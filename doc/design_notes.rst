@@ -239,3 +239,8 @@ Crossings lost the drawn core
 -----------------------------
 
 The first ``make crossings`` on the design with RT at 80 ohm ran beside ``make band-edge``, and every ``p1db_high`` and ``power`` run of the crossings stopped with "there is no file build/layout/core.gds". The ``layout`` target removes the GDS before Magic draws it again, and the band-edge target redrew it while the crossings started their runs. Run the make targets that draw the core one after another, or draw it once before you start them side by side. The crossings were run again with the GDS in place.
+
+Planted reference slip no longer caught by the model
+----------------------------------------------------
+
+In the ``.ci/run`` of commit eb6a178 every row was met, but the planted fault ``tests/faults/wrong_reference.patch`` was not caught. With stage two at 18.8 mA and the rppd loads, the slip lowers the model's own P1dB only to between 0.005 dBm (slow_hot) and 1.15 dBm, still above the 0 dBm of ``model_output_p1db``. On the extracted core with the slip, ``p1db_high_10g6`` reads -1.24 dBm at slow_hot and ``p1db_high`` -0.14 dBm, so the fault entry now names ``op1db_high_10g6``, which runs at slow_hot alone and fails by the wider margin.

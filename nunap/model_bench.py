@@ -42,7 +42,8 @@ BLOCK_HOLD = 3e-9
 BLOCK_WINDOW = 1.5e-9
 
 # Long model curves for the datasheet, out past 6 dB of compression
-CURVE_DBM = tuple(range(-30, 3))
+# They run to +6 dBm, since the output stage at 18.8 mA reached only 5.7 dB at +2 dBm at 3.1 GHz.
+CURVE_DBM = tuple(range(-30, 7))
 CURVE_START = 2e-9
 CURVE_HOLD = 3e-9
 CURVE_WINDOW = 1e-9

@@ -71,7 +71,7 @@ The figures below come from the whole `signoff run signoff/nunap.toml` of the `.
 | flatness_high (stretch) | at most 1 dB | 0.67 dB | 1.06 dB at slow_hot, missed |
 | oip3_high (stretch, tt) | at least 10 dBm | 12.86 dBm | tt only |
 
-The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.500 to 0.528 over corners, 0.487 to 0.526 over samples), `iref_headroom` of at least 0.3 V (0.68 V at tt, 0.49 V at slow_cold), `reference_headroom` of at least 0.3 V (0.73 V at tt, 0.54 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0011 dB at worst), and `max_input`, the largest RF input at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (+5 dBm at tt, +1 dBm at fast_cold). `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.29 and 1.34, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero (0.055 uW and 0.74 uW at tt, at most 0.069 uW and 0.96 uW, at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.23 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (1.31 dBm at fast_cold). The stretch row `op1db_low` of at least -6 dBm is met (-0.10 to -1.90 dBm, least at slow_cold).
+The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.470 to 0.513 over corners, 0.438 to 0.498 over samples), `iref_headroom` of at least 0.3 V (0.48 V at slow_cold), `reference_headroom` of at least 0.3 V (0.52 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0031 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-1 dBm at 3.1 GHz at slow_cold and at 6.5 GHz at tt, at least +3 dBm at 10.6 GHz). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (4.40 and 2.92 dBm) and `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.38 and 1.40 V), the corners where `make band-edge` finds each least. `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.26 and 1.30, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero (at most 0.084 uW and 1.15 uW, at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.18 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (4.26 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (0.22 dBm at slow_hot at least).
 
 ![S-parameters at tt](doc/plots/sparameters.png)
 ![Compression at tt](doc/plots/compression.png)
@@ -101,9 +101,11 @@ You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a P
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 5795cfb, took about 14 minutes with three ngspice runs at a time, on the extracted core with the paddle package. Of 132 figures, 128 met their row. With slow devices and fast passives at -40 C, the high-range S21 reads 8.73 dB and the output P1dB -0.04 dBm, both missed and not mended in this revision ("Slow devices with fast passives at -40 C" in `doc/design_notes.rst`). The stretch row `flatness_high` misses at that crossing (1.21 dB) and with fast passives at 85 C (1.0002 dB). Every S11, S22 and K row is met at every crossing.
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 99ec70b, took about 15 minutes with three ngspice runs at a time, on the extracted core with the paddle package. Of 132 figures, 131 met their row, and every binding row is met at every crossing. The stretch row `flatness_high` misses with fast devices and slow passives at 85 C (1.15 dB). The crossing of slow devices with fast passives at -40 C, where the release before the rppd loads missed `gain_high` and `op1db_high`, is held in CI by `signoff/crossing.toml` (11.10 dB and 4.42 dBm).
 
-`make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core every binding S-parameter row holds up to 10 pH, and at 20 pH Rollett K of the high range falls to 0.93 at fast_cold.
+`make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core every binding S-parameter row holds up to 10 pH, where Rollett K of the high range is 1.19 at fast_cold, and at 20 pH it falls to 0.96 there.
+
+`make band-edge` runs `p1db_high_3g1`, `p1db_high` and `p1db_high_10g6` at the five corners and writes `doc/band_edge.rst`, outside CI. On commit 99ec70b the output P1dB is at least 4.40 dBm at 3.1 GHz, 4.20 dBm at 6.5 GHz and 2.92 dBm at 10.6 GHz, each least at slow_hot, and the peak Vce at most 1.40 V, at slow_cold. Draw the core once before you start several of these targets side by side, since each one draws it again and the GDS is missing while Magic writes it.
 
 You can run one bench at one corner while you work:
 
@@ -135,7 +137,7 @@ The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` 
 
 The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors at 6.5 GHz with the levels of the P1dB benches, which it reads from `bench/p1db_drive.sp`. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges. The run takes about two minutes a corner.
 
-The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. The model's own P1dB then falls under 0 dBm at every corner (from -2.97 dBm at slow_cold to -0.80 dBm), so the row `model_output_p1db` catches it.
+The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. Stage two then runs far below its current, but the model's own P1dB stays just above 0 dBm (0.005 dBm at slow_hot), so the row `model_output_p1db` does not catch it. The 10.6 GHz output P1dB at slow_hot falls to -1.24 dBm, and the row `op1db_high_10g6` catches it.
 
 ## Datasheet and views
 
@@ -143,4 +145,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` is empty. Nothing binding is missed at the five corners or over the mismatch samples. The stretch row `flatness_high` is missed at slow_hot (1.06 dB) and printed. Outside CI, the crossing of slow devices with fast passives at -40 C misses `gain_high` and `op1db_high`, as `doc/crossings.rst` lists. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst` and the paddle sweep is in `doc/paddle.rst`.
+`signoff/pending` is empty. Nothing binding is missed at the five corners, over the mismatch samples or at the crossings, and the stretch rows are met at the five corners. Outside CI, `flatness_high` misses at one crossing (1.15 dB with fast devices and slow passives at 85 C), and the 10.6 GHz output P1dB with slow devices and fast passives at 85 C is 1.85 dBm, over the 0 dBm limit but under the 2 dBm that the margin step aimed at, after three values of RT were tried ("Output P1dB at slow devices with fast passives at 85 C" in `doc/design_notes.rst`). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
