@@ -185,7 +185,7 @@ To save CI time the top level was later dropped, so that the levels stopped at +
 Sign-off over its time budget
 -----------------------------
 
-The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), which saves an estimated 900 CPU seconds a run. The overdrive bench is now the longest run, up to 580 s a corner, and it starts only after the locked rows' runs. The ``.ci/run`` of commit 45992f5 took 1251 s.
+The first whole ``signoff run signoff/nunap.toml`` with the paddle package took 1778 s on 8 cores, 1581 s of it in the benches, with the planted faults after. That leaves no room for the 25 minutes that CI may take. The two P1dB benches used about 5400 of the 10,600 CPU seconds that the ngspice decks took outside the model bench, because each of their 15 and 5 runs held every drive level for 30 ns. With 15 ns the output P1dB moved by at most 0.007 dB (1.939 against 1.946 dBm at slow_cold and 1.472 against 1.476 dBm at fast_cold, extracted core), and ``p1db_settle`` read at most 0.0011 dB against its 0.05 dB limit, so the levels are now 15 ns long. The burst bench now steps at 4 ps instead of 2 ps, which moved its gain by 0.002 dB at tt and slow_hot. The sign-off starts its runs in the order of the rows, so the own rows of the longest benches (``max_input``, ``op1db_low``, ``power_down``) now come first among the own rows, and pytest and the core's sign-off run beside the driver's in ``make test``. The ``.ci/run`` on a clean clone of commit 5795cfb then took 1382 s, 1159 s of it in the driver's benches, and that of commit c12b6d2, with the burst step, took 1433 s. The run of commit 60fcf3a, whose circuits and benches equal those of c12b6d2, then took 1509 s, over the 25 minutes, so the time of one tree varies by several percent here. ``bias_step`` and ``power`` now print every 50 ps instead of 20 ps, which moved only the overshoot at fast_cold (7.10 to 7.18 %), which saves an estimated 900 CPU seconds a run. The overdrive bench is now the longest run, up to 580 s a corner, and it starts only after the locked rows' runs. The ``.ci/run`` of commit 45992f5 took 1251 s. The rppd design added the band-edge rows, the crossing configuration and longer P1dB levels, and the shorter P1dB drive and one overdrive bench a carrier paid for them. The ``.ci/run`` of commit 6dbf51c took 1096 s, 943 s of it in the driver's benches.
 
 Slow devices with fast passives at -40 C
 ----------------------------------------
@@ -244,3 +244,8 @@ Planted reference slip no longer caught by the model
 ----------------------------------------------------
 
 In the ``.ci/run`` of commit eb6a178 every row was met, but the planted fault ``tests/faults/wrong_reference.patch`` was not caught. With stage two at 18.8 mA and the rppd loads, the slip lowers the model's own P1dB only to between 0.005 dBm (slow_hot) and 1.15 dBm, still above the 0 dBm of ``model_output_p1db``. On the extracted core with the slip, ``p1db_high_10g6`` reads -1.24 dBm at slow_hot and ``p1db_high`` -0.14 dBm, so the fault entry now names ``op1db_high_10g6``, which runs at slow_hot alone and fails by the wider margin.
+
+Model curves short of 6 dB
+--------------------------
+
+``make datasheet`` from the run of commit a16bcde refused to write the datasheet, because the model's high-range curve at 3.1 GHz, which ran to +2 dBm, reached only 5.68 dB of compression at tt, and the datasheet plots each curve out past 6 dB. The stronger output stage compresses later. The curves now run to +6 dBm, and at tt every curve passes 9 dB. The model's figures did not move (``model_op1db`` 0.081 dB at tt before and after).

@@ -46,30 +46,32 @@ Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond w
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 45992f5, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 6dbf51c, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
-| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 11.86 dB | 10.57 dB at slow_hot |
-| gain_low | at least 5 dB | 9.37 dB | 8.22 dB at slow_hot |
-| s11_high | at most -7 dB | -16.34 dB | -9.79 dB at fast_cold |
-| s11_low | at most -7 dB | -16.46 dB | -9.82 dB at fast_cold |
-| s22_high | at most -7 dB | -10.37 dB | -8.18 dB at fast_cold |
-| s22_low | at most -7 dB | -11.20 dB | -8.63 dB at fast_cold |
-| k_high (0.1 to 30 GHz) | above 1.001 | 1.85 | 1.33 at fast_cold |
-| k_low | above 1.001 | 2.17 | 1.73 at fast_cold |
-| delta_high, delta_low | below 0.999 | 0.980, 0.980 | 0.985 at fast_hot |
-| op1db_high (6.5 GHz) | at least 0 dBm | 2.66 dBm | 1.47 dBm at fast_cold |
-| pdc_high, pdc_low | at most 50 mW, 30 mW | 38.18 mW, 24.37 mW | tt only |
-| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.18 V | 1.40 V at fast_cold |
-| burst_gain_tt, burst_gain | at least 9 dB | 13.19 dB | 12.62 dB at slow_hot |
-| bias_overshoot | at most 10 % | 2.76 % | 7.18 % at fast_cold |
-| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 1.59 dBm |
-| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.44 dB, 9.04 dB |
-| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 41.59 mW, 26.81 mW |
-| model_op1db | at most 1 dB | 0.07 dB | 0.22 dB at slow_hot |
-| flatness_high (stretch) | at most 1 dB | 0.67 dB | 1.06 dB at slow_hot, missed |
-| oip3_high (stretch, tt) | at least 10 dBm | 12.86 dBm | tt only |
+| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 13.17 dB | 12.71 dB at slow_hot |
+| gain_low | at least 5 dB | 11.31 dB | 10.51 dB at slow_hot |
+| s11_high | at most -7 dB | -16.30 dB | -9.69 dB at fast_cold |
+| s11_low | at most -7 dB | -16.41 dB | -9.73 dB at fast_cold |
+| s22_high | at most -7 dB | -10.26 dB | -9.15 dB at slow_hot |
+| s22_low | at most -7 dB | -11.39 dB | -10.34 dB at slow_hot |
+| k_high (0.1 to 30 GHz) | above 1.001 | 1.67 | 1.33 at fast_cold |
+| k_low | above 1.001 | 1.93 | 1.63 at fast_cold |
+| delta_high, delta_low | below 0.999 | 0.978, 0.978 | 0.983 at fast_hot |
+| op1db_high (6.5 GHz) | at least 0 dBm | 5.13 dBm | 4.20 dBm at slow_hot |
+| pdc_high, pdc_low | at most 50 mW, 30 mW | 44.47 mW, 26.80 mW | tt only |
+| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.32 V | 1.37 V at slow_cold |
+| burst_gain_tt, burst_gain | at least 9 dB | 14.90 dB | 14.36 dB at slow_cold |
+| bias_overshoot | at most 10 % | 2.81 % | 7.63 % at fast_cold |
+| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 4.81 dBm |
+| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 12.73 dB, 10.85 dB |
+| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 47.07 mW, 28.46 mW |
+| model_op1db | at most 1 dB | 0.08 dB | 0.15 dB at slow_cold |
+| flatness_high (stretch) | at most 1 dB | 0.84 dB | 0.98 dB at fast_hot |
+| oip3_high (stretch, tt) | at least 10 dBm | 15.56 dBm | tt only |
+
+In the same run `signoff/crossing.toml` reads 11.10 dB for `gain_high` and 4.42 dBm for `op1db_high` with slow devices and fast passives at 1.71 V and -40 C.
 
 The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.470 to 0.513 over corners, 0.438 to 0.498 over samples), `iref_headroom` of at least 0.3 V (0.48 V at slow_cold), `reference_headroom` of at least 0.3 V (0.52 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0031 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-1 dBm at 3.1 GHz at slow_cold and at 6.5 GHz at tt, at least +3 dBm at 10.6 GHz). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (4.40 and 2.92 dBm) and `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.38 and 1.40 V), the corners where `make band-edge` finds each least. `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.26 and 1.30, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero (at most 0.084 uW and 1.15 uW, at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.18 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (4.26 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (0.22 dBm at slow_hot at least).
 
@@ -80,9 +82,9 @@ The two plots are written by `python3 -m nunap.plots build/release/spec` from th
 
 ## Layout
 
-`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 258.3 by 257.2 um (66,424 um2, with 1.93 pF of extracted wiring), larger than the planned 250 by 200 um, because the bias generator carries 17.5 pF of Miller, filter and decoupling capacitance.
+`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 258.3 by 257.2 um (66,424 um2, with 1.82 pF of extracted wiring), larger than the planned 250 by 200 um, because the bias generator carries 17.5 pF of Miller, filter and decoupling capacitance. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
 
-`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 11.86 dB at tt, 11.38 dB at slow_cold and 11.55 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
+`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 13.17 dB at tt, 13.04 dB at slow_cold and 12.89 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -97,7 +99,7 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, then pytest beside the whole sign-off of the core and the driver
 ```
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest and `signoff run signoff/core.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in either configuration or on a failed test. The `.ci/run` on a clean clone of commit 45992f5 took 1251 s (20.9 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. Both configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 1013 s of that and its planted faults 207 s. Runs of one tree on this machine differ by several percent. The last tree before `bias_step` and `power` printed every 50 ps took 1433 s in one run and 1509 s in another. The P1dB benches with their ten mismatch samples, the overdrive bench and the bias step take most of the bench time.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` on a clean clone of commit 6dbf51c took 1096 s (18.3 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. All three configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 943 s of that and its planted faults 127 s. The run of commit a16bcde, with the same circuits and benches but for the model's datasheet curves, took 1098 s. Runs of one tree on this machine differ by several percent. The overdrive benches, one a carrier, now run side by side, and the P1dB drive was shortened before the band-edge rows and the crossing configuration were added.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
