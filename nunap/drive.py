@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .errors import PostError
 from .parsing import parse_value, read_text
+from .tones import available_dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 P1DB_DRIVE = ROOT / "bench" / "p1db_drive.sp"
@@ -23,10 +24,6 @@ class Drive:
     @property
     def stop(self):
         return self.start + len(self.levels_dbm) * self.hold
-
-
-def available_dbm(emf):
-    return 10 * math.log10(emf**2 / (8 * 50) / 1e-3)
 
 
 def close(one, other):
