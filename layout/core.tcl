@@ -411,6 +411,8 @@ proc drains {name fingers y} {
     for {set i 0} {$i <= $fingers} {incr i 2} { stub $name.d$i $y }
 }
 
+# MPa units have four fingers, so that MPb gives QR2 3.1 times the copy current
+set fewer_fingers {MPa1 4 MPa2 4 MPa3 4 MPa4 4}
 set row {
     section3 66.0 5 7.6 {dummy MPb1 MPb2 MPa1 MPb3 MPb4 MPa2 MPb5 MPb6 MPa3 MPb7 MPb8 MPa4 MPb9 MPb10 dummy}
     section1 187.0 3 4.6 {dummy MPo1_1 MPo1_2 MPd1 MPo1_3 MPo1_4 dummy}
@@ -426,10 +428,11 @@ foreach {section x0 fingers pitch units} $row {
             pmos MPdummy$count $x $fingers 1
             stub MPdummy$count.s1 148.85
         } else {
-            set count_fingers [expr {[string match MPa* $unit] ? 4 : $fingers}]
-            pmos $unit $x $count_fingers
-            sources $unit $count_fingers
+            set unit_fingers [expr {[dict exists $fewer_fingers $unit] ? [dict get $fewer_fingers $unit] : $fingers}]
+            pmos $unit $x $unit_fingers
+            sources $unit $unit_fingers
             dict set unitx $unit $x
+            dict set unitfingers $unit $unit_fingers
             if {$first eq ""} { set first $x }
             set last $x
         }
@@ -462,14 +465,14 @@ track 148.85 2.0 251.0
 
 # stage-two reference mirror: MPa gates on PCOPY, MPb gates on the filtered PFILT
 foreach unit {MPa1 MPa2 MPa3 MPa4} {
-    gatevia $unit [dict get $unitx $unit] 4
+    gatevia $unit [dict get $unitx $unit] [dict get $unitfingers $unit]
     stub $unit.g 151.0
-    drains $unit 4 137.0
+    drains $unit [dict get $unitfingers $unit] 137.0
 }
 foreach unit {MPb1 MPb2 MPb3 MPb4 MPb5 MPb6 MPb7 MPb8 MPb9 MPb10} {
-    gatevia $unit [dict get $unitx $unit] 5
+    gatevia $unit [dict get $unitx $unit] [dict get $unitfingers $unit]
     stub $unit.g 150.0
-    drains $unit 5 138.0
+    drains $unit [dict get $unitfingers $unit] 138.0
 }
 track 151.0 [px QC.c] [px MPa4.g]
 track 150.0 6.35 [px MPb10.g]
