@@ -188,7 +188,7 @@ Limits of the IP
 ----------------
 
 * Rollett K stays above 1 from 0.1 to 50 GHz, and abs(delta) below 1 from 0.1 to 30 GHz, only on the exposed paddle described under Mounting. abs(delta) above 30 GHz is not judged. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
-* The figures hold at the five corners above. ``make crossings`` on the extracted core at commit 99ec70b meets every binding row at the six crossings that the corners leave out, listed in ``doc/crossings.rst``, and ``signoff/crossing.toml`` holds the crossing of slow devices with fast passives at -40 C and 1.71 V in CI. With fast devices and slow passives at 85 C the flatness is 1.15 dB, and with slow devices and fast passives at 85 C the output P1dB at 10.6 GHz is 1.85 dBm.
+* The figures hold at the five corners above. ``make crossings`` on the extracted core at commit 99ec70b meets every binding row at the six crossings that the corners leave out, listed in ``doc/crossings.rst``, and ``signoff/crossing.toml`` holds the crossing of slow devices with fast passives at -40 C and 1.71 V in CI. With fast devices and slow passives at 85 C the flatness is 1.15 dB, with slow devices and fast passives at 85 C the output P1dB at 10.6 GHz is 1.85 dBm, and with fast devices and slow passives at -40 C the peak Vce at the 10.6 GHz P1dB is 1.505 V.
 * The chokes L1 (4 nH) and L2 (3.9 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
 * The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
 * No noise figure is given, because none was simulated.

@@ -235,6 +235,8 @@ With RT at 70 ohm, ``make crossings`` on commit 6c0960d read an output P1dB of 2
 
 RT is now 80 ohm. The 10.6 GHz target of 2 dBm at that crossing stays missed, with 1.85 dBm as its best figure. The locked limit of 0 dBm is met there, and every corner meets the 2 dBm target (2.92 dBm at slow_hot is the least, ``doc/band_edge.rst``). RT at 80 ohm also lowers Rollett K, so the paddle sweep now holds every row up to 10 pH only, where K of the high range is 1.19 at fast_cold, and at 20 pH it falls to 0.96.
 
+The band-edge benches were then run at all six crossings and over 10 mismatch samples at slow_hot on commit 665fe45 (``signoff sim`` of ``p1db_high_3g1`` and ``p1db_high_10g6``, extracted core). With fast devices and slow passives at -40 C the peak Vce at 10.6 GHz reads 1.505 V on Q2b_1, over the 1.5 V target and under the 1.6 V limit. The peak Vce is read over the first level that compresses 1 dB, and with 2 dB between levels it jumps with the level that the 1 dB point falls in. The same run read 1.454 V with RT at 70 ohm and 1.469 V with RT at 90 ohm, so none of the three values of RT meets every target at once, and RT stays at 80 ohm with 1.505 V as the best figure that keeps the other targets. Every other band-edge figure at the crossings and over the samples meets its target.
+
 Crossings lost the drawn core
 -----------------------------
 

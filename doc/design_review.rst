@@ -206,7 +206,7 @@ Unless a row names another run, the status column quotes the release run. That i
      - The output P1dB was held only at 6.5 GHz, while a burst uses the whole band. At 10.6 GHz the release read 0.37 dBm at fast_cold, and at 3.1 GHz its peak Vce reached 1.45 V.
      - ``p1db_high_3g1`` and ``p1db_high_10g6`` share the drive of ``p1db_high``. ``make band-edge`` runs all three at the five corners and writes ``doc/band_edge.rst``, and own rows hold each edge at the corner where that run finds it least. The datasheet gives all three carriers.
      - Own rows ``op1db_high_3g1``, ``op1db_high_10g6`` (at slow_hot), ``vce_peak_3g1`` and ``vce_peak_10g6`` (at slow_cold), and ``doc/band_edge.rst``.
-     - Passed. 4.40 dBm at 3.1 GHz and 2.92 dBm at 10.6 GHz at slow_hot, with peak Vce 1.38 V and 1.40 V at slow_cold. With slow devices and fast passives at 85 C the 10.6 GHz P1dB is 1.85 dBm, under the 2 dBm target (``doc/design_notes.rst``).
+     - Passed. 4.40 dBm at 3.1 GHz and 2.92 dBm at 10.6 GHz at slow_hot, with peak Vce 1.38 V and 1.40 V at slow_cold. With slow devices and fast passives at 85 C the 10.6 GHz P1dB is 1.85 dBm, under the 2 dBm target, and with fast devices and slow passives at -40 C the 10.6 GHz peak Vce is 1.505 V, over the 1.5 V target (``doc/design_notes.rst``, runs outside CI).
    * - R33
      - moderate
      - The clean-clone ``.ci/run`` of the release took up to 1509 s, and the overdrive bench ran its three carriers in one deck of about 400 s a corner.

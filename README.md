@@ -147,4 +147,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` is empty. Nothing binding is missed at the five corners, over the mismatch samples or at the crossings, and the stretch rows are met at the five corners. Outside CI, `flatness_high` misses at one crossing (1.15 dB with fast devices and slow passives at 85 C), and the 10.6 GHz output P1dB with slow devices and fast passives at 85 C is 1.85 dBm, over the 0 dBm limit but under the 2 dBm that the margin step aimed at, after three values of RT were tried ("Output P1dB at slow devices with fast passives at 85 C" in `doc/design_notes.rst`). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
+`signoff/pending` is empty. Nothing binding is missed at the five corners, over the mismatch samples or at the crossings, and the stretch rows are met at the five corners. Outside CI, `flatness_high` misses at one crossing (1.15 dB with fast devices and slow passives at 85 C), and the 10.6 GHz output P1dB with slow devices and fast passives at 85 C is 1.85 dBm, over the 0 dBm limit but under the 2 dBm that the margin step aimed at, after three values of RT were tried ("Output P1dB at slow devices with fast passives at 85 C" in `doc/design_notes.rst`). With fast devices and slow passives at -40 C the peak Vce at 10.6 GHz is 1.505 V, under the 1.6 V limit but over the 1.5 V target, in the same note. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
