@@ -1,11 +1,19 @@
 * Nunap driver
 .subckt nunap rfin rfout vcc vss iref range
-XPADIN rfin padin vss pad
-XCORE padin base1 cold1 col iref range vcc vss core
-XL1 base1 cold1 vss choke l=4n $ 4 nH holds S11 under -15 dB at 3.1 GHz
-XOUT col vcc rfout vss output_network
 
-* wiring from the drawn core to the schematic parts
+* pads and their protection
+XPADIN rfin padin vss pad
+XESDIN padin vcc vss esd_pin
+XESDOUT padout vcc vss esd_pin
+XPADIREF iref irefpad vss pad
+XESDIREF irefpad iref_die vcc vss esd_bias_pin
+XPADRANGE range rangepad vss pad
+XESDRANGE rangepad range_die vcc vss esd_bias_pin
+
+XCORE padin base1 cold1 col padout iref_die range_die vcc vss core
+XL1 base1 cold1 vss choke l=4n $ 4 nH holds S11 under -15 dB at 3.1 GHz
+XOUT col padout vcc rfout vss output_network
+
+* wiring from the drawn core to L1
 Cwire_base1 base1 vss 8f
-Cwire_col col vss 20f
 .ends nunap

@@ -4,7 +4,9 @@
 .include $root/ip/stage1.sp
 .include $root/ip/interstage.sp
 .include $root/ip/stage2.sp
+.include $root/ip/output_match.sp
 .include $root/ip/output_network.sp
+.include $root/ip/esd_pin.sp
 
 * bias at the driver's operating point
 Vcc vcc 0 dc $vcc
@@ -23,7 +25,9 @@ Xinterstage out1 base2 line2 0 interstage
 * stage two on the output network and 50 ohm
 Vsense col_device col dc 0
 Xstage2 base2 col_device vcas2 0 stage2
-Xout col vcc out 0 output_network
+Xmatch col padside 0 output_match
+Xout col padside vcc out 0 output_network
+Xesd padside vcc 0 esd_pin
 Rload out 0 50
 
 .save v(base1) v(out) i(vsense)
