@@ -10,7 +10,7 @@ XC2 cold1 vss cap_cmim w=57.7u l=57.7u $ 5 pF is the AC ground at the cold end o
 
 * base clamp
 * A negative discharge into RFIN reaches base1 through C1, so this junction holds base1 one diode drop under GND.
-XMbase1 base1 vss vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ grounded gate, its drain junction alone adds about 4 fF to base1
+XMbase1 base1 vss vss vss sg13_hv_nmos w=36u l=0.45u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ grounded gate, nine fingers, so that its drain junction holds a negative RFIN discharge to under 1 V of reverse bias on Q1a
 
 * stage one
 XS1 base1 out1 vcas1 vcc vss stage1

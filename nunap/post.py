@@ -71,6 +71,11 @@ def build_parser():
     p1db.add_argument("--window", type=float, default=3e-9)
     p1db.add_argument("--levels", type=int, required=True)
 
+    esd = kinds.add_parser("esd", help="junction and node peaks of a discharge in both polarities")
+    esd.add_argument("positive", help="wrdata file of the positive discharge")
+    esd.add_argument("negative", help="wrdata file of the negative discharge")
+    esd.add_argument("--pin", required=True, help="the pin discharged: vcc, rfin, rfout, iref or range")
+
     overdrive = kinds.add_parser("overdrive", help="highest input that keeps every npn13G2 under its Vce limit")
     overdrive.add_argument("files", nargs="+", help="one wrdata file a carrier, in the order of --carriers")
     overdrive.add_argument("--carriers", type=frequency_list, required=True)
@@ -191,6 +196,20 @@ def run_overdrive(options, path):
     return figures
 
 
+def run_esd(options, path):
+    from .esd import discharge
+    from .waves import read_wrdata
+
+    tables = {}
+    for side in ("positive", "negative"):
+        tables[side] = read_wrdata(resolve(getattr(options, side)), ("time", "vcc_die"))
+        print(f"reading {tables[side].path.name}, {len(tables[side].time)} time points of the {side} discharge")
+    figures, notes = discharge(tables, options.pin)
+    for note in notes:
+        print(note)
+    return figures
+
+
 def run_burst(options, path):
     from .tones import burst_gain
     from .waves import read_wrdata
@@ -234,6 +253,7 @@ RUNS = {
     "sp": run_sp,
     "p1db": run_p1db,
     "overdrive": run_overdrive,
+    "esd": run_esd,
     "burst": run_burst,
     "two_tone": run_two_tone,
     "bias_step": run_bias_step,
