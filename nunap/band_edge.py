@@ -5,11 +5,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .crossings import SUMMARY_LINE, list_table, literal, page_main
-from .datasheet_run import Run
+from .crossings import list_table, literal, page_main
 from .datasheet_tables import number
 from .errors import PostError
 from .parsing import ROOT, read_config, read_text
+from .run_folder import MissingFile, RunFolder, run_paths
 
 FOLDER = Path("build/band_edge")
 PAGE = Path("doc/band_edge.rst")
@@ -19,8 +19,7 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CARRIERS = {"p1db_high_3g1": 3.1, "p1db_high": 6.5, "p1db_high_10g6": 10.6}
 FIGURES = {"op1db_dbm": 2, "ip1db_dbm": 2, "gain_ss_db": 2, "vce_peak_v": 3}
 COMMIT = re.compile(r"^([0-9a-f]{7,40})(-dirty)?$")
-UNDECIDED = re.compile(r"(?m)^error: (no level reaches .*)$")
-POST_ERROR = re.compile(r"(?m)^error: (.*)$")
+UNDECIDED = "no level reaches "
 
 
 @dataclass
@@ -36,10 +35,6 @@ class Result:
     @property
     def carrier(self):
         return CARRIERS[self.bench]
-
-
-def run_paths(folder, corner, bench):
-    return Path(folder, corner, bench), Path(folder, corner, f"{bench}.log")
 
 
 def read_commit(folder):
@@ -59,23 +54,22 @@ def failure(result, state, reason):
 
 def read_result(folder, corner, bench):
     result = Result(corner, bench)
-    out, log = run_paths(folder, corner, bench)
-    if not log.is_file():
-        return failure(result, "failed", f"{log} is missing, so the run never started")
-    if not any(SUMMARY_LINE.match(line) for line in log.read_text(errors="replace").splitlines()):
-        return failure(result, "failed", f"{log} has no closing 'Not a sign-off.' line, so the run did not finish")
+    run = RunFolder(*run_paths(folder, corner, bench))
+    try:
+        run.read_log([bench])
+    except MissingFile as error:
+        return failure(result, "failed", f"{error}, so the run never started")
+    except PostError as error:
+        return failure(result, "failed", str(error))
 
     # An error from the post-processing says why no figure came
-    post = out / "spec" / bench / corner / "post.log"
-    text = post.read_text(errors="replace") if post.is_file() else ""
-    undecided = UNDECIDED.search(text)
+    errors = run.post_errors(bench, corner)
+    undecided = [error for error in errors if error.startswith(UNDECIDED)]
     if undecided:
-        return failure(result, "undecided", undecided[1])
-    error = POST_ERROR.search(text)
-    if error:
-        return failure(result, "failed", error[1])
+        return failure(result, "undecided", undecided[0])
+    if errors:
+        return failure(result, "failed", errors[0])
 
-    run = Run(out, None)
     try:
         result.figures = {name: run.figure(bench, corner, name) for name in FIGURES}
         result.device = run.vce_device(bench, corner)

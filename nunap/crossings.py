@@ -1,14 +1,14 @@
 """Crossings page"""
 
 import argparse
-import csv
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import run_folder
 from .errors import PostError
-from .parsing import parse_number, read_config
+from .parsing import read_config
+from .run_folder import RunFolder, netlists
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/crossings")
@@ -16,10 +16,6 @@ PAGE = Path("doc/crossings.rst")
 CONFIG = "crossings/nunap.toml"
 PROJECT = "signoff/nunap.toml"
 BENCHES = ("sp_high", "sp_low", "bias_step", "power", "p1db_high")
-TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-ROW_LINE = re.compile(r"^row (\S+), ([^:]+)")
-SUMMARY_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
 
 
 @dataclass(frozen=True)
@@ -45,10 +41,6 @@ CROSSINGS = (
     Crossing("fast_cold_slow_passives", CONFIG, "fast_cold_slow_passives"),
     Crossing("fast_hot_slow_passives", CONFIG, "fast_hot_slow_passives"),
 )
-
-
-class RunError(Exception):
-    pass
 
 
 @dataclass
@@ -79,98 +71,34 @@ class Run:
 
 
 def run_paths(folder, crossing, bench):
-    out = Path(folder, crossing.name, bench)
-    return out, Path(folder, crossing.name, f"{bench}.log")
-
-
-def split_cells(line):
-    cells = re.split(r"(?<!\\)\|", line.strip())
-    if len(cells) < 3 or cells[0].strip() or cells[-1].strip():
-        raise RunError(f"not a table line: {line!r}")
-    return [cell.strip().replace("\\|", "|") for cell in cells[1:-1]]
-
-
-def read_table(path):
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER:
-        raise RunError(f"{path} does not start with the header {' | '.join(TABLE_HEADER)}")
-    rows = []
-    for line in lines[2:]:
-        cells = split_cells(line)
-        if len(cells) != len(TABLE_HEADER):
-            raise RunError(f"{path} has a line of {len(cells)} cells: {line!r}")
-        rows.append(dict(zip(TABLE_HEADER, cells)))
-    return rows
-
-
-def read_values(path):
-    with open(path, newline="") as file:
-        reader = csv.DictReader(file)
-        if reader.fieldnames != VALUES_HEADER:
-            raise RunError(f"{path} does not start with the header {','.join(VALUES_HEADER)}")
-        values = list(reader)
-    for value in values:
-        try:
-            parse_number(value["value"] or "")
-        except ValueError:
-            raise RunError(f"{path} holds {value['value']!r} for row {value['row']}, which is not a number") from None
-    return values
-
-
-def read_log(path):
-    names, source = [], None
-    for line in path.read_text(errors="replace").splitlines():
-        row = ROW_LINE.match(line)
-        if row:
-            names.append((row.group(1), row.group(2).strip()))
-        summary = SUMMARY_LINE.match(line)
-        if summary:
-            source = summary.group(1)
-    if source is None:
-        raise RunError(f"{path} has no closing 'Not a sign-off.' line, so the run did not finish")
-    return names, source
+    return run_folder.run_paths(folder, crossing.name, bench)
 
 
 def read_run(folder, crossing, bench):
-    run = Run(crossing, bench)
-    out, log = run_paths(folder, crossing, bench)
-    table, values = out / "spec" / "table.md", out / "spec" / "values.csv"
+    run, found = Run(crossing, bench), RunFolder(*run_paths(folder, crossing, bench))
     try:
-        for path in (log, table, values):
-            if not path.is_file():
-                raise RunError(f"{path} is missing")
-        names, run.source = read_log(log)
-        rows = read_table(table)
-        measured = read_values(values)
-
-        # Name each table line from the log, which lists the rows in the same order
-        if len(names) != len(rows):
-            raise RunError(f"{log} names {len(names)} rows but {table} has {len(rows)}")
-        for (name, status), row in zip(names, rows):
-            if not row["Status"].startswith(status):
-                raise RunError(f"{log} says row {name} is {status!r} but {table} says {row['Status']!r}")
-            if row["Worst"] and not any(value["row"] == name and value["where"] == row["Where"] for value in measured):
-                raise RunError(f"{values} has no value of row {name} at {row['Where']}")
-            run.figures.append(Figure(name, row["Limit"], row["Worst"], row["Unit"], row["Where"], row["Status"]))
+        _, rows = found.rows([bench])
+        run.figures = [Figure(row.name, row.limit, row.worst, row.unit, row.where, row.status) for row in rows]
         if not run.figures:
-            raise RunError(f"{table} holds no row")
-    except (OSError, UnicodeDecodeError, csv.Error, RunError) as error:
+            raise PostError(f"{found.table_path} holds no row")
+    except PostError as error:
         run.figures, run.error = [], str(error)
+
+    # Keep what a log that was read says, beside a table that was not
+    if found.sim_log:
+        run.source = found.sim_log.source
     return run
 
 
 def read_corners(config):
-    try:
-        tables = read_config(ROOT / config)
-    except PostError as error:
-        raise RunError(str(error)) from None
+    tables = read_config(ROOT / config)
     return {corner["name"]: corner for corner in tables.get("corner", [])}
 
 
 def describe(crossing):
     corner = read_corners(crossing.config).get(crossing.corner)
     if corner is None:
-        raise RunError(f"{crossing.config} has no corner {crossing.corner}")
+        raise PostError(f"{crossing.config} has no corner {crossing.corner}")
     supply = crossing.supply or f"{corner['vdd']:g}"
     return [
         crossing.name,
@@ -194,18 +122,6 @@ def list_table(header, rows, widths):
 
 def literal(text):
     return f"``{text}``" if text else ""
-
-
-CORE_CELLS = {"core", "bias", "stage1", "stage2"}
-
-
-def netlists(source):
-    if not source.startswith("Schematic of "):
-        return "the extracted core"
-    cells = source.removeprefix("Schematic of ")
-    if CORE_CELLS & {cell.strip() for cell in cells.split(",")}:
-        return f"the schematic of {cells}, with no layout extracted"
-    return f"the extracted core, with {cells} from the schematic"
 
 
 def source_sentence(runs):
@@ -350,7 +266,7 @@ def generate(folder=FOLDER, page=PAGE, crossings=CROSSINGS, benches=BENCHES):
     # Write the page even with failed runs, so that they show as such
     try:
         text = render(runs, crossings, benches)
-    except RunError as error:
+    except PostError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     Path(page).parent.mkdir(parents=True, exist_ok=True)

@@ -1,22 +1,16 @@
 """Datasheet run reading"""
 
 import csv
-import json
 import re
 import shlex
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import PostError
-from .parsing import is_number, parse_number, read_config, read_text
+from .parsing import parse_number, read_config, read_text
+from .run_folder import RunFolder
 
 ROOT = Path(__file__).resolve().parents[1]
-LOGS = ("run.log", "command.log", "post.log")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
-# ngspice's meas lines carry the time of the value after it, as in 'name = 1.2e-03 at= 5e-08'
-MEASURE_TAIL = re.compile(r"^(?:\s+(?:at|from|to)\s*=\s*\S+)*\s*$")
-EXTRACTED_CORE = re.compile(r"(?m)^\* core, extracted by Magic\s*$")
-VCE_DEVICE_LINE = re.compile(r"(?m)^vce peak (\S+) V at (\w+)\s*$")
 CURVE_HEADER = ["source", "range", "freq_ghz", "pin_dbm", "pout_dbm", "gain_db"]
 CURVE_SOURCES = ("model", "transistors")
 RANGES = ("high", "low")
@@ -108,15 +102,6 @@ class Plan:
         return list(dict.fromkeys(points))
 
 
-@dataclass
-class Entry:
-    log: str
-    number: int
-    line: str
-    token: str
-    tail: str
-
-
 def post_options(folder, kind):
     """Options of the nunap.post command that a run folder's post step ran."""
     from .post import build_parser
@@ -136,17 +121,12 @@ def post_options(folder, kind):
     return options
 
 
-class Run:
+class Run(RunFolder):
     def __init__(self, folder, plan):
-        self.folder = Path(folder)
+        super().__init__(folder)
         self.plan = plan
         self.errors = []
-        self.logs = {}
-        self.netlists = {}
         self.model_curves = {}
-
-    def where(self, bench, point):
-        return self.folder / "spec" / bench / point
 
     def attempt(self, function, *arguments):
         # Keep reading after a failure, so that one pass lists everything that the run lacks
@@ -156,83 +136,6 @@ class Run:
             if str(error) not in self.errors:
                 self.errors.append(str(error))
             return None
-
-    def entries(self, bench, point):
-        key = (bench, point)
-        if key not in self.logs:
-            self.logs[key] = self.read_logs(bench, point)
-        return self.logs[key]
-
-    def existing(self, bench, point):
-        folder = self.where(bench, point)
-        if not folder.parent.is_dir():
-            raise PostError(f"{bench}: the run holds no folder {folder.parent}")
-        if not folder.is_dir():
-            raise PostError(f"{bench} at {point}: the run holds no folder {folder}")
-        return folder
-
-    def read_logs(self, bench, point):
-        folder = self.existing(bench, point)
-        print(f"reading {bench} at {point}")
-        present = [name for name in LOGS if (folder / name).is_file()]
-        if not {"run.log", "command.log"} & set(present):
-            raise PostError(f"{bench} at {point}: {folder} holds neither run.log nor command.log")
-
-        # Collect every line of the form name = value
-        entries = {}
-        for name in present:
-            for number, line in enumerate(read_text(folder / name).splitlines(), start=1):
-                match = FIGURE_LINE.match(line)
-                if match:
-                    entries.setdefault(match[1].lower(), []).append(Entry(name, number, line.strip(), match[2], match[3]))
-        return entries
-
-    def figure(self, bench, point, name):
-        entries = self.entries(bench, point).get(name)
-        if not entries:
-            raise PostError(f"{bench} at {point}: the logs print no figure {name}")
-        values = set()
-        for entry in entries:
-            if not is_number(entry.token) or not MEASURE_TAIL.match(entry.tail):
-                raise PostError(
-                    f"{bench} at {point}: figure {name} is garbled in {entry.log} line {entry.number} ({entry.line!r})"
-                )
-            values.add(parse_number(entry.token))
-        if len(values) > 1:
-            raise PostError(f"{bench} at {point}: figure {name} is printed with {len(values)} different values")
-        return values.pop()
-
-    def vce_device(self, bench, point):
-        path = self.existing(bench, point) / "post.log"
-        found = VCE_DEVICE_LINE.findall(read_text(path))
-        if len(found) != 1:
-            raise PostError(f"{bench} at {point}: post.log names the device of the peak Vce {len(found)} times, not once")
-        return found[0][1]
-
-    def netlist(self, bench, point):
-        key = (bench, point)
-        if key not in self.netlists:
-            path = self.existing(bench, point) / "cells.spice"
-            if not path.is_file():
-                raise PostError(f"{bench} at {point}: no cells.spice, so the netlist it simulated is unknown")
-            self.netlists[key] = "extracted layout" if EXTRACTED_CORE.search(read_text(path)) else "schematic"
-        return self.netlists[key]
-
-    def verdict(self):
-        path = self.folder / "report.json"
-        try:
-            report = json.loads(read_text(path))
-            verdict = report["verdict"]
-            checks = report.get("checks", {})
-        except (json.JSONDecodeError, KeyError, TypeError):
-            raise PostError(f"{path}: not a signoff report with a verdict") from None
-        failed = [
-            f"{check} {item['name']} ({item['status']})"
-            for check, body in checks.items()
-            for item in body.get("items", [])
-            if item.get("status") not in ("pass", "n/a")
-        ]
-        return f"SIGNOFF {verdict}", failed
 
     def post_options(self, bench, point, kind):
         return post_options(self.where(bench, point), kind)

@@ -1,16 +1,17 @@
 """Paddle inductance page"""
 
 import argparse
-import csv
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .crossings import ROW_LINE, SUMMARY_LINE, RunError, list_table, netlists, read_values
+from . import run_folder
+from .crossings import list_table
 from .errors import PostError
-from .parsing import NUMBER, parse_number, parse_value, read_config, read_text
+from .parsing import parse_value, read_config, read_text
+from .run_folder import netlists
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/paddle")
@@ -23,8 +24,6 @@ PARAMETER = "paddle_inductance"
 INDUCTANCES = ("0", "2p", "5p", "10p", "20p")
 JOBS = 3
 COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
-POINT_LINE = re.compile(r"^(\S+) (\S+) (\w+)=(\S+): (.*)$")
-FIGURE_WORD = re.compile(rf"(\w+)=(?:none|({NUMBER.pattern})(?:\.\.({NUMBER.pattern}))?)")
 DEFAULT_LINE = re.compile(rf"^\.param\s+{PARAMETER}\s*=\s*(\S+)\s*$", re.I | re.M)
 
 
@@ -108,7 +107,7 @@ def inductance(text):
     try:
         return Inductance(text, parse_value(text))
     except ValueError:
-        raise RunError(f"{text!r} is not an inductance") from None
+        raise PostError(f"{text!r} is not an inductance") from None
 
 
 def pick_worst(numbers, column):
@@ -123,14 +122,11 @@ def column_of(figure):
 
 
 def read_rows(config):
-    try:
-        tables = read_config(ROOT / config)
-        own = {entry.get("name") for entry in tomllib.loads(read_text(ROOT / config)).get("spec", [])}
-    except (PostError, tomllib.TOMLDecodeError) as error:
-        raise RunError(str(error)) from None
+    tables = read_config(ROOT / config)
+    own = {entry.get("name") for entry in tomllib.loads(read_text(ROOT / config)).get("spec", [])}
     corners = {corner["name"]: f"{corner['vdd']:g} V, {corner['temp']:g} C" for corner in tables.get("corner", [])}
     if not corners:
-        raise RunError(f"{config} names no corner")
+        raise PostError(f"{config} names no corner")
 
     # Keep the rows of both benches that a run with --samples 0 judges
     rows = []
@@ -140,114 +136,86 @@ def read_rows(config):
             continue
         column = column_of(figure)
         if column is None:
-            raise RunError(f"row {entry['name']} reads {bench}.{figure}, which has no column on the page")
+            raise PostError(f"row {entry['name']} reads {bench}.{figure}, which has no column on the page")
         side = "min" if column.worst == "least" else "max"
         if side not in entry:
-            raise RunError(f"row {entry['name']} has no {side} limit, so the worst {figure} does not decide it")
+            raise PostError(f"row {entry['name']} has no {side} limit, so the worst {figure} does not decide it")
         rows.append(Row(entry["name"], bench, figure, entry.get("min"), entry.get("max"), bool(entry.get("stretch")), entry["name"] in own))
     if not rows:
-        raise RunError(f"{config} has no row on {' or '.join(BENCHES)}")
+        raise PostError(f"{config} has no row on {' or '.join(BENCHES)}")
     return corners, rows
 
 
 def read_default(fixture):
-    try:
-        match = DEFAULT_LINE.search(read_text(ROOT / fixture))
-    except PostError as error:
-        raise RunError(str(error)) from None
+    match = DEFAULT_LINE.search(read_text(ROOT / fixture))
     if not match:
-        raise RunError(f"{fixture} sets no .param {PARAMETER}")
+        raise PostError(f"{fixture} sets no .param {PARAMETER}")
     return inductance(match[1])
 
 
 def parse_where(where, corners, inductances, path):
     match = re.fullmatch(rf"(\S+) {PARAMETER}=(\S+)", where)
     if not match:
-        raise RunError(f"{path} holds a point {where!r} that is not a corner and a {PARAMETER}")
+        raise PostError(f"{path} holds a point {where!r} that is not a corner and a {PARAMETER}")
     corner, value = match[1], inductance(match[2])
     if corner not in corners or value.key not in {known.key for known in inductances}:
-        raise RunError(f"{path} holds the point {where!r}, which the sweep does not have")
+        raise PostError(f"{path} holds the point {where!r}, which the sweep does not have")
     return corner, value.key
 
 
-def read_figures(body):
-    figures = {}
-    for word in body.split(", "):
-        match = FIGURE_WORD.fullmatch(word)
-        if not match:
-            return None
-        figures[match[1]] = [parse_number(number) for number in match.groups()[1:] if number] or None
-    return figures
-
-
 def read_log(path, corners, inductances, rows):
-    if not path.is_file():
-        raise RunError(f"{path} is missing")
-    points, statuses, source = {}, {}, None
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        row, summary, point = ROW_LINE.match(line), SUMMARY_LINE.match(line), POINT_LINE.match(line)
-        if summary:
-            source = summary[1]
-        elif row:
-            statuses[row[1]] = row[2].strip()
-        elif point and point[1] in BENCHES:
-            key = (point[1], *parse_where(f"{point[2]} {point[3]}={point[4]}", corners, inductances, path))
-            figures = read_figures(point[5])
-            if figures is None:
-                raise RunError(f"signoff reports {point[1]} at {point[2]} {point[3]}={point[4]} as failed: {point[5]}")
-            if key in points:
-                raise RunError(f"{path} has two lines for {point[1]} at {point[2]} {point[3]}={point[4]}")
-            points[key] = figures
-        else:
-            raise RunError(f"{path} holds a line that is no figure, row or closing line: {line!r}")
-    if source is None:
-        raise RunError(f"{path} has no closing 'Not a sign-off.' line, so the run did not finish")
+    log = run_folder.read_log(path, BENCHES)
+    points = {}
+    for point in log.points:
+        if point.mismatch:
+            raise PostError(f"{path} holds mismatch samples of {point.bench} at {point.where}, which a sweep with --samples 0 does not run")
+        key = (point.bench, *parse_where(point.where, corners, inductances, path))
+        if point.figures is None:
+            raise PostError(f"signoff reports {point.bench} at {point.where} as failed: {point.text}")
+        if key in points:
+            raise PostError(f"{path} has two lines for {point.bench} at {point.where}")
+        points[key] = point.figures
 
     # Every point of both benches ran, and every row was measured
     for bench in BENCHES:
         for corner in corners:
             for value in inductances:
                 if (bench, corner, value.key) not in points:
-                    raise RunError(f"{path} has no line for {bench} at {corner} {PARAMETER}={value.text}")
+                    raise PostError(f"{path} has no line for {bench} at {corner} {PARAMETER}={value.text}")
+    statuses = log.statuses
     for row in rows:
         status = statuses.get(row.name)
         if status is None:
-            raise RunError(f"{path} has no line for row {row.name}")
+            raise PostError(f"{path} has no line for row {row.name}")
         if not status.startswith(("met", "missed")):
-            raise RunError(f"{path} says row {row.name} is {status}")
-    return source, points, statuses
+            raise PostError(f"{path} says row {row.name} is {status}")
+    return log.source, points, statuses
 
 
 def read_sweep(folder, config=CONFIG, inductances=INDUCTANCES):
     folder = Path(folder)
     corners, rows = read_rows(config)
     swept = [inductance(text) for text in inductances]
-    log, values_path = folder / "sweep.log", folder / "sweep" / "spec" / "values.csv"
+    run = run_folder.RunFolder(folder / "sweep")
+    log, values_path = run.log, run.values_path
     source, points, statuses = read_log(log, corners, swept, rows)
-    if not values_path.is_file():
-        raise RunError(f"{values_path} is missing")
-    try:
-        values = read_values(values_path)
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise RunError(f"{values_path} cannot be read ({error})") from None
+    values = run.values()
 
     # Gather the values of each row at each point
     known = {row.name: row for row in rows}
     measured, kinds = {}, set()
     for value in values:
-        row = known.get(value["row"])
+        row = known.get(value.row)
         if row is None:
-            raise RunError(f"{values_path} holds row {value['row']}, which is not a row of {' or '.join(BENCHES)}")
-        corner, key = parse_where(value["where"], corners, swept, values_path)
-        measured.setdefault((row.name, corner, key), []).append(parse_number(value["value"]))
-        kinds.add(value["netlist"])
+            raise PostError(f"{values_path} holds row {value.row}, which is not a row of {' or '.join(BENCHES)}")
+        corner, key = parse_where(value.where, corners, swept, values_path)
+        measured.setdefault((row.name, corner, key), []).append(value.value)
+        kinds.add(value.netlist)
     if len(kinds) != 1:
-        raise RunError(f"{values_path} gives the netlists {', '.join(sorted(kinds)) or 'of no value'}, not one")
+        raise PostError(f"{values_path} gives the netlists {', '.join(sorted(kinds)) or 'of no value'}, not one")
     netlist = kinds.pop()
     if source.startswith("Schematic of ") != (netlist == "schematic"):
-        raise RunError(f"{log} says \"{source}\" but {values_path} gives the netlist {netlist}")
+        raise PostError(f"{log} says \"{source}\" but {values_path} gives the netlist {netlist}")
 
     # Take each figure from its row, or from the log where it has no row
     cells = {}
@@ -260,18 +228,18 @@ def read_sweep(folder, config=CONFIG, inductances=INDUCTANCES):
                     if judged:
                         numbers = measured.get((judged[0].name, corner, value.key))
                         if not numbers:
-                            raise RunError(f"{values_path} has no value of row {judged[0].name} at {where}")
+                            raise PostError(f"{values_path} has no value of row {judged[0].name} at {where}")
                     else:
                         numbers = points[(bench, corner, value.key)].get(column.figure)
                         if not numbers:
-                            raise RunError(f"{log} gives no value of {bench}.{column.figure} at {where}")
+                            raise PostError(f"{log} gives no value of {bench}.{column.figure} at {where}")
                     cells[(bench, column.figure, corner, value.key)] = Cell(pick_worst(numbers, column), judged)
 
     # Judge each row over the sweep as signoff did
     for row in rows:
         met = all(row.within(cell.value) for cell in cells.values() if row in cell.rows)
         if statuses[row.name].startswith("met") != met:
-            raise RunError(f"{log} says row {row.name} is {statuses[row.name]}, but its values in {values_path} are {'all within' if met else 'not all within'} {row.limit}")
+            raise PostError(f"{log} says row {row.name} is {statuses[row.name]}, but its values in {values_path} are {'all within' if met else 'not all within'} {row.limit}")
     return Sweep(source, netlist, corners, swept, rows, cells)
 
 
@@ -462,7 +430,7 @@ def generate(folder=FOLDER, page=PAGE, config=CONFIG, inductances=INDUCTANCES, f
         sweep = read_sweep(folder, config, inductances)
         print(f"read {len(sweep.cells)} figures of {len(sweep.rows)} rows from {folder}")
         text = render(sweep, Path(folder).as_posix(), Path(config).as_posix(), read_default(fixture))
-    except RunError as error:
+    except PostError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     Path(page).parent.mkdir(parents=True, exist_ok=True)
