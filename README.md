@@ -99,6 +99,8 @@ make typical    # draw the core, then every bench at tt and the results table
 make test       # draw the core, then pytest beside the whole sign-off of the core and the driver
 ```
 
+In the table that `make typical` prints, "met on the schematic" means that some cells of the bench, such as the chokes and pads, were simulated from their schematics while the core was simulated from its drawn, extracted layout, and the line under the table names those cells as the closing line of each bench's log `build/typical.BENCH.log` gives them.
+
 You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` on a clean clone of commit 6dbf51c took 1096 s (18.3 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. All three configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 943 s of that and its planted faults 127 s. The run of commit a16bcde, with the same circuits and benches but for the model's datasheet curves, took 1098 s. Runs of one tree on this machine differ by several percent. The overdrive benches, one a carrier, now run side by side, and the P1dB drive was shortened before the band-edge rows and the crossing configuration were added.
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
