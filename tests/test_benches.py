@@ -11,7 +11,7 @@ from nunap.drive import read_drive
 from nunap.parsing import parse_value, read_config
 from nunap.post import build_parser
 
-KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_CELLS = {"npn13g2", "rsil", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "diodevdd_2kv", "diodevss_2kv"}
 TOP_PORTS = ["rfin", "rfout", "vcc", "vss", "iref", "range"]
 
 # The extracted netlist of a drawn cell is flat, so its inner nets join the instance names with "_".
