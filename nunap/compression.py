@@ -1,5 +1,6 @@
 """Stepped-drive compression"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,6 +11,7 @@ from .waves import peak
 
 COMPRESSION_DB = 1.0
 REFERENCE_LIMIT_DB = 0.2
+PHASE_STEP_LIMIT_DEG = 90.0
 
 
 @dataclass
@@ -21,6 +23,7 @@ class Level:
     pout_dbm: float
     settle_db: float
     compression_db: float = np.nan
+    phase_deg: float = np.nan
 
     @property
     def gain_db(self):
@@ -45,10 +48,13 @@ def read_levels(table, freq, start, hold, window, count):
         stop = start + (index + 1) * hold
         last = (stop - length, stop)
         before = (stop - 2 * length, stop - length)
-        pin = available_dbm(tone(table.time, source, freq, *last))
-        pout = load_dbm(tone(table.time, output, freq, *last))
+        drive = tone(table.time, source, freq, *last)
+        response = tone(table.time, output, freq, *last)
+        pin = available_dbm(drive)
+        pout = load_dbm(response)
         earlier = load_dbm(tone(table.time, output, freq, *before))
-        levels.append(Level(index, stop - hold, stop, pin, pout, abs(pout - earlier)))
+        phase = math.degrees(np.angle(response / drive))
+        levels.append(Level(index, stop - hold, stop, pin, pout, abs(pout - earlier), phase_deg=phase))
     return levels, length
 
 
@@ -84,10 +90,9 @@ def compression_point(levels):
             f"level 1 already compresses {crossing.compression_db:.3g} dB, so the point would be interpolated "
             "from the gain reference, add a level below it"
         )
-    below = levels[crossing.index - 1]
+    below, share = crossing_share(levels, crossing)
 
-    # Interpolate in compression and output power
-    share = (COMPRESSION_DB - below.compression_db) / (crossing.compression_db - below.compression_db)
+    # Interpolate in output power
     op1db = below.pout_dbm + share * (crossing.pout_dbm - below.pout_dbm)
     figures = {
         "op1db_dbm": op1db,
@@ -96,6 +101,42 @@ def compression_point(levels):
         "settle_db": max(level.settle_db for level in levels),
     }
     return figures, crossing, reference
+
+
+def crossing_share(levels, crossing):
+    """Level below the crossing, and the share of the step from it at which compression reaches 1 dB."""
+    below = levels[crossing.index - 1]
+    share = (COMPRESSION_DB - below.compression_db) / (crossing.compression_db - below.compression_db)
+    return below, share
+
+
+def wrap_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def relative_phases(levels):
+    # Follow the shorter turn from each level to the next, so that a phase near 180 degrees does not jump
+    turns = [wrap_deg(later.phase_deg - earlier.phase_deg) for earlier, later in zip(levels, levels[1:])]
+    return [0.0, *np.cumsum(turns).tolist()]
+
+
+def am_pm_curve(levels):
+    """Input available power in dBm, output power in dBm and output phase in degrees against level 0, a level each."""
+    phases = relative_phases(levels)
+    return [(level.pin_dbm, level.pout_dbm, phase) for level, phase in zip(levels, phases)]
+
+
+def am_pm_point(levels, crossing):
+    """Output phase at the 1 dB compression point less that at level 0, in degrees from -180 to 180."""
+    phases = relative_phases(levels)
+    below, share = crossing_share(levels, crossing)
+    turn = phases[crossing.index] - phases[below.index]
+    if abs(turn) > PHASE_STEP_LIMIT_DEG:
+        raise PostError(
+            f"the output phase turns {turn:.4g} degrees from level {below.index} to level {crossing.index}, "
+            f"more than {PHASE_STEP_LIMIT_DEG:g} degrees, so its direction between them is not known"
+        )
+    return wrap_deg(phases[below.index] + share * turn)
 
 
 def device_name(column):
@@ -116,4 +157,7 @@ def stepped_drive(table, freq, start, hold, window, count):
     levels, length = read_levels(table, freq, start, hold, window, count)
     figures, crossing, reference = compression_point(levels)
     figures["vce_peak_v"], device = vce_peak(table, crossing)
+    am_pm = am_pm_point(levels, crossing)
+    figures["am_pm_deg"] = abs(am_pm)
+    figures["am_pm_signed_deg"] = am_pm
     return figures, levels, crossing, length, reference, device

@@ -139,7 +139,7 @@ def run_sp(options, path):
 
 
 def run_p1db(options, path):
-    from .compression import stepped_drive
+    from .compression import am_pm_curve, crossing_share, stepped_drive
     from .waves import read_wrdata
 
     table = read_wrdata(path, ("time", "v(src)", "v(out)"))
@@ -148,12 +148,22 @@ def run_p1db(options, path):
         table, options.freq, options.start, options.hold, options.window, options.levels
     )
     print(f"reading the last {length * options.freq:.0f} periods of each level, {length:g} s")
-    for level in levels:
+    curve = am_pm_curve(levels)
+    for level, (_, _, phase) in zip(levels, curve):
         print(
             f"level {level.index} input {level.pin_dbm:.3f} dBm, output {level.pout_dbm:.3f} dBm, "
-            f"compression {level.compression_db:.3f} dB, settling {level.settle_db:.3g} dB"
+            f"compression {level.compression_db:.3f} dB, settling {level.settle_db:.3g} dB, "
+            f"phase {phase:+.3f} degrees against level 0"
         )
     print(f"level 0 estimated compression {reference:.3g} dB from the cubic law")
+    below, share = crossing_share(levels, crossing)
+    point_dbm = below.pin_dbm + share * (crossing.pin_dbm - below.pin_dbm)
+    print(
+        f"am-pm read at {point_dbm:.3f} dBm input, {share:.3f} of the way from level {below.index} "
+        f"({below.pin_dbm:.3f} dBm, {curve[below.index][2]:+.3f} degrees) to level {crossing.index} "
+        f"({crossing.pin_dbm:.3f} dBm, {curve[crossing.index][2]:+.3f} degrees), "
+        f"against level 0 at {levels[0].pin_dbm:.3f} dBm"
+    )
     print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
     print(f"vce peak {figures['vce_peak_v']:.4f} V at {device}")
     return figures

@@ -6,7 +6,7 @@ from scipy import integrate, optimize
 from support import assert_failed, call_post, jittered_time, run_post, write_wrdata
 
 from nunap import PostError
-from nunap.compression import read_levels
+from nunap.compression import am_pm_curve, read_levels
 from nunap.waves import read_wrdata
 
 FREQ = 6.5e9
@@ -21,15 +21,27 @@ def level_amplitudes(first_dbm, count, step_db=0.5):
     return np.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def limiter_file(path, amplitudes, envelope=None):
+def stepped(time, amplitudes, ramp=0.0):
+    level = np.clip(np.floor((time - START) / HOLD), -1, len(amplitudes) - 1).astype(int)
+    padded = np.concatenate(([0.0], amplitudes))
+    amplitude = padded[level + 1]
+    if ramp > 0:
+        rise = np.clip((time - START - level * HOLD) / ramp, 0, 1)
+        amplitude = padded[np.maximum(level, 0)] + rise * (amplitude - padded[np.maximum(level, 0)])
+    return level, np.where(level >= 0, amplitude, 0.0)
+
+
+def limiter_file(path, amplitudes, envelope=None, phase=None, delay=0.0, ramp=0.0):
     count = len(amplitudes)
     time = jittered_time(START + count * HOLD + 0.5e-9, 1 / FREQ / 40, seed=7)
-    level = np.clip(np.floor((time - START) / HOLD), -1, count - 1).astype(int)
-    amplitude = np.where(level >= 0, np.asarray(amplitudes)[np.maximum(level, 0)], 0.0)
+    level, amplitude = stepped(time, amplitudes, ramp)
     source = amplitude * np.sin(2 * np.pi * FREQ * time)
 
     # Matched input halves the EMF
-    output = GAIN * KNEE * np.tanh(source / 2 / KNEE)
+    _, lagged = stepped(time - delay, amplitudes, ramp)
+    drive = lagged / 2
+    turn = 0.0 if phase is None else phase(drive)
+    output = GAIN * KNEE * np.tanh(drive * np.sin(2 * np.pi * FREQ * (time - delay) + turn) / KNEE)
     if envelope is not None:
         output = output * envelope(time)
 
@@ -79,7 +91,9 @@ def test_tanh_limiter(tmp_path):
         "p1db", path, "--freq", FREQ, "--start", START, "--hold", HOLD, "--window", WINDOW, "--levels", len(amplitudes)
     )
     assert result.returncode == 0
-    assert set(figures) == {"op1db_dbm", "ip1db_dbm", "gain_ss_db", "settle_db", "vce_peak_v"}
+    assert set(figures) == {
+        "op1db_dbm", "ip1db_dbm", "gain_ss_db", "settle_db", "vce_peak_v", "am_pm_deg", "am_pm_signed_deg"
+    }
     assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(GAIN) - compression[0], abs=0.001)
     assert figures["gain_ss_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.005)
     assert figures["op1db_dbm"] == pytest.approx(exact_op1db, abs=0.1)
@@ -182,3 +196,151 @@ def test_garbled_file(tmp_path):
     with pytest.raises(PostError, match="numbers for 6 columns"):
         read_wrdata(path)
     assert_failed(*run_p1db(path, len(amplitudes)))
+
+
+# AM-PM
+
+AM_PM_LAW = 2.75
+AM_PM_LEVELS = 9
+
+# Ramp each level in as bench/p1db_drive.sp does, since a bare step right after a read window bends the spline
+# there and turns the phase of the weak level 0 by about half a degree.
+RAMP = 0.5e-9
+
+
+def am_pm_drive():
+    # Put level 0 30 dB under the 1 dB point and eight levels 0.5 dB apart around it. The point, read against
+    # level 0's gain, falls about a quarter of the way from level 5 to level 6, away from both and from the middle.
+    knee_ratio, _ = exact_compression_point()
+    reference = KNEE * knee_ratio * 10 ** (-30 / 20)
+    gain_ss = describing_gain(reference / KNEE)
+    point = optimize.brentq(lambda a: 20 * np.log10(describing_gain(a / KNEE) / gain_ss) + 1, reference, 3 * KNEE)
+    offsets_db = [-2.125 + 0.5 * index for index in range(AM_PM_LEVELS - 1)]
+    drives = [reference, *(point * 10 ** (np.array(offsets_db) / 20))]
+    return point, 2 * np.array(drives)
+
+
+def expected_am_pm(point, amplitudes):
+    # Phase law of AM_PM_LAW radians a square volt of limiter input, less its value at level 0
+    return float(np.degrees(AM_PM_LAW * (point**2 - (amplitudes[0] / 2) ** 2)))
+
+
+def run_am_pm(path):
+    return call_post(
+        "p1db", path, "--freq", FREQ, "--start", START, "--hold", HOLD, "--window", WINDOW, "--levels", AM_PM_LEVELS
+    )
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_am_pm_known_law(tmp_path, sign):
+    point, amplitudes = am_pm_drive()
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes, phase=lambda drive: sign * AM_PM_LAW * drive**2, ramp=RAMP)
+    expected = sign * expected_am_pm(point, amplitudes)
+    print(f"tanh limiter turning {sign * AM_PM_LAW:g} rad a square volt, {expected:.3f} degrees at the 1 dB point")
+
+    # Expect the bracketing levels about 2.4 degrees apart, so that either edge alone misses by 0.5 degrees or more
+    result, figures = run_am_pm(path)
+    assert result.returncode == 0
+    assert figures["am_pm_signed_deg"] == pytest.approx(expected, abs=0.05)
+    assert figures["am_pm_deg"] == pytest.approx(abs(expected), abs=0.05)
+    assert figures["op1db_dbm"] == pytest.approx(exact_compression_point()[1], abs=0.1)
+    assert "of the way from level 5 (" in result.stdout and ") to level 6 (" in result.stdout
+
+
+def test_am_pm_curve(tmp_path):
+    point, amplitudes = am_pm_drive()
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes, phase=lambda drive: AM_PM_LAW * drive**2, ramp=RAMP)
+    levels, _ = read_levels(read_wrdata(path), FREQ, START, HOLD, WINDOW, AM_PM_LEVELS)
+    curve = am_pm_curve(levels)
+    print(f"curve of {len(curve)} levels against the phase law")
+
+    assert len(curve) == AM_PM_LEVELS
+    assert curve[0][2] == 0
+    for (pin, pout, phase), amplitude, level in zip(curve, amplitudes, levels):
+        assert pin == pytest.approx(10 * np.log10(amplitude**2 / 400 / 1e-3), abs=1e-4)
+        assert pout == level.pout_dbm
+        law = np.degrees(AM_PM_LAW * ((amplitude / 2) ** 2 - (amplitudes[0] / 2) ** 2))
+        assert phase == pytest.approx(law, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_am_pm_across_180_degrees(tmp_path, sign):
+    point, amplitudes = am_pm_drive()
+
+    # Offset the phase so that it passes 180 degrees midway between levels 5 and 6
+    middle = ((amplitudes[5] / 2) ** 2 + (amplitudes[6] / 2) ** 2) / 2
+    offset = np.pi - AM_PM_LAW * middle
+    path = limiter_file(
+        tmp_path / "p1db.txt", amplitudes, phase=lambda drive: sign * (offset + AM_PM_LAW * drive**2), ramp=RAMP
+    )
+    levels, _ = read_levels(read_wrdata(path), FREQ, START, HOLD, WINDOW, AM_PM_LEVELS)
+    print(f"output phase {levels[5].phase_deg:.3f} degrees at level 5 and {levels[6].phase_deg:.3f} at level 6")
+    assert 170 < sign * levels[5].phase_deg < 180
+    assert -180 < sign * levels[6].phase_deg < -170
+
+    result, figures = run_am_pm(path)
+    assert result.returncode == 0
+    assert figures["am_pm_signed_deg"] == pytest.approx(sign * expected_am_pm(point, amplitudes), abs=0.05)
+    curve = am_pm_curve(levels)
+    assert 0 < sign * (curve[6][2] - curve[5][2]) < 5
+
+
+def test_am_pm_constant_delay(tmp_path):
+    _, amplitudes = am_pm_drive()
+    delay = 1.37 / FREQ
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes, delay=delay, ramp=RAMP)
+    print(f"tanh limiter with no phase law behind a delay of {1e12 * delay:.1f} ps")
+
+    levels, _ = read_levels(read_wrdata(path), FREQ, START, HOLD, WINDOW, AM_PM_LEVELS)
+    assert all(level.phase_deg == pytest.approx(-360 * 0.37, abs=0.01) for level in levels)
+
+    result, figures = run_am_pm(path)
+    assert result.returncode == 0
+    assert abs(figures["am_pm_signed_deg"]) < 0.01
+    assert figures["op1db_dbm"] == pytest.approx(exact_compression_point()[1], abs=0.1)
+
+
+def test_am_pm_jump_between_bracketing_levels_fails(tmp_path):
+    _, amplitudes = am_pm_drive()
+    middle = (amplitudes[5] + amplitudes[6]) / 4
+    path = limiter_file(
+        tmp_path / "p1db.txt", amplitudes, phase=lambda drive: np.where(drive > middle, 2.1, 0.0), ramp=RAMP
+    )
+    print("output phase jumps 120 degrees from level 5 to level 6")
+
+    result, figures = run_am_pm(path)
+    assert_failed(result, figures)
+    assert "from level 5 to level 6" in result.stderr
+    assert "direction between them is not known" in result.stderr
+
+
+def test_am_pm_truncated_file(tmp_path):
+    _, amplitudes = am_pm_drive()
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes, phase=lambda drive: AM_PM_LAW * drive**2, ramp=RAMP)
+    table = read_wrdata(path)
+    kept = table.time < START + 6.5 * HOLD
+    write_wrdata(path, {name: table.data[kept, index] for index, name in enumerate(table.names)})
+    print("file cut off halfway through level 6")
+
+    result, figures = run_am_pm(path)
+    assert_failed(result, figures)
+    assert "lies outside the data" in result.stderr
+
+
+def test_am_pm_garbled_output(tmp_path):
+    _, amplitudes = am_pm_drive()
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes, phase=lambda drive: AM_PM_LAW * drive**2, ramp=RAMP)
+    lines = path.read_text().splitlines()
+    table = read_wrdata(path)
+
+    # Garble one output sample in the window read at level 6
+    row = int(np.searchsorted(table.time, START + 7 * HOLD - WINDOW / 2))
+    words = lines[row + 1].split()
+    words[table.names.index("v(out)")] = "1.2.3e-01"
+    lines[row + 1] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"output sample on line {row + 2} garbled")
+
+    result, figures = run_am_pm(path)
+    assert_failed(result, figures)
+    assert f"line {row + 2}: '1.2.3e-01' is not a number" in result.stderr
