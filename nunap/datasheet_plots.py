@@ -110,6 +110,30 @@ def amam(run):
     return figure, caption
 
 
+def am_pm(high, low, folder, source, freq_ghz=COMPRESSION_GHZ, corner="tt"):
+    """AM-PM of both ranges against available input power, from two curves of compression.am_pm_curve."""
+    curves = {"high": high, "low": low}
+    for band, curve in curves.items():
+        if len(curve) < 2:
+            raise PostError(f"the {band}-range AM-PM curve holds {len(curve)} levels, at least two are needed")
+
+    figure, axes = plt.subplots(1, 2, figsize=(WIDTH_INCHES, 3.0), sharey=True)
+    for axis, (band, curve) in zip(axes, curves.items()):
+        axis.plot([point[0] for point in curve], [point[2] for point in curve], "o-", color="C0", ms=4, lw=1)
+        axis.axhline(0, color="0.5", lw=0.6)
+        label_axis(axis, f"{band.capitalize()} range at {freq_ghz:g} GHz, {corner}", "available input power, dBm")
+    axes[0].set_ylabel("phase change, degrees")
+    figure.tight_layout()
+    caption = (
+        f"AM-PM at {freq_ghz:g} GHz and {corner}, the phase of the output against the source at each drive level "
+        f"less that at the lowest level ({high[0][0]:.1f} dBm in the high range, "
+        f"{low[0][0]:.1f} dBm in the low range). "
+        f"Points are the transistors of the {source}, from the stepped drive of the P1dB benches of both ranges, "
+        f"run ``{folder}``."
+    )
+    return figure, caption
+
+
 PLOTS = {
     "sparameters_high": lambda run: sparameters(run, "high"),
     "sparameters_low": lambda run: sparameters(run, "low"),

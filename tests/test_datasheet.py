@@ -8,7 +8,7 @@ import pytest
 from PIL import Image
 from support import CASES, ROOT
 
-from nunap import PostError, datasheet
+from nunap import PostError, datasheet, datasheet_plots
 from nunap.datasheet_tables import summarise
 
 CASE = CASES / "datasheet_run"
@@ -249,3 +249,29 @@ def test_model_curve_short_of_six_db_fails(tmp_path):
     code, _, _, stderr = generate(tmp_path, run)
     assert code == 1
     assert "the low-range curve at 10.6 GHz reaches 2.00 dB of compression, not 6 dB" in stderr
+
+
+# AM-PM plot
+
+def test_am_pm_plot_draws_both_ranges():
+    high = [(-28.0, -14.8, 0.0), (-13.0, 0.1, -0.4), (-11.0, 2.0, -0.9)]
+    low = [(-28.0, -16.7, 0.0), (-13.0, -1.8, 0.6), (-11.0, 0.0, 1.3)]
+    figure, caption = datasheet_plots.am_pm(high, low, "build/release", "extracted layout")
+    lines = [axis.get_lines()[0] for axis in figure.axes]
+    print(f"plot of {len(figure.axes)} panels, caption {caption!r}")
+
+    assert [axis.get_title() for axis in figure.axes] == ["High range at 6.5 GHz, tt", "Low range at 6.5 GHz, tt"]
+    assert [list(line.get_xdata()) for line in lines] == [[-28.0, -13.0, -11.0]] * 2
+    assert [list(line.get_ydata()) for line in lines] == [[0.0, -0.4, -0.9], [0.0, 0.6, 1.3]]
+    assert "transistors of the extracted layout" in caption and "run ``build/release``" in caption
+    assert "(-28.0 dBm in the high range, -28.0 dBm in the low range)" in caption
+
+    data = datasheet_plots.render(figure, {"Title": "datasheet_am_pm", "Description": caption})
+    image = Image.open(io.BytesIO(data))
+    assert image.size[0] == 800 and len(data) < 150_000
+
+
+def test_am_pm_plot_needs_two_levels():
+    curve = [(-28.0, -14.8, 0.0), (-13.0, 0.1, -0.4)]
+    with pytest.raises(PostError, match="low-range AM-PM curve holds 1 levels"):
+        datasheet_plots.am_pm(curve, curve[:1], "build/release", "schematic")
