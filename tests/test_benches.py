@@ -187,8 +187,22 @@ def test_every_driver_bench_sits_in_the_package():
             continue
         print(f"checking {deck.relative_to(ROOT)}")
         assert re.search(r"(?m)^Xbonds sup vcc vss bonds$", text), deck.name
-        assert re.search(r"(?m)^Vsup sup 0 ", text), deck.name
         assert re.search(r"(?m)^Xdut \S+ \S+ vcc vss ", text), deck.name
+
+        # Check that only the discharge body leaves the part unpowered
+        powered = re.search(r"(?m)^Vsup sup 0 ", text)
+        assert bool(powered) != (deck.name == "esd_body.sp"), deck.name
+
+
+def test_every_pin_is_discharged_into_in_both_polarities():
+    body = (ROOT / "bench" / "esd_body.sp").read_text()
+    assert re.search(r"(?m)^foreach sign 1 -1$", body)
+    assert re.search(r"(?m)^  alterparam polarity = \$sign$", body)
+    for pin, node in {"vcc": "sup", "rfin": "rfin", "rfout": "rfout", "iref": "iref", "range": "range"}.items():
+        deck = (ROOT / "bench" / f"esd_{pin}.sp").read_text()
+        print(f"checking esd_{pin}.sp discharges into {node}")
+        assert re.findall(r"(?m)^Bdischarge 0 (\S+) i = discharge\(\)$", deck) == [node]
+        assert re.search(r"(?m)^\.include esd_body\.sp$", deck)
 
 
 def test_package_has_sixteen_coupled_down_bonds():
