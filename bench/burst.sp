@@ -1,5 +1,6 @@
 * Nunap ranging burst from power-up
 .include driver.sp
+.include clamp_probe.sp
 
 * supply
 Vsup sup 0 {vdd}
@@ -18,8 +19,9 @@ Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
 Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
+Xprobe xdut.xcore.xclamp_gate vcc vss clamp_probe
 
-.save v(source) v(rfout)
+.save v(source) v(rfout) i(v.xprobe.vsense)
 
 * Step at 4 ps as the P1dB benches do, since 2 ps gave the same gain within 0.002 dB at tt and slow_hot.
 .tran 4p 125n 0 4p
@@ -33,5 +35,11 @@ let vsrc = v(source)
 let vout = v(rfout)
 wrdata burst.txt vsrc vout
 echo "waveforms written"
+
+* read the clamp's peak current from power-up to the end of the burst
+let clamp = abs(i(v.xprobe.vsense))
+meas tran clamp_peak max clamp
+let clamp_peak_ua = 1e6*clamp_peak
+print clamp_peak_ua
 .endc
 .end

@@ -1,5 +1,6 @@
 * Nunap stepped drive for the P1dB benches
 .include driver.sp
+.include clamp_probe.sp
 
 * supply and bias, RANGE from the deck that includes this one
 Vsup sup 0 {vdd}
@@ -18,9 +19,10 @@ Bsource source 0 v = v(envelope)*v(carrier)
 Rsource source rfin 50
 Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
+Xprobe xdut.xcore.xclamp_gate vcc vss clamp_probe
 
 * keep the nodes that the figures need
-.save v(source) v(rfout) v(xdut.iref_die) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
+.save i(v.xprobe.vsense) @d.xdut.xesdin.xdvcc.diodevdd_2kv[id] @d.xdut.xesdin.xdvss.diodevss_2kv[id] @d.xdut.xesdout.xdvcc.diodevdd_2kv[id] @d.xdut.xesdout.xdvss.diodevss_2kv[id] v(source) v(rfout) v(xdut.iref_die) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
 .tran 4p 101n 0 4p
 
@@ -48,6 +50,16 @@ let vce_qr2l = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_erefl)
 let vce_qk1 = v(xdut.xcore.xbias_ck1) - v(xdut.xcore.xbias_ek1)
 let vce_qk2a = v(xdut.xcore.xbias_ck2a) - v(xdut.xcore.xbias_ek2a)
 let vce_qk2b = v(xdut.xcore.xbias_ck2b) - v(xdut.xcore.xbias_ek2b)
-wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b
+let idiode_rfin_vcc = @d.xdut.xesdin.xdvcc.diodevdd_2kv[id]
+let idiode_rfin_gnd = @d.xdut.xesdin.xdvss.diodevss_2kv[id]
+let idiode_rfout_vcc = @d.xdut.xesdout.xdvcc.diodevdd_2kv[id]
+let idiode_rfout_gnd = @d.xdut.xesdout.xdvss.diodevss_2kv[id]
+wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b idiode_rfin_vcc idiode_rfin_gnd idiode_rfout_vcc idiode_rfout_gnd
 echo "waveforms written"
+
+* read the clamp's peak current over the whole drive
+let clamp = abs(i(v.xprobe.vsense))
+meas tran clamp_peak max clamp
+let clamp_peak_ua = 1e6*clamp_peak
+print clamp_peak_ua
 .endc

@@ -153,6 +153,16 @@ def vce_peak(table, level):
     return peaks[highest], device_name(highest)
 
 
+def diode_peak(table, level):
+    """Largest current through any RF pad diode over a level, in either direction, with its diode."""
+    columns = table.columns_containing("idiode_")
+    if not columns:
+        raise PostError(f"{table.path.name}: no column whose name holds idiode_")
+    peaks = {name: peak(table.time, np.abs(values), level.start, level.stop) for name, values in columns.items()}
+    highest = max(peaks, key=peaks.get)
+    return peaks[highest], highest.split("idiode_", 1)[-1]
+
+
 def stepped_drive(table, freq, start, hold, window, count):
     levels, length = read_levels(table, freq, start, hold, window, count)
     figures, crossing, reference = compression_point(levels)

@@ -70,6 +70,7 @@ def build_parser():
     p1db.add_argument("--hold", type=float, default=30e-9)
     p1db.add_argument("--window", type=float, default=3e-9)
     p1db.add_argument("--levels", type=int, required=True)
+    p1db.add_argument("--diodes", action="store_true", help="also read the RF pad diodes' peak current at the P1dB level")
 
     esd = kinds.add_parser("esd", help="junction and node peaks of a discharge in both polarities")
     esd.add_argument("positive", help="wrdata file of the positive discharge")
@@ -144,7 +145,7 @@ def run_sp(options, path):
 
 
 def run_p1db(options, path):
-    from .compression import am_pm_curve, crossing_share, stepped_drive
+    from .compression import am_pm_curve, crossing_share, diode_peak, stepped_drive
     from .waves import read_wrdata
 
     table = read_wrdata(path, ("time", "v(src)", "v(out)"))
@@ -171,6 +172,10 @@ def run_p1db(options, path):
     )
     print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
     print(f"vce peak {figures['vce_peak_v']:.4f} V at {device}")
+    if options.diodes:
+        current, diode = diode_peak(table, crossing)
+        figures["diode_peak_ua"] = 1e6 * current
+        print(f"pad diode current over level {crossing.index} peaks at {1e6 * current:.4g} uA in {diode}")
     return figures
 
 

@@ -344,3 +344,46 @@ def test_am_pm_garbled_output(tmp_path):
     result, figures = run_am_pm(path)
     assert_failed(result, figures)
     assert f"line {row + 2}: '1.2.3e-01' is not a number" in result.stderr
+
+
+# Pad diode current at the P1dB level
+
+def with_diodes(path, peaks_by_level):
+    # Add two diode currents whose peak over each level is set by the table, as a sine of the carrier
+    table = read_wrdata(path)
+    columns = {name: table.data[:, index] for index, name in enumerate(table.names)}
+    level = np.clip(np.floor((table.time - START) / HOLD), 0, None).astype(int)
+    carrier = np.sin(2 * np.pi * FREQ * table.time)
+    for name, peaks in peaks_by_level.items():
+        columns[name] = np.asarray(peaks)[np.minimum(level, len(peaks) - 1)] * carrier
+    write_wrdata(path, columns)
+    return path
+
+
+@pytest.mark.parametrize("larger", ["idiode_rfout_gnd", "idiode_rfin_vcc"])
+def test_diode_current_at_the_compression_level(tmp_path, larger):
+    amplitudes = level_amplitudes(*SHORT_DRIVE)
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes)
+    result, figures = run_p1db(path, len(amplitudes))
+    crossing = next(int(line.split("level ")[1].split(",")[0]) for line in result.stdout.splitlines()
+                    if line.startswith("vce peak read over level"))
+
+    # Give every level its own peak, so that reading the wrong level shows
+    count = len(amplitudes)
+    smaller = "idiode_rfin_vcc" if larger == "idiode_rfout_gnd" else "idiode_rfout_gnd"
+    peaks = {larger: 1e-6 * (10 + np.arange(count)), smaller: 1e-6 * (5 + 0.5 * np.arange(count))}
+    with_diodes(path, peaks)
+
+    result, figures = run_p1db(path, count, "--diodes")
+    assert result.returncode == 0
+    print(f"compression level {crossing}, expected {10 + crossing} uA in {larger}")
+    assert figures["diode_peak_ua"] == pytest.approx(10 + crossing, rel=2e-3)
+    assert f"in {larger.split('idiode_')[1]}" in result.stdout
+
+
+def test_no_diode_column_with_diodes_asked(tmp_path):
+    amplitudes = level_amplitudes(*SHORT_DRIVE)
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes)
+    result, figures = run_p1db(path, len(amplitudes), "--diodes")
+    assert_failed(result, figures)
+    assert "idiode_" in result.stderr
