@@ -33,13 +33,8 @@ set wr_vecnames
 run
 let vsrc = v(source)
 let vout = v(rfout)
-wrdata burst.txt vsrc vout
+let iclamp = i(v.xprobe.vsense)
+wrdata burst.txt vsrc vout iclamp
 echo "waveforms written"
-
-* read the clamp's peak current from power-up to the end of the burst
-let clamp = abs(i(v.xprobe.vsense))
-meas tran clamp_peak max clamp
-let clamp_peak_ua = 1e6*clamp_peak
-print clamp_peak_ua
 .endc
 .end

@@ -33,6 +33,7 @@ set wr_vecnames
 run
 let vsrc = v(source)
 let vout = v(rfout)
+let iclamp = i(v.xprobe.vsense)
 let vce_q1a = v(xdut.xcore.xs1_col1) - v(xdut.xcore.xs1_emit1)
 let vce_q1b = v(xdut.xcore.out1) - v(xdut.xcore.xs1_col1)
 let vce_q2a_1 = v(xdut.xcore.xs2_mid_1) - v(xdut.xcore.xs2_emit_1)
@@ -54,12 +55,6 @@ let idiode_rfin_vcc = @d.xdut.xesdin.xdvcc.diodevdd_2kv[id]
 let idiode_rfin_gnd = @d.xdut.xesdin.xdvss.diodevss_2kv[id]
 let idiode_rfout_vcc = @d.xdut.xesdout.xdvcc.diodevdd_2kv[id]
 let idiode_rfout_gnd = @d.xdut.xesdout.xdvss.diodevss_2kv[id]
-wrdata p1db.txt vsrc vout vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b idiode_rfin_vcc idiode_rfin_gnd idiode_rfout_vcc idiode_rfout_gnd
+wrdata p1db.txt vsrc vout iclamp vce_q1a vce_q1b vce_q2a_1 vce_q2a_2 vce_q2a_3 vce_q2a_4 vce_q2b_1 vce_q2b_2 vce_q2b_3 vce_q2b_4 vce_qr1 vce_qc vce_qr2 vce_qr2l vce_qk1 vce_qk2a vce_qk2b idiode_rfin_vcc idiode_rfin_gnd idiode_rfout_vcc idiode_rfout_gnd
 echo "waveforms written"
-
-* read the clamp's peak current over the whole drive
-let clamp = abs(i(v.xprobe.vsense))
-meas tran clamp_peak max clamp
-let clamp_peak_ua = 1e6*clamp_peak
-print clamp_peak_ua
 .endc

@@ -7,11 +7,12 @@ import numpy as np
 
 from .errors import PostError
 from .tones import available_dbm, load_dbm, tone, whole_periods
-from .waves import peak
+from .waves import mean, peak, running_mean_peak
 
 COMPRESSION_DB = 1.0
 REFERENCE_LIMIT_DB = 0.2
 PHASE_STEP_LIMIT_DEG = 90.0
+CLAMP_PERIODS = 10
 
 
 @dataclass
@@ -153,14 +154,24 @@ def vce_peak(table, level):
     return peaks[highest], device_name(highest)
 
 
-def diode_peak(table, level):
-    """Largest current through any RF pad diode over a level, in either direction, with its diode."""
+def diode_current(table, level, length):
+    """Largest mean current of any RF pad diode over a level's read window, with its diode.
+
+    The mean leaves out the junction's charging current, which flows every period and averages out, so
+    what remains is the current that the diode conducts and rectifies.
+    """
     columns = table.columns_containing("idiode_")
     if not columns:
         raise PostError(f"{table.path.name}: no column whose name holds idiode_")
-    peaks = {name: peak(table.time, np.abs(values), level.start, level.stop) for name, values in columns.items()}
-    highest = max(peaks, key=peaks.get)
-    return peaks[highest], highest.split("idiode_", 1)[-1]
+    means = {name: abs(mean(table.time, values, level.stop - length, level.stop)) for name, values in columns.items()}
+    highest = max(means, key=means.get)
+    return means[highest], highest.split("idiode_", 1)[-1]
+
+
+def clamp_current(table, freq, periods=CLAMP_PERIODS):
+    """Largest mean clamp current over any run of whole carrier periods, with the window's start."""
+    width = periods / freq
+    return running_mean_peak(table.time, table.column("iclamp"), width)
 
 
 def stepped_drive(table, freq, start, hold, window, count):

@@ -70,7 +70,8 @@ def build_parser():
     p1db.add_argument("--hold", type=float, default=30e-9)
     p1db.add_argument("--window", type=float, default=3e-9)
     p1db.add_argument("--levels", type=int, required=True)
-    p1db.add_argument("--diodes", action="store_true", help="also read the RF pad diodes' peak current at the P1dB level")
+    p1db.add_argument("--protection", action="store_true",
+                      help="also read the rail clamp's current and the RF pad diodes' current at the P1dB level")
 
     esd = kinds.add_parser("esd", help="junction and node peaks of a discharge in both polarities")
     esd.add_argument("positive", help="wrdata file of the positive discharge")
@@ -90,6 +91,7 @@ def build_parser():
     burst.add_argument("--freq", type=float, default=6.5e9)
     burst.add_argument("--from", dest="start", type=float, required=True)
     burst.add_argument("--to", dest="stop", type=float, required=True)
+    burst.add_argument("--protection", action="store_true", help="also read the rail clamp's current")
 
     two_tone = kinds.add_parser("two_tone", help="third-order intercept from a two-tone transient")
     two_tone.add_argument("file")
@@ -145,7 +147,7 @@ def run_sp(options, path):
 
 
 def run_p1db(options, path):
-    from .compression import am_pm_curve, crossing_share, diode_peak, stepped_drive
+    from .compression import am_pm_curve, crossing_share, diode_current, stepped_drive
     from .waves import read_wrdata
 
     table = read_wrdata(path, ("time", "v(src)", "v(out)"))
@@ -172,11 +174,22 @@ def run_p1db(options, path):
     )
     print(f"vce peak read over level {crossing.index}, from {crossing.start:g} s to {crossing.stop:g} s")
     print(f"vce peak {figures['vce_peak_v']:.4f} V at {device}")
-    if options.diodes:
-        current, diode = diode_peak(table, crossing)
-        figures["diode_peak_ua"] = 1e6 * current
-        print(f"pad diode current over level {crossing.index} peaks at {1e6 * current:.4g} uA in {diode}")
+    if options.protection:
+        current, diode = diode_current(table, crossing, length)
+        figures["diode_mean_ua"] = 1e6 * current
+        print(f"pad diode current over the read window of level {crossing.index}, largest mean "
+              f"{1e6 * current:.4g} uA in {diode}")
+        figures["clamp_peak_ua"] = report_clamp(table, options.freq)
     return figures
+
+
+def report_clamp(table, freq):
+    from .compression import CLAMP_PERIODS, clamp_current
+
+    current, start = clamp_current(table, freq)
+    print(f"clamp current, largest mean over {CLAMP_PERIODS} carrier periods {1e6 * current:.4g} uA "
+          f"from {start:g} s")
+    return 1e6 * current
 
 
 def run_overdrive(options, path):
@@ -233,6 +246,8 @@ def run_burst(options, path):
     print(f"reading {path.name}, {len(table.time)} time points")
     figures, (first, stop) = burst_gain(table, options.freq, options.start, options.stop)
     print(f"fundamental read over {(stop - first) * options.freq:.0f} periods, from {first:g} s to {stop:g} s")
+    if options.protection:
+        figures["clamp_peak_ua"] = report_clamp(table, options.freq)
     return figures
 
 

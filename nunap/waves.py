@@ -111,3 +111,16 @@ def mean(time, values, start, stop):
 def peak(time, values, start, stop, pick=max):
     _, v = segment(time, values, start, stop)
     return float(v.max() if pick is max else v.min())
+
+
+def running_mean_peak(time, values, width):
+    """Largest magnitude of the mean over any window of the given width, with the window's start."""
+    if not width > 0:
+        raise PostError(f"averaging window of {width:g} s is not positive")
+    if time[-1] - time[0] < width:
+        raise PostError(f"record of {time[-1] - time[0]:g} s is shorter than the {width:g} s window")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    starts = time[time <= time[-1] - width]
+    means = (np.interp(starts + width, time, integral) - np.interp(starts, time, integral)) / width
+    index = int(np.argmax(np.abs(means)))
+    return float(abs(means[index])), float(starts[index])

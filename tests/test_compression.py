@@ -7,7 +7,7 @@ from support import assert_failed, call_post, jittered_time, run_post, write_wrd
 
 from nunap import PostError
 from nunap.compression import am_pm_curve, read_levels
-from nunap.waves import read_wrdata
+from nunap.waves import read_wrdata, running_mean_peak
 
 FREQ = 6.5e9
 START, HOLD, WINDOW = 2e-9, 4e-9, 1.5e-9
@@ -346,44 +346,76 @@ def test_am_pm_garbled_output(tmp_path):
     assert f"line {row + 2}: '1.2.3e-01' is not a number" in result.stderr
 
 
-# Pad diode current at the P1dB level
+# Pad diode and clamp currents
 
-def with_diodes(path, peaks_by_level):
-    # Add two diode currents whose peak over each level is set by the table, as a sine of the carrier
+def with_currents(path, dc_by_level, clamp_pulse=(0.0, 0.0, 0.0)):
+    # Give each diode a mean current a level from the table under a charging current ten times larger,
+    # and the clamp a charging current of 1 mA with a pulse of known height, start and length
     table = read_wrdata(path)
     columns = {name: table.data[:, index] for index, name in enumerate(table.names)}
     level = np.clip(np.floor((table.time - START) / HOLD), 0, None).astype(int)
-    carrier = np.sin(2 * np.pi * FREQ * table.time)
-    for name, peaks in peaks_by_level.items():
-        columns[name] = np.asarray(peaks)[np.minimum(level, len(peaks) - 1)] * carrier
+    carrier = np.cos(2 * np.pi * FREQ * table.time)
+    for name, means in dc_by_level.items():
+        dc = np.asarray(means)[np.minimum(level, len(means) - 1)]
+        columns[name] = dc + 10 * np.max(np.abs(means)) * carrier
+    height, begin, length = clamp_pulse
+    inside = (table.time >= begin) & (table.time < begin + length)
+    columns["iclamp"] = 1e-3 * carrier + np.where(inside, height, 0.0)
     write_wrdata(path, columns)
     return path
+
+
+def crossing_level(stdout):
+    return next(int(line.split("level ")[1].split(",")[0]) for line in stdout.splitlines()
+                if line.startswith("vce peak read over level"))
 
 
 @pytest.mark.parametrize("larger", ["idiode_rfout_gnd", "idiode_rfin_vcc"])
 def test_diode_current_at_the_compression_level(tmp_path, larger):
     amplitudes = level_amplitudes(*SHORT_DRIVE)
     path = limiter_file(tmp_path / "p1db.txt", amplitudes)
-    result, figures = run_p1db(path, len(amplitudes))
-    crossing = next(int(line.split("level ")[1].split(",")[0]) for line in result.stdout.splitlines()
-                    if line.startswith("vce peak read over level"))
+    result, _ = run_p1db(path, len(amplitudes))
+    crossing = crossing_level(result.stdout)
 
-    # Give every level its own peak, so that reading the wrong level shows
+    # Give every level its own mean, so that reading the wrong level shows
     count = len(amplitudes)
     smaller = "idiode_rfin_vcc" if larger == "idiode_rfout_gnd" else "idiode_rfout_gnd"
-    peaks = {larger: 1e-6 * (10 + np.arange(count)), smaller: 1e-6 * (5 + 0.5 * np.arange(count))}
-    with_diodes(path, peaks)
+    means = {larger: -1e-6 * (10 + np.arange(count)), smaller: 1e-6 * (5 + 0.5 * np.arange(count))}
+    with_currents(path, means, (20e-6, START + 3 * HOLD, 3e-9))
 
-    result, figures = run_p1db(path, count, "--diodes")
+    result, figures = run_p1db(path, count, "--protection")
     assert result.returncode == 0
     print(f"compression level {crossing}, expected {10 + crossing} uA in {larger}")
-    assert figures["diode_peak_ua"] == pytest.approx(10 + crossing, rel=2e-3)
+    assert figures["diode_mean_ua"] == pytest.approx(10 + crossing, rel=1e-3)
     assert f"in {larger.split('idiode_')[1]}" in result.stdout
 
 
-def test_no_diode_column_with_diodes_asked(tmp_path):
+@pytest.mark.parametrize("height", [37e-6, -37e-6])
+def test_clamp_current_leaves_out_the_charging_current(tmp_path, height):
     amplitudes = level_amplitudes(*SHORT_DRIVE)
     path = limiter_file(tmp_path / "p1db.txt", amplitudes)
-    result, figures = run_p1db(path, len(amplitudes), "--diodes")
+    with_currents(path, {"idiode_rfout_gnd": [1e-6] * len(amplitudes)}, (height, START + 2 * HOLD, 3e-9))
+
+    # Ten periods at 6.5 GHz fit inside the 3 ns pulse, so the largest mean is its height
+    result, figures = run_p1db(path, len(amplitudes), "--protection")
+    assert result.returncode == 0
+    assert figures["clamp_peak_ua"] == pytest.approx(37, abs=0.5)
+
+
+@pytest.mark.parametrize("column", ["idiode_", "iclamp"])
+def test_missing_protection_column_fails(tmp_path, column):
+    amplitudes = level_amplitudes(*SHORT_DRIVE)
+    path = limiter_file(tmp_path / "p1db.txt", amplitudes)
+    with_currents(path, {"idiode_rfout_gnd": [1e-6] * len(amplitudes)})
+    table = read_wrdata(path)
+    write_wrdata(path, {name: table.data[:, index] for index, name in enumerate(table.names) if column not in name})
+
+    result, figures = run_p1db(path, len(amplitudes), "--protection")
     assert_failed(result, figures)
-    assert "idiode_" in result.stderr
+    assert column in result.stderr
+
+
+def test_running_mean_of_a_short_record_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(PostError, match="shorter than"):
+        running_mean_peak(time, np.zeros_like(time), 2e-9)
