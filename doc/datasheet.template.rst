@@ -169,6 +169,8 @@ The model bench then drives the model and the transistors of the same corner wit
 
 {{plot amam}}
 
+{{plot am_pm}}
+
 Touchstone views
 ----------------
 

@@ -134,11 +134,22 @@ def am_pm(high, low, folder, source, freq_ghz=COMPRESSION_GHZ, corner="tt"):
     return figure, caption
 
 
+def am_pm_run(run):
+    curves = {}
+    for band in ("high", "low"):
+        freq, curves[band] = run.am_pm_levels(f"p1db_{band}", "tt")
+        if abs(freq - COMPRESSION_GHZ * 1e9) > 1e3:
+            raise PostError(f"p1db_{band} at tt: drives at {freq / 1e9:g} GHz, not {COMPRESSION_GHZ:g} GHz")
+    source = " and ".join(dict.fromkeys(run.netlist(f"p1db_{band}", "tt") for band in ("high", "low")))
+    return am_pm(curves["high"], curves["low"], run.folder, source)
+
+
 PLOTS = {
     "sparameters_high": lambda run: sparameters(run, "high"),
     "sparameters_low": lambda run: sparameters(run, "low"),
     "compression": compression,
     "amam": amam,
+    "am_pm": am_pm_run,
 }
 
 

@@ -140,7 +140,7 @@ class Run(RunFolder):
     def post_options(self, bench, point, kind):
         return post_options(self.where(bench, point), kind)
 
-    def transistor_levels(self, bench, point):
+    def drive_levels(self, bench, point):
         from .compression import read_levels
         from .waves import read_wrdata
 
@@ -150,7 +150,17 @@ class Run(RunFolder):
             levels, _ = read_levels(table, options.freq, options.start, options.hold, options.window, options.levels)
         except PostError as error:
             raise PostError(f"{bench} at {point}: {error}") from None
-        return options.freq, [(level.pin_dbm, level.pout_dbm, level.gain_db) for level in levels]
+        return options.freq, levels
+
+    def transistor_levels(self, bench, point):
+        freq, levels = self.drive_levels(bench, point)
+        return freq, [(level.pin_dbm, level.pout_dbm, level.gain_db) for level in levels]
+
+    def am_pm_levels(self, bench, point):
+        from .compression import am_pm_curve
+
+        freq, levels = self.drive_levels(bench, point)
+        return freq, am_pm_curve(levels)
 
     def curves(self, point):
         if point not in self.model_curves:

@@ -12,7 +12,7 @@ from nunap import PostError, datasheet, datasheet_plots
 from nunap.datasheet_tables import summarise
 
 CASE = CASES / "datasheet_run"
-PLOTS = ("sparameters_high", "sparameters_low", "compression", "amam")
+PLOTS = ("sparameters_high", "sparameters_low", "compression", "amam", "am_pm")
 
 
 def copy_run(tmp_path):
