@@ -17,7 +17,7 @@ CONFIG = "signoff/nunap.toml"
 COMMIT_FILE = "commit.txt"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 CARRIERS = {"p1db_high_3g1": 3.1, "p1db_high": 6.5, "p1db_high_10g6": 10.6}
-FIGURES = {"op1db_dbm": 2, "ip1db_dbm": 2, "gain_ss_db": 2, "vce_peak_v": 3}
+FIGURES = {"op1db_dbm": 2, "ip1db_dbm": 2, "gain_ss_db": 2, "vce_peak_v": 3, "am_pm_deg": 2}
 COMMIT = re.compile(r"^([0-9a-f]{7,40})(-dirty)?$")
 UNDECIDED = "no level reaches "
 
@@ -105,9 +105,11 @@ def carrier_sentences(results):
             continue
         least = min(read, key=lambda result: result.figures["op1db_dbm"])
         most = max(read, key=lambda result: result.figures["vce_peak_v"])
+        turned = max(read, key=lambda result: result.figures["am_pm_deg"])
         sentence = (f"At {carrier:g} GHz the output P1dB is least at {least.corner} "
-                    f"({number(least.figures['op1db_dbm'], 2)} dBm), and the peak Vce is greatest at {most.corner} "
-                    f"({number(most.figures['vce_peak_v'], 3)} V on {literal(most.device)})")
+                    f"({number(least.figures['op1db_dbm'], 2)} dBm), the peak Vce is greatest at {most.corner} "
+                    f"({number(most.figures['vce_peak_v'], 3)} V on {literal(most.device)}), and the AM-PM is greatest "
+                    f"at {turned.corner} ({number(turned.figures['am_pm_deg'], 2)} degrees)")
         missing = len([result for result in results if result.carrier == carrier]) - len(read)
         sentences.append(sentence + (f", over {len(read)} of the {len(read) + missing} corners." if missing else "."))
     return sentences
@@ -136,7 +138,7 @@ def render(results, commit, dirty, folder, command, config=CONFIG):
         "",
         "A ranging burst spans the whole band from 3.1 to 10.6 GHz, so the output compression point of the high range "
         "matters at the edges of the band as well as at 6.5 GHz. "
-        "The sign-off judges the output P1dB and the peak Vce at 6.5 GHz with ``p1db_high``. "
+        "The sign-off judges the output P1dB, the peak Vce and the AM-PM at 6.5 GHz with ``p1db_high``. "
         "This page gives them at 3.1 and 10.6 GHz too, from ``p1db_high_3g1`` and ``p1db_high_10g6``. "
         "These benches share the stepped drive of ``bench/p1db_drive.sp`` and the post-processing of ``p1db_high``, "
         "and differ from it only in the carrier.",
@@ -172,14 +174,15 @@ def render(results, commit, dirty, folder, command, config=CONFIG):
         "Each line gives one run. The input P1dB is the available power of the 50 ohm source, and the gain is the "
         "gain at the lowest level of the drive. The peak Vce is the highest collector-emitter voltage of any npn13G2 "
         "of the driver, bias devices included, over the first level that compresses 1 dB, and the device column "
-        "names the device that reaches it. A run that gave no figure is listed as failed, or as undecided when "
+        "names the device that reaches it. The AM-PM is the turn of the output phase, against the source, from the "
+        "lowest level of the drive to the output P1dB. A run that gave no figure is listed as failed, or as undecided when "
         "no level reached 1 dB of compression.",
         "",
     ]
     rows = [[result.corner, f"{result.carrier:g}", *cells(result)] for result in results]
     lines += list_table(
-        ["Corner", "Carrier (GHz)", "Output P1dB (dBm)", "Input P1dB (dBm)", "Gain (dB)", "Peak Vce (V)", "Device"],
-        rows, [14, 12, 14, 14, 10, 12, 12],
+        ["Corner", "Carrier (GHz)", "Output P1dB (dBm)", "Input P1dB (dBm)", "Gain (dB)", "Peak Vce (V)", "AM-PM (deg)", "Device"],
+        rows, [12, 11, 12, 12, 9, 11, 11, 12],
     )
     lines += [" ".join(carrier_sentences(results)), ""]
     if unread:

@@ -12,7 +12,8 @@ BENCHES = list(band_edge.CARRIERS)
 def figures_for(corner, bench):
     # Distinct figures for each run, so that a value found on the page names its run
     shift = CORNERS.index(corner) * 0.25 - BENCHES.index(bench)
-    return {"op1db_dbm": 3.0 + shift, "ip1db_dbm": -9.0 + shift, "gain_ss_db": 12.0, "vce_peak_v": 1.2 + 0.01 * CORNERS.index(corner)}
+    return {"op1db_dbm": 3.0 + shift, "ip1db_dbm": -9.0 + shift, "gain_ss_db": 12.0, "vce_peak_v": 1.2 + 0.01 * CORNERS.index(corner),
+            "am_pm_deg": 2.0 + 0.5 * CORNERS.index(corner) + BENCHES.index(bench)}
 
 
 def write_run(folder, corner, bench, post=None, closed=True):
@@ -81,11 +82,12 @@ def test_good_run_fills_every_line(tmp_path):
     assert header[:2] == ["Corner", "Carrier (GHz)"]
     assert len(rows) == len(CORNERS) * len(BENCHES)
     slow_cold_edge = rows[CORNERS.index("slow_cold") * 3 + BENCHES.index("p1db_high_3g1")]
-    assert slow_cold_edge == ["slow_cold", "3.1", "3.25", "-8.75", "12.00", "1.210", "``q2b_2``"]
+    assert slow_cold_edge == ["slow_cold", "3.1", "3.25", "-8.75", "12.00", "1.210", "2.50", "``q2b_2``"]
 
     # Least P1dB and greatest Vce at each carrier
     assert "At 10.6 GHz the output P1dB is least at tt (1.00 dBm)" in text
     assert "the peak Vce is greatest at fast_hot (1.240 V on ``q2b_1``)" in text
+    assert "the AM-PM is greatest at fast_hot (6.00 degrees)" in text
     assert "All 15 runs gave their figures." in text
 
 
@@ -115,9 +117,9 @@ def test_failed_and_undecided_runs_are_listed(tmp_path):
 
     # Name the state in every cell, never a blank or a zero
     lines = {(row[0], row[1]): row[2:] for row in rows}
-    assert lines[("fast_cold", "3.1")] == ["undecided"] * 5
-    assert lines[("slow_hot", "10.6")] == ["failed"] * 5
-    assert lines[("tt", "6.5")] == ["failed"] * 5
+    assert lines[("fast_cold", "3.1")] == ["undecided"] * 6
+    assert lines[("slow_hot", "10.6")] == ["failed"] * 6
+    assert lines[("tt", "6.5")] == ["failed"] * 6
     assert all(cell.strip() for row in rows for cell in row)
 
     # List the reasons below the table and on stderr
