@@ -5,6 +5,13 @@ units microns
 drc off
 snap internal
 
+# Output match sizes, kept equal to XRT, XCT and XCC in ip/output_match.sp: RT's length from 1.4 to 2.4 um
+# on the 10 nm grid (its width stays 8 um), and the sides of CT and CC from 30 to 60 um.
+# The match is drawn from these three, so a retune changes only these lines and the schematic.
+set rt_l 2.2
+set ct_side 36
+set cc_side 45
+
 # Strap primitives
 
 set flip {1 1}
@@ -45,6 +52,11 @@ proc via {x1 y1 x2 y2 low high} {
     for {set level $low} {$level < $high} {incr level} {
         rect via$level $xa $ya $xb $yb
     }
+}
+
+proc unpaint {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    erase $layer
 }
 
 proc tie {x1 y1 x2 y2} {
@@ -717,6 +729,136 @@ foreach g {211.0 245.0} {
     via [expr {$g - 3.0}] 170.8 [expr {$g + 3.0}] 171.2 3 5
 }
 
+# Rail clamp, drawn in core coordinates in a strip below the ground bus
+
+puts "drawing the rail clamp"
+edit rail_clamp
+
+# Two rows of 180 fingers with their gates contacted on top. Even fingers are drains on VCC, odd ones sources on GND.
+# Row 1 has the VCC band above it and its source band below, row 2 the VCC band below and the ground bus above,
+# and each finger reaches its band in Metal2.
+set xr 92.0
+foreach {row yr vccup} {1 -23.8 1  2 -7.7 0} {
+    device Mclamp_$row sg13_hv_nmos $xr $yr 0 w 8.8 l 0.6 nf 180 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+    for {set i 0} {$i <= 180} {incr i} {
+        set x [expr {$xr - 88.2 + 0.98 * $i}]
+        if {($i % 2 == 0) == $vccup} {
+            rect m2 [expr {$x - 0.2}] [expr {$yr + 4.2}] [expr {$x + 0.2}] [expr {$yr + 5.3}]
+        } else {
+            rect m2 [expr {$x - 0.2}] [expr {$yr - 5.0}] [expr {$x + 0.2}] [expr {$yr - 4.4}]
+        }
+        if {$row == 1 && $i % 2 == 1} {
+            rect m1 [expr {$x - 0.15}] [expr {$yr - 4.7}] [expr {$x + 0.15}] [expr {$yr - 4.3}]
+        }
+    }
+    # gate line widened and taken to the gate riser at the right end
+    rect m1 [expr {$xr - 88.2}] [expr {$yr + 4.445}] 185.5 [expr {$yr + 5.0}]
+}
+
+# gate riser to the inverter
+rect m1 183.5 -19.355 185.5 -2.7
+via 183.7 -19.1 185.3 -2.95 1 2
+
+# source band of row 2 on the ground bus, with substrate ties
+rect m2 2.8 -2.5 181.2 0.3
+rect m3 2.8 -2.4 181.2 0.3
+tie 4.0 -1.9 180.0 -1.1
+rect m1 3.9 -2.0 180.1 -1.0
+via 4.2 -1.7 179.8 -1.3 1 2
+via 3.0 -2.3 181.0 -0.6 2 6
+
+# VCC band between the rows, Metal2 to Metal5
+rect m2 2.8 -18.6 181.2 -12.6
+via 3.0 -18.4 181.0 -12.8 2 5
+
+# source band of row 1, with substrate ties
+rect m2 2.8 -32.7 181.2 -28.7
+rect m1 2.8 -32.5 181.2 -28.45
+tie 4.0 -31.8 180.0 -29.2
+via 4.2 -32.3 179.8 -28.9 1 2
+via 3.0 -32.5 181.0 -28.9 2 6
+
+# GND in TopMetal1 over both rows, with holes for the VCC islands that carry the band up to TopMetal2
+rect m6 1.0 -33.2 182.0 -0.15
+for {set cx 12.0} {$cx < 180.0} {set cx [expr {$cx + 20.0}]} {
+    unpaint m6 [expr {$cx - 7.1}] -20.2 [expr {$cx + 7.1}] -11.0
+    via [expr {$cx - 5.0}] -18.1 [expr {$cx + 5.0}] -13.1 5 7
+}
+
+# VCC in TopMetal2 over the clamp, the inverter and the trigger resistor's supply end
+rect m7 0.0 -30.0 183.0 -0.5
+rect m7 183.0 -4.0 236.0 -0.5
+rect m7 170.0 -35.0 292.0 -29.5
+
+# Inverter: the PMOS pulls the clamp gate up to VCC, the NMOS holds it at GND; both gates on the trigger node.
+# Drains meet on the gate band between the two devices, which runs left to the gate riser.
+set xp 211.0
+set yp -8.0
+device MPinv sg13_hv_pmos $xp $yp 0 w 7 l 0.5 nf 50 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+for {set i 0} {$i <= 50} {incr i} {
+    set x [expr {$xp - 22.0 + 0.88 * $i}]
+    if {$i % 2 == 1} {
+        rect m2 [expr {$x - 0.2}] [expr {$yp + 3.3}] [expr {$x + 0.2}] [expr {$yp + 4.8}]
+    } else {
+        rect m2 [expr {$x - 0.2}] [expr {$yp - 4.4}] [expr {$x + 0.2}] [expr {$yp - 3.5}]
+    }
+}
+rect m1 [expr {$xp - 22.0}] [expr {$yp + 3.545}] 236.5 [expr {$yp + 3.9}]
+rect nwell 188.0 -12.3 234.5 -0.9
+rect nsd 189.0 -2.2 233.0 -1.66
+rect nsc 189.07 -2.13 232.93 -1.73
+via 189.5 -2.03 232.5 -1.83 1 2
+rect m2 188.5 -3.4 233.5 -1.0
+via 189.0 -3.2 233.0 -1.2 2 7
+
+set xn 228.0
+set yn -20.0
+device MNinv sg13_hv_nmos $xn $yn 0 w 9 l 0.5 nf 12 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+for {set i 0} {$i <= 12} {incr i} {
+    set x [expr {$xn - 5.28 + 0.88 * $i}]
+    if {$i % 2 == 0} {
+        rect m2 [expr {$x - 0.2}] [expr {$yn + 4.5}] [expr {$x + 0.2}] [expr {$yn + 7.8}]
+    } else {
+        rect m2 [expr {$x - 0.2}] [expr {$yn - 5.6}] [expr {$x + 0.2}] [expr {$yn - 4.3}]
+    }
+}
+rect m1 [expr {$xn - 5.28}] [expr {$yn - 5.1}] 236.5 [expr {$yn - 4.545}]
+rect m2 183.5 -13.2 234.0 -12.3
+rect m2 181.0 -26.4 234.0 -25.4
+rect m2 181.0 -29.0 183.0 -25.4
+tie 223.0 -28.4 233.0 -27.6
+rect m1 222.9 -28.5 233.1 -27.5
+via 223.2 -28.3 232.8 -27.7 1 2
+rect m2 222.9 -28.4 233.1 -25.4
+
+# trigger node: both inverter gates, the trigger capacitor's gate line and the trigger resistor's free end
+rect m1 235.5 -43.6 236.5 -4.1
+rect m1 10.84 -43.6 240.4 -42.745
+rect m1 239.6 -43.6 240.4 -32.2
+
+# Trigger capacitor: an NMOS gate on the trigger node, source, drain and bulk on GND, under row 1's source band
+set xc 80.0
+set yc -38.2
+device Ctrig sg13_hv_nmos $xc $yc 0 w 9 l 9.5 nf 14 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+for {set i 0} {$i <= 14} {incr i} {
+    set x [expr {$xc - 69.16 + 9.88 * $i}]
+    rect m1 [expr {$x - 0.15}] -33.8 [expr {$x + 0.15}] -32.4
+    rect m2 [expr {$x - 0.2}] -33.7 [expr {$x + 0.2}] -32.6
+}
+
+# Trigger resistor: 26 rppd fingers of 20 um in series, from the trigger node at the left to VCC at the right
+for {set k 0} {$k < 26} {incr k} {
+    set x [expr {240.0 + 2.0 * $k}]
+    device Rtrig_$k rppd $x -22.0 0 w 1 l 20 bar 0 guard 0
+    if {$k < 25} {
+        set y [expr {$k % 2 == 0 ? -11.72 : -32.28}]
+        rect m1 [expr {$x - 0.48}] [expr {$y - 0.145}] [expr {$x + 2.48}] [expr {$y + 0.145}]
+    }
+}
+rect m1 289.3 -34.9 290.7 -32.1
+via 289.4 -34.6 290.6 -33.4 1 5
+via 289.0 -35.0 291.0 -33.0 5 7
+
 # Core
 
 puts "drawing the core"
@@ -736,6 +878,7 @@ foreach {unit suffix} {QK2a 2a QK2b 2b} {
     netname xbias_ek$suffix m2 [px Rek$suffix.a] 76.0
 }
 place B bias 0.0 0.0
+place CL rail_clamp 0.0 0.0
 
 # input band-pass
 device C1 cap_cmim 21.0 21.0 0 w 36.5 l 36.5 wmax 0 lmax 0
@@ -824,18 +967,63 @@ foreach x {151.95 241.85} {
     rect m3 $x 0.0 [expr {$x + 4.2}] 6.5
 }
 
-# supply from the left edge in TopMetal2
+# supply from the clamp's VCC, where the pin enters at the left edge, up a TopMetal2 riser to the strap of the first drawing
 via 58.4 138.0 61.6 146.0 4 7
 rect m7 0.0 136.0 62.0 148.0
+rect m7 40.0 -1.0 56.0 140.0
+
+# base clamp beside base1: drain up to the base1 strap, gate, source and bulk down to the ground bus
+device Mbase1 sg13_hv_nmos 51.0 14.0 0 w 4 l 0.45 nf 1 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+rect m2 50.485 15.9 50.685 28.6
+via 50.485 28.3 50.685 28.7 2 3
+rect m2 51.215 4.0 51.615 12.2
+tie 50.0 8.6 52.0 9.6
+rect m1 49.7 8.4 52.3 11.955
+via 51.315 8.8 51.515 9.4 1 2
+
+# Output match at the end of the collector strap, drawn from rt_l, ct_side and cc_side.
+# CC sits beside the strap end, which runs over its top plate, and its bottom plate leaves at the right edge.
+# RT stands on CC's top plate, and CT stands on RT, its bottom plate tied to the ground bus by a strap at its left.
+set x0 259.0
+set cc_x [expr {$x0 + $cc_side / 2.0 + 0.6}]
+set cc_y [expr {1.0 + $cc_side / 2.0 + 0.6}]
+set cc_right [expr {$x0 + $cc_side + 1.2}]
+device CC cap_cmim $cc_x $cc_y 0 w $cc_side l $cc_side wmax 0 lmax 0
+rect m7 250.0 24.4 [expr {$x0 + 8.0}] 31.6
+via [expr {$x0 + 1.4}] 25.0 [expr {$x0 + 7.5}] 31.0 6 7
+rect m5 [expr {$cc_right - 1.0}] [expr {$cc_y - 5.5}] [expr {$cc_right + 4.5}] [expr {$cc_y + 5.5}]
+via [expr {$cc_right + 1.7}] [expr {$cc_y - 5.0}] [expr {$cc_right + 4.0}] [expr {$cc_y + 5.0}] 5 7
+
+set rt_x [expr {$x0 + 5.0}]
+set rt_col [expr {$cc_side + 4.2}]
+set rt_y [expr {$rt_col + $rt_l / 2.0 + 0.24}]
+set rt_term [expr {$rt_y + $rt_l / 2.0 + 0.24}]
+device RT rppd $rt_x $rt_y 0 w 8 l $rt_l bar 0 guard 0
+rect m1 [expr {$rt_x - 3.98}] [expr {$rt_col - 1.8}] [expr {$rt_x + 3.98}] [expr {$rt_col + 0.145}]
+via [expr {$rt_x - 3.6}] [expr {$rt_col - 1.6}] [expr {$rt_x + 3.6}] [expr {$rt_col - 0.6}] 1 6
+rect m6 [expr {$x0 + 0.8}] [expr {$cc_side + 0.4}] [expr {$rt_x + 4.05}] [expr {$rt_col - 0.15}]
+rect m1 [expr {$rt_x - 3.98}] [expr {$rt_term - 0.145}] [expr {$rt_x + 3.98}] [expr {$rt_term + 1.8}]
+via [expr {$rt_x - 3.6}] [expr {$rt_term + 0.6}] [expr {$rt_x + 3.6}] [expr {$rt_term + 1.6}] 1 6
+
+set ct_y0 [expr {$rt_term + 2.2}]
+set ct_top [expr {$ct_y0 + $ct_side + 1.2}]
+device CT cap_cmim [expr {$x0 + $ct_side / 2.0 + 0.6}] [expr {$ct_y0 + $ct_side / 2.0 + 0.6}] 0 w $ct_side l $ct_side wmax 0 lmax 0
+rect m6 [expr {$x0 + 0.8}] [expr {$rt_term + 0.15}] [expr {$rt_x + 4.05}] [expr {$ct_y0 + 2.0}]
+rect m5 249.0 [expr {$ct_y0 + 0.5}] [expr {$x0 + 0.5}] [expr {$ct_top - 0.5}]
+rect m3 249.0 0.0 255.0 [expr {$ct_top - 0.5}]
+rect m4 249.0 0.0 255.0 [expr {$ct_top - 0.5}]
+rect m5 249.0 5.0 255.0 [expr {$ct_top - 0.5}]
+via 249.3 5.2 254.7 [expr {$ct_top - 1.0}] 3 5
 
 # ports
 pin rfin m6 3.5 19.0 8.0 23.0
 pin base1 m3 47.0 27.6 50.0 29.6
 pin cold1 m6 44.5 61.0 48.5 63.0
 pin col m7 250.0 26.0 255.0 30.0
+pin out m7 [expr {$cc_right + 1.5}] [expr {$cc_y - 5.0}] [expr {$cc_right + 4.5}] [expr {$cc_y + 5.0}]
 pin iref m3 1.74 78.4 3.0 78.8
 pin range m3 1.74 171.8 3.0 172.2
-pin vcc m7 0.5 137.0 3.0 147.0
+pin vcc m7 0.0 -29.5 3.0 -4.0
 pin vss m3 200.0 0.5 210.0 4.0
 
 gds write $out/core.gds
