@@ -6,6 +6,6 @@
 Egate replica_gate 0 gate vss 1
 Esupply replica_supply 0 vcc vss 1
 Vsense replica_supply replica_drain 0
-XMreplica_1 replica_drain replica_gate 0 0 sg13_hv_nmos w=1584u l=0.6u ng=180 as=303.6p ad=301p ps=1671u pd=1652u
-XMreplica_2 replica_drain replica_gate 0 0 sg13_hv_nmos w=1584u l=0.6u ng=180 as=303.6p ad=301p ps=1671u pd=1652u
+XMreplica_1 replica_drain replica_gate 0 0 sg13_hv_nmos w=1584u l=0.6u ng=24 as=320.8p ad=301p ps=1726u pd=1593u
+XMreplica_2 replica_drain replica_gate 0 0 sg13_hv_nmos w=1584u l=0.6u ng=24 as=320.8p ad=301p ps=1726u pd=1593u
 .ends clamp_probe

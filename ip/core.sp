@@ -3,14 +3,14 @@
 XBIAS iref range line1 line2 vcas1 vcas2 vcc vss bias
 
 * input band-pass
-XC1 rfin base1 cap_cmim w=36.5u l=36.5u $ 2 pF blocks DC and with L1 sets the low edge of the band-pass
-XR1 base1 cold1 vss rsil w=4u l=33.1u $ 60 ohm sets the input match across the band
+XC1 rfin base1 cap_cmim w=42u l=42u $ 2.7 pF blocks DC and with L1 sets the low edge of the band-pass, larger for the ESD diodes' capacitance at the pad
+XR1 base1 cold1 vss rsil w=4u l=37u $ 67 ohm sets the input match across the band, and keeps S11 under -8.8 dB at fast_cold, where rsil is least
 XRiso line1 cold1 vss rsil w=0.5u l=13.3u $ 200 ohm keeps C2 off the stage-one bias loop
 XC2 cold1 vss cap_cmim w=57.7u l=57.7u $ 5 pF is the AC ground at the cold end of L1
 
 * base clamp
 * A negative discharge into RFIN reaches base1 through C1, so this junction holds base1 one diode drop under GND.
-XMbase1 base1 vss vss vss sg13_hv_nmos w=36u l=0.45u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u $ grounded gate, nine fingers, so that its drain junction holds a negative RFIN discharge to under 1 V of reverse bias on Q1a
+XMbase1 base1 vss vss vss sg13_hv_nmos w=36u l=0.45u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u $ grounded gate, 36 um of drain junction holds a negative RFIN discharge to under 1 V of reverse bias on Q1a
 
 * stage one
 XS1 base1 out1 vcas1 vcc vss stage1

@@ -11,7 +11,7 @@ XPADRANGE range rangepad vss pad
 XESDRANGE rangepad range_die vcc vss esd_bias_pin
 
 XCORE padin base1 cold1 col padout iref_die range_die vcc vss core
-XL1 base1 cold1 vss choke l=4n $ 4 nH holds S11 under -15 dB at 3.1 GHz
+XL1 base1 cold1 vss choke l=3.8n $ 3.8 nH holds S11 at 3.1 GHz with the larger C1
 XOUT col padout vcc rfout vss output_network
 
 * wiring from the drawn core to L1

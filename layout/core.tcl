@@ -8,9 +8,9 @@ snap internal
 # Output match sizes, kept equal to XRT, XCT and XCC in ip/output_match.sp: RT's length from 1.4 to 2.4 um
 # on the 10 nm grid (its width stays 8 um), and the sides of CT and CC from 30 to 60 um.
 # The match is drawn from these three, so a retune changes only these lines and the schematic.
-set rt_l 2.2
-set ct_side 36
-set cc_side 45
+set rt_l 1.8
+set ct_side 60
+set cc_side 40
 
 # Strap primitives
 
@@ -972,14 +972,24 @@ via 58.4 138.0 61.6 146.0 4 7
 rect m7 0.0 136.0 62.0 148.0
 rect m7 40.0 -1.0 56.0 140.0
 
-# base clamp beside base1: drain up to the base1 strap, gate, source and bulk down to the ground bus
-device Mbase1 sg13_hv_nmos 51.0 14.0 0 w 4 l 0.45 nf 1 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-rect m2 50.485 15.9 50.685 28.6
-via 50.485 28.3 50.685 28.7 2 3
-rect m2 51.215 4.0 51.615 12.2
-tie 50.0 8.6 52.0 9.6
-rect m1 49.7 8.4 52.3 11.955
-via 51.315 8.8 51.515 9.4 1 2
+# base clamp beside base1, nine fingers: drains up to the base1 strap, sources, gate and a tie down to the ground bus
+device Mbase1 sg13_hv_nmos 54.5 14.0 0 w 4 l 0.45 nf 9 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+foreach i {0 2 4 6 8} {
+    set xs [expr {50.765 + 0.83 * $i}]
+    rect m2 [expr {$xs - 0.15}] 12.07 [expr {$xs + 0.15}] 17.8
+}
+foreach i {1 3 5 7 9} {
+    set xs [expr {50.765 + 0.83 * $i}]
+    rect m2 [expr {$xs - 0.15}] 9.4 [expr {$xs + 0.15}] 15.93
+}
+rect m2 50.45 17.2 57.555 17.8
+rect m2 50.45 17.2 51.05 28.7
+via 50.55 28.3 50.95 28.7 2 3
+rect m2 51.445 9.4 58.385 10.0
+rect m1 50.765 8.2 58.235 11.86
+tie 51.0 8.5 58.0 9.1
+via 54.0 9.5 56.0 9.9 1 2
+rect m2 54.0 4.0 54.8 10.0
 
 # Output match at the end of the collector strap, drawn from rt_l, ct_side and cc_side.
 # CC sits beside the strap end, which runs over its top plate, and its bottom plate leaves at the right edge.
