@@ -6,7 +6,7 @@ Nunap datasheet
 
 Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontroller on IHP SG13G2. It covers 3.1 to 10.6 GHz into 50 ohm with two npn13G2 cascode stages and only two inductors, by wideband RLC matching at the input and a multi-level RLC network at the output. In its high range the driver gives at least {{least sp_high.gain_min_db}} dB of gain across the band and an output 1 dB compression point of at least {{least p1db_high.op1db_dbm}} dBm at 6.5 GHz over the corners. The low range halves the stage-two current for short links, where the battery matters more than the output power. At tt the driver draws {{typical power.pdc_high_mw}} mW from VCC in the high range and {{typical power.pdc_low_mw}} mW in the low range, the reference current included.
 
-Every figure on this page comes from the run {{run}} of ``signoff run {{config}}``. Its benches simulate the core (bias generator, stage one and stage two) from its {{source all}}, and the chokes, the output network and the pads from their schematics. Each table and plot says which netlist and which run its figures come from. {{verdict}}
+Every figure on this page comes from the run {{run}} of ``signoff run {{config}}``. Its benches simulate the core (bias generator, stage one, stage two, the output match and the rail clamp) from its {{source all}}, and the chokes, the pads and the kit's ESD diodes from their schematics. Each table and plot says which netlist and which run its figures come from. {{verdict}}
 
 Use in a ranging burst
 ----------------------
@@ -27,16 +27,17 @@ Block diagram
 
 .. code-block:: text
 
-                 L1 (choke, Q 8)                            VCC             VCC
-                 |         |                                 |               |
-   RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
-                        R1   (stage one)  RL1           RB2 (stage two)  |
-                        |                               |                +-- RT -- CT -- GND
-                    cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
-                        |_______________________________|
-                             bias generator (IREF, RANGE, VCAS1, VCAS2)
+                  L1 (choke, Q 8)                            VCC             VCC
+                  |         |                                 |               |
+   RFIN -bond-pad-+- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
+                  D      R1   (stage one)  RL1           RB2 (stage two)  |
+                         |                               |                +-- RT -- CT -- GND
+                     cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
+                         |_______________________________|                         D
+                              bias generator (IREF, RANGE, VCAS1, VCAS2)
+   D: the kit's 2 kV diodes to VCC and from GND at every pin, and an RC-triggered clamp from VCC to GND
 
-A wideband RLC band-pass matches the input. It is made of the DC block C1 (2 pF), the rsil shunt R1 (60 ohm), the bias choke L1 (4 nH) and the AC ground C2. Stage one drives a resistive rppd load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells at 18.8 mA on the collector choke L2 (3.9 nH). At the output, RT (80 ohm) in series with CT (1.9 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, which holds its value from -40 C to 85 C.
+A wideband RLC band-pass matches the input. It is made of the DC block C1 (2.7 pF), the rsil shunt R1 (67 ohm), the bias choke L1 (3.8 nH) and the AC ground C2. Stage one drives a resistive rppd load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells at 18.8 mA on the collector choke L2 (3 nH). At the output, RT (67 ohm) in series with CT (5.4 pF) terminates the collector in band, and CC (2.4 pF) couples it through the pad and bond wire. RT, CT and CC are drawn at the end of the collector strap in the core. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, which holds its value from -40 C to 85 C. Every pin carries the kit's ESD diodes, and an RC-triggered clamp guards VCC (see ESD protection).
 
 Ports
 -----
@@ -118,6 +119,21 @@ Three overdrive benches, one for each of 3.1, 6.5 and 10.6 GHz, drive RFIN from 
 
 Keep the available RF input at or under {{least_input}} dBm, which is the least over the corners and the three carriers ({{least_input_corner}}). No supply above 1.89 V and no temperature outside -40 to 85 C was simulated, so this datasheet gives no supply or temperature rating beyond the operating conditions.
 
+ESD protection
+--------------
+
+Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, ``diodevdd_2kv`` from the pad to VCC and ``diodevss_2kv`` from GND to the pad. IREF and RANGE reach the die through a 290 ohm rppd resistor with a second pair of the same diodes behind it, because the gates behind these pins draw no current and would otherwise follow the pad. An RC-triggered sg13_hv_nmos clamp of 3168 um gate width in two rows, after the clamp of the kit's core-supply pad cell, holds VCC to GND at the die, and a grounded-gate sg13_hv_nmos junction holds the base of Q1a when a negative discharge reaches it through C1. The clamp and the base clamp are drawn and extracted with the core. The kit's diodes are fixed cells beside the pads, which Magic draws but does not extract, so every netlist keeps them as the kit's subcircuits.
+
+The benches ``esd_vcc``, ``esd_rfin``, ``esd_rfout``, ``esd_iref`` and ``esd_range`` drive the current of a 2 kV human-body discharge (1.33 A peak, 10 ns rise, 150 ns decay) into one pin with GND as the return, first positive and then negative. The part is unpowered, IREF is open, RANGE has its 1 kohm to GND and the other RF port is open. The clamp conducts as a MOS transistor in these benches, with no credit for snapback. The sign-off holds VCC at the die, the base-collector voltage of every npn13G2 and the die side of IREF and RANGE at or under 5.1 V, the base-collector rating (``vbc_max``) of the kit's npn13G2 model, and the reverse base-emitter voltage of every npn13G2 at or under 1.6 V (``vbe_max``). The kit's diode models are not characterised at amperes, so the pad voltages and the voltages across C1 and CC are given as figures and not judged.
+
+{{table esd}}
+
+These benches rate every pin at 2 kV human-body by simulation on the kit's models alone. No charged-device or machine-model discharge was simulated, and no silicon was measured.
+
+The ESD devices stay quiet in use. ``supply_ramp`` ramps VCC from zero to the corner's supply in 1 us and in 10 us with IREF on, and the P1dB and burst benches read the clamp's current and the pad diodes' current while the driver works. Each current is read as a mean, over ten carrier periods for the clamp and over the read window of the P1dB level for the diodes, because both junctions carry a charging current of about 1 mA in every RF period that averages out. The clamp's current is read from a replica of its rows driven by the die's clamp gate and VCC, since the extracted netlist renumbers its devices.
+
+{{table protection}}
+
 Electrical characteristics
 --------------------------
 
@@ -192,7 +208,7 @@ Limits of the IP
 * Rollett K stays above 1 from 0.1 to 50 GHz, and abs(delta) below 1 from 0.1 to 30 GHz, only on the exposed paddle described under Mounting. abs(delta) above 30 GHz is not judged. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
 * The figures hold at the five corners above. ``make crossings`` on the extracted core at commit 99ec70b meets every binding row at the six crossings that the corners leave out, listed in ``doc/crossings.rst``, and ``signoff/crossing.toml`` holds the crossing of slow devices with fast passives at -40 C and 1.71 V in CI. With fast devices and slow passives at 85 C the flatness is 1.15 dB, with slow devices and fast passives at 85 C the output P1dB at 10.6 GHz is 1.85 dBm, and with fast devices and slow passives at -40 C the peak Vce at the 10.6 GHz P1dB is 1.505 V.
 * The chokes L1 (4 nH) and L2 (3.9 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
-* The IP holds no ESD protection. You must add it at the pads and check its effect on the match.
+* The ESD rating of 2 kV human-body comes from simulation on the kit's models, with the clamp conducting as a MOS transistor and no credit for snapback. The kit's diode models are not characterised at amperes, so the pad voltages in a discharge are rough figures.
 * No noise figure is given, because none was simulated.
 * The DC power limits of the specification are judged at tt alone, and the OIP3 is simulated at tt alone.
 * The figures hold only for the bonding and the source and load given under operating conditions.

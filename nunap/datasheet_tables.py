@@ -37,6 +37,7 @@ def range_quantities(band):
         Quantity(p1db, "op1db_dbm", "Output P1dB", "6.5 GHz", "dBm", 2),
         Quantity(p1db, "ip1db_dbm", "Input P1dB, available power", "6.5 GHz", "dBm", 2),
         Quantity(p1db, "vce_peak_v", "Peak Vce of every npn13G2 at P1dB", "6.5 GHz", "V", 2),
+        Quantity(p1db, "am_pm_deg", "AM-PM from the lowest drive level to P1dB", "6.5 GHz", "degrees", 2),
         Quantity("power", power, "DC power from VCC", "no drive, IREF included", "mW", 2),
     ]
 
@@ -64,12 +65,37 @@ MODEL = [
     Quantity("model", "s11_error_db", "S11 error", "", "dB", 2),
     Quantity("model", "s22_error_db", "S22 error", "", "dB", 2),
 ]
+PROTECTION = [
+    Quantity("supply_ramp", "clamp_ramp_ua", "Rail clamp current, greatest", "from 2 us after a 1 us or 10 us ramp of VCC", "uA", None),
+    Quantity("supply_ramp", "supply_settle_pct", "Supply current against its settled value", "from 2 us after the ramp", "percent", None),
+    Quantity("p1db_high", "clamp_peak_ua", "Rail clamp current, greatest mean over 10 periods", "6.5 GHz stepped drive, high range", "uA", None),
+    Quantity("burst", "clamp_peak_ua", "Rail clamp current, greatest mean over 10 periods", "power-up and burst", "uA", None),
+    Quantity("p1db_high", "diode_mean_ua", "RF pad diode current, greatest mean", "at P1dB, 6.5 GHz, high range", "uA", None),
+]
+PINS = {"vcc": "VCC", "rfin": "RFIN", "rfout": "RFOUT", "iref": "IREF", "range": "RANGE"}
+ESD_EXTRA = {
+    "rfin": [("c1_peak_v", "Voltage across C1, greatest")],
+    "rfout": [("cc_peak_v", "Voltage across CC, greatest")],
+    "iref": [("iref_die_v", "Die side of IREF, greatest")],
+    "range": [("range_die_v", "Die side of RANGE, greatest")],
+}
+ESD = [
+    Quantity(f"esd_{pin}", figure, label, f"2 kV into {name}, both polarities", "V", 2)
+    for pin, name in PINS.items()
+    for figure, label in [
+        ("vcc_peak_v", "VCC at the die, greatest"),
+        ("vbc_peak_v", "Base-collector voltage of every npn13G2, greatest"),
+        ("vbe_reverse_v", "Reverse base-emitter voltage of every npn13G2, greatest"),
+        *ESD_EXTRA.get(pin, []),
+        ("pad_peak_v", "Pad voltage, greatest magnitude, kit diode models"),
+    ]
+]
 OVERDRIVE = [
     Quantity(f"overdrive_{name}", "max_input_dbm", "RF input, available power", f"{label} GHz", "dBm", 1)
     for name, label in [("3g1", "3.1"), ("6g5", "6.5"), ("10g6", "10.6")]
 ]
 BAND = {"p1db_high_3g1": 3.1, "p1db_high": 6.5, "p1db_high_10g6": 10.6}
-QUANTITIES = {quantity.key: quantity for quantity in [*HIGH, *LOW, *SUPPLY, *MODEL, *OVERDRIVE]}
+QUANTITIES = {quantity.key: quantity for quantity in [*HIGH, *LOW, *SUPPLY, *MODEL, *OVERDRIVE, *PROTECTION, *ESD]}
 
 
 def number(value, decimals):
@@ -266,6 +292,8 @@ TABLES = {
     "high": lambda run: characteristics(run, HIGH, "High range"),
     "low": lambda run: characteristics(run, LOW, "Low range"),
     "supply": lambda run: characteristics(run, SUPPLY, "Supply and bias"),
+    "protection": lambda run: characteristics(run, PROTECTION, "Rail clamp and pad diodes in use"),
+    "esd": lambda run: characteristics(run, ESD, "Human-body discharges"),
     "model": model_table,
     "overdrive": overdrive_table,
     "band": band_table,

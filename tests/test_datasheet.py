@@ -140,7 +140,7 @@ def test_page_and_plots_say_how_they_were_made(tmp_path):
 
     # Mark every table and the model's plots
     titles = [line for line in text.splitlines() if line.startswith(".. list-table:: ") and "run ``" in line]
-    assert len(titles) == 6 and all("extracted layout" in title for title in titles)
+    assert len(titles) == 8 and all("extracted layout" in title for title in titles)
     assert ".. list-table:: Verilog-A model against the transistors of the extracted layout" in text
     assert "Keep the available RF input at or under -5.0 dBm" in text
     assert "the least over the corners and the three carriers (slow_cold at 10.6 GHz)" in text

@@ -1,0 +1,2 @@
+* The cells of bench esd_iref
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench esd_range
+* core, extracted by Magic

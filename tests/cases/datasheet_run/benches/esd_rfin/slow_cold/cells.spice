@@ -1,0 +1,2 @@
+* The cells of bench esd_rfin
+* core, extracted by Magic

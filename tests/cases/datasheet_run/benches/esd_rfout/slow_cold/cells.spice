@@ -1,0 +1,2 @@
+* The cells of bench esd_rfout
+* core, extracted by Magic

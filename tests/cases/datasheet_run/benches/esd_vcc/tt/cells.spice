@@ -1,0 +1,2 @@
+* The cells of bench esd_vcc
+* core, extracted by Magic

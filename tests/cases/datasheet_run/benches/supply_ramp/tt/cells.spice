@@ -1,0 +1,2 @@
+* The cells of bench supply_ramp
+* core, extracted by Magic
