@@ -251,3 +251,41 @@ Model curves short of 6 dB
 --------------------------
 
 ``make datasheet`` from the run of commit a16bcde refused to write the datasheet, because the model's high-range curve at 3.1 GHz, which ran to +2 dBm, reached only 5.68 dB of compression at tt, and the datasheet plots each curve out past 6 dB. The stronger output stage compresses later. The curves now run to +6 dBm, and at tt every curve passes 9 dB. The model's figures did not move (``model_op1db`` 0.081 dB at tt before and after).
+
+Reverse bias on Q1a in a negative RFIN discharge
+------------------------------------------------
+
+With the kit's diodes at RFIN and no other change, a negative discharge into RFIN took the pad to about -8.7 V with the kit's diode models, and C1 with C2 coupled about a quarter of that onto base1, whose only DC path runs through Riso and the bias line. Q1a then saw 1.55 V of reverse base-emitter voltage at slow_hot even with a grounded-gate sg13_hv_nmos of 4 um on base1 (a discharge deck of ``bench/esd_rfin.sp`` around the extracted core of the release, with the new blocks from their schematics). Its drain junction is the diode that holds base1, so its width sets the voltage. A second device of 16 um read 1.09 V and one of 36 um 0.95 V, and ``XMbase1`` in ``ip/core.sp`` is now 36 um in three fingers (1.00 V at slow_hot in the same deck). It adds about 10 fF of drain junction to base1, which the input retune below covers.
+
+Clamp released during the tail of a discharge
+---------------------------------------------
+
+The first discharge decks ran for 600 ns and read VCC at the die at its end, still rising. The trigger's RC of about 0.7 us lets the clamp go while the 150 ns tail of the discharge still flows, and VCC then peaks a second time near 0.7 us (3.75 V at slow_hot into VCC, against 3.56 V at the first edge). The benches now run to 1.5 us, so that this second peak is read. A trigger resistor of twice the kit's length removed the second peak, but it also fired the clamp on a 1 us supply ramp, with 0.36 A peak at tt and 0.32 A at slow_cold, so the trigger keeps the kit's RC.
+
+Die side of IREF and RANGE over the 4 V target
+----------------------------------------------
+
+In a positive discharge into IREF or RANGE the die side sits one forward drop of the secondary diode above VCC at the die, 4.36 V into IREF and 4.50 V into RANGE at slow_hot in the discharge decks above, against the 4 V target and under the 5.1 V limit. Three changes were run at slow_hot.
+
+#. A series resistor of 560 ohm instead of 290 ohm gave 4.22 V and 4.48 V, and costs another 58 mV of IREF headroom.
+#. The kit's 4 kV diodes as the secondary pair gave 4.24 V and 4.48 V.
+#. A trigger resistor of twice the length gave 4.36 V and 4.39 V, but fired the clamp on a 1 us supply ramp (note above).
+
+With the 560 ohm resistor and the longer trigger together the figures were 4.22 V and 4.25 V. None reaches 4 V, so the design keeps 290 ohm, the 2 kV secondaries and the kit's trigger, and the target stays missed with 4.22 V as its best figure.
+
+Clamp and diode currents read as charging current
+-------------------------------------------------
+
+The first P1dB runs with the protection read 1.3 mA of peak clamp current and 1.4 mA of peak pad diode current, against the 100 uA row and the tens of uA expected. Both junctions charge and discharge with the RF swing in every period, and a device's terminal current includes that charge. The clamp's current is now its largest mean over ten carrier periods and the diodes' current their mean over the read window of the P1dB level, so that only the current that the junctions conduct remains (``nunap.compression.clamp_current`` and ``diode_current``).
+
+Output match on the extracted core
+----------------------------------
+
+With the kit's diodes at both RF pads and the output match drawn at the end of the collector strap, ``sp_high`` on the extracted core read S22 of -6.97 dB at tt and -6.41 dB at slow_hot, over the -7 dB limit, and S11 of -7.93 dB at fast_cold. The drawn match adds 57 fF on the collector and 29 fF on the pad side of CC, most of it the plate of CC, beside the 50 fF of diodes and the 60 fF pad, and S22 at 10.6 GHz moves about 0.05 dB for each fF there. A sweep of the extracted netlist with the values of the match, L2, R1, C1 and L1 changed in place (CC's plate scaled with its area) picked RT of 67 ohm, CT of 5.4 pF, CC of 2.4 pF, L2 of 3 nH, R1 of 67 ohm, C1 of 2.7 pF and L1 of 3.8 nH. At tt, slow_hot and fast_cold that sweep read S11 at most -8.87 dB, S22 at most -8.19 dB and S21 at least 11.65 dB (high) and 9.30 dB (low).
+
+The lower RT costs output power at the top of the band. In stepped-drive decks of the same extracted netlist at slow_hot, the 10.6 GHz output P1dB reads 1.90 dBm with the new values and 2.26 dBm with the release's match, and the 6.5 GHz P1dB 3.38 dBm with the new values. The sweep found S22 at best -8.45 dB with RT at 60 ohm and -8.04 dB with RT at 80 ohm. In decks of the release's extracted core with a match from its schematic, RT at 60 ohm gave a 10.6 GHz P1dB of 1.63 dBm and RT at 80 ohm 2.60 dBm at slow_hot. No value of RT meets the S22 target of -9 dB and the 10.6 GHz P1dB target of 2 dBm at once, so RT sits between them.
+
+Clamp fingers doubled the bench time
+------------------------------------
+
+The first drawn clamp had two rows of 180 fingers of 8.8 um. Magic extracts every finger as a device of its own, so the core grew from 126 to 563 MOS devices, and a ``p1db_high`` run at tt took 8 minutes instead of about 4. The same deck with the clamp's fingers merged into one device a row took half the time of the extracted one (82 s against 161 s for 41 ns). The clamp is now two rows of 24 fingers of 66 um, and its inverter, its capacitor and the base clamp have few long fingers too.
