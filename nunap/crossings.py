@@ -15,7 +15,7 @@ FOLDER = Path("build/crossings")
 PAGE = Path("doc/crossings.rst")
 CONFIG = "crossings/nunap.toml"
 PROJECT = "signoff/nunap.toml"
-BENCHES = ("sp_high", "sp_low", "bias_step", "power", "p1db_high")
+BENCHES = ("sp_high", "sp_low", "bias_step", "power", "p1db_high", "esd_vcc", "esd_rfin", "supply_ramp")
 
 
 @dataclass(frozen=True)
