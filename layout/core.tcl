@@ -734,130 +734,139 @@ foreach g {211.0 245.0} {
 puts "drawing the rail clamp"
 edit rail_clamp
 
-# Two rows of 180 fingers with their gates contacted on top. Even fingers are drains on VCC, odd ones sources on GND.
-# Row 1 has the VCC band above it and its source band below, row 2 the VCC band below and the ground bus above,
-# and each finger reaches its band in Metal2.
-set xr 92.0
-foreach {row yr vccup} {1 -23.8 1  2 -7.7 0} {
-    device Mclamp_$row sg13_hv_nmos $xr $yr 0 w 8.8 l 0.6 nf 180 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
-    for {set i 0} {$i <= 180} {incr i} {
-        set x [expr {$xr - 88.2 + 0.98 * $i}]
-        if {($i % 2 == 0) == $vccup} {
-            rect m2 [expr {$x - 0.2}] [expr {$yr + 4.2}] [expr {$x + 0.2}] [expr {$yr + 5.3}]
+# Two rows of 24 fingers of 66 um, turned so that the fingers run along x, with their gates contacted at the right.
+# Counted from the bottom, even strips are sources on GND and odd ones drains on VCC.
+# Each strip carries about 56 mA, too much for its 0.2 um of Metal2 over 66 um, so teeth of Metal3 and Metal4
+# cross the row every 2.9 um and take each strip of their own net through a via, GND teeth up to the ground bus
+# and VCC teeth down to the VCC band.
+set yr -14.6
+foreach {row xr} {1 36.3  2 104.0} {
+    device Mclamp_$row sg13_hv_nmos $xr $yr 1 w 66 l 0.6 nf 24 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+
+    # teeth across the row, GND on even ones
+    for {set k 0} {$k < 23} {incr k} {
+        set xt [expr {$xr - 33.0 + 2.9 * $k}]
+        if {$k % 2 == 0} {
+            set y1 -26.66; set y2 0.3; set first 0
         } else {
-            rect m2 [expr {$x - 0.2}] [expr {$yr - 5.0}] [expr {$x + 0.2}] [expr {$yr - 4.4}]
+            set y1 -28.0; set y2 -3.5; set first 1
         }
-        if {$row == 1 && $i % 2 == 1} {
-            rect m1 [expr {$x - 0.15}] [expr {$yr - 4.7}] [expr {$x + 0.15}] [expr {$yr - 4.3}]
+        rect m3 $xt $y1 [expr {$xt + 2.0}] $y2
+        rect m4 $xt $y1 [expr {$xt + 2.0}] $y2
+        via [expr {$xt + 0.1}] [expr {$y1 + 0.1}] [expr {$xt + 1.9}] [expr {$y2 - 0.1}] 3 4
+        for {set i $first} {$i <= 24} {incr i 2} {
+            set ys [expr {$yr - 11.76 + 0.98 * $i}]
+            via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
         }
     }
-    # gate line widened and taken to the gate riser at the right end
-    rect m1 [expr {$xr - 88.2}] [expr {$yr + 4.445}] 185.5 [expr {$yr + 5.0}]
+
+    # substrate tie under the row, joined to the outer source strip
+    tie [expr {$xr - 32.5}] -27.9 [expr {$xr + 32.5}] -27.3
+    rect m1 [expr {$xr - 32.6}] -27.95 [expr {$xr + 32.6}] -26.3
+
+    # gate contacts down to the gate line, narrow past the outer strip
+    set xg [expr {$xr + 33.125}]
+    rect m1 [expr {$xg - 0.08}] -27.0 [expr {$xg + 0.08}] -26.2
+    rect m1 [expr {$xg - 0.25}] -30.4 [expr {$xg + 0.25}] -26.9
+    via [expr {$xg - 0.1}] -30.2 [expr {$xg + 0.1}] -29.8 1 2
 }
 
-# gate riser to the inverter
-rect m1 183.5 -19.355 185.5 -2.7
-via 183.7 -19.1 185.3 -2.95 1 2
+# gate line under the VCC band, on to the inverter
+rect m2 69.0 -30.4 165.0 -29.6
 
-# source band of row 2 on the ground bus, with substrate ties
-rect m2 2.8 -2.5 181.2 0.3
-rect m3 2.8 -2.4 181.2 0.3
-tie 4.0 -1.9 180.0 -1.1
-rect m1 3.9 -2.0 180.1 -1.0
-via 4.2 -1.7 179.8 -1.3 1 2
-via 3.0 -2.3 181.0 -0.6 2 6
+# ground band above the rows on the ground bus, with substrate ties, up to TopMetal1
+tie 3.4 -1.9 137.0 -1.3
+via 3.6 -1.75 136.8 -1.45 1 3
+rect m2 2.8 -2.3 137.6 0.3
+rect m3 2.6 -2.3 137.6 0.3
+rect m4 2.6 -2.3 137.6 0.3
+via 3.0 -2.1 137.0 -0.5 3 6
 
-# VCC band between the rows, Metal2 to Metal5
-rect m2 2.8 -18.6 181.2 -12.6
-via 3.0 -18.4 181.0 -12.8 2 5
+# VCC band under the rows, Metal3 to TopMetal2
+rect m3 2.6 -32.0 137.6 -28.0
+rect m4 2.6 -32.0 137.6 -28.0
+rect m5 2.6 -32.0 137.6 -28.0
+via 3.0 -31.95 137.2 -28.05 3 7
 
-# source band of row 1, with substrate ties
-rect m2 2.8 -32.7 181.2 -28.7
-rect m1 2.8 -32.5 181.2 -28.45
-tie 4.0 -31.8 180.0 -29.2
-via 4.2 -32.3 179.8 -28.9 1 2
-via 3.0 -32.5 181.0 -28.9 2 6
+# GND in TopMetal1 over both rows, VCC in TopMetal2 over the rows and the inverter and along the bottom to the trigger resistor.
+# The TopMetal2 plane stops under 30 um tall, the widest that the kit allows without a slit.
+rect m6 1.0 -25.9 139.5 -0.15
+rect m7 0.0 -32.45 176.0 -2.55
+rect m7 176.0 -32.45 294.5 -27.5
 
-# GND in TopMetal1 over both rows, with holes for the VCC islands that carry the band up to TopMetal2
-rect m6 1.0 -33.2 182.0 -0.15
-for {set cx 12.0} {$cx < 180.0} {set cx [expr {$cx + 20.0}]} {
-    unpaint m6 [expr {$cx - 7.1}] -20.2 [expr {$cx + 7.1}] -11.0
-    via [expr {$cx - 5.0}] -18.1 [expr {$cx + 5.0}] -13.1 5 7
+# Inverter: the PMOS pulls the clamp gate up to VCC, the NMOS holds it at GND, both gates on the trigger node.
+# Both are turned as the rows are, the NMOS under the ground bus and the PMOS above the gate line.
+device MPinv sg13_hv_pmos 157.0 -19.0 1 w 35 l 0.5 nf 10 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+device MNinv sg13_hv_nmos 161.0 -6.0 1 w 27 l 0.5 nf 4 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+
+# PMOS sources up to TopMetal2
+foreach xt {142.0 157.0 171.5} {
+    rect m3 $xt -23.7 [expr {$xt + 2.0}] -14.3
+    foreach ys {-14.6 -16.36 -18.12 -19.88 -21.64 -23.4} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
+    }
+    via $xt -22.5 [expr {$xt + 2.0}] -15.5 3 7
 }
 
-# VCC in TopMetal2 over the clamp, the inverter and the trigger resistor's supply end
-rect m7 0.0 -30.0 183.0 -0.5
-rect m7 183.0 -4.0 236.0 -0.5
-rect m7 170.0 -35.0 292.0 -29.5
+# drains of both down to the gate line
+foreach xt {148.0 163.0} {
+    rect m3 $xt -30.4 [expr {$xt + 2.0}] -4.8
+    foreach ys {-5.12 -6.88 -15.48 -17.24 -19.0 -20.76 -22.52} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
+    }
+    via [expr {$xt + 0.1}] -30.1 [expr {$xt + 1.9}] -29.9 2 3
+}
 
-# Inverter: the PMOS pulls the clamp gate up to VCC, the NMOS holds it at GND; both gates on the trigger node.
-# Drains meet on the gate band between the two devices, which runs left to the gate riser.
-set xp 211.0
-set yp -8.0
-device MPinv sg13_hv_pmos $xp $yp 0 w 7 l 0.5 nf 50 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 50} {incr i} {
-    set x [expr {$xp - 22.0 + 0.88 * $i}]
-    if {$i % 2 == 1} {
-        rect m2 [expr {$x - 0.2}] [expr {$yp + 3.3}] [expr {$x + 0.2}] [expr {$yp + 4.8}]
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$yp - 4.4}] [expr {$x + 0.2}] [expr {$yp - 3.5}]
+# NMOS sources up to the ground bus, and a substrate tie on the outer one
+foreach xt {152.5 168.0} {
+    rect m3 $xt -8.1 [expr {$xt + 2.0}] 0.3
+    foreach ys {-4.24 -6.0 -7.76} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
     }
 }
-rect m1 [expr {$xp - 22.0}] [expr {$yp + 3.545}] 236.5 [expr {$yp + 3.9}]
-rect nwell 188.0 -12.3 234.5 -0.9
-rect nsd 189.0 -2.2 233.0 -1.66
-rect nsc 189.07 -2.13 232.93 -1.73
-via 189.5 -2.03 232.5 -1.83 1 2
-rect m2 188.5 -3.4 233.5 -1.0
-via 189.0 -3.2 233.0 -1.2 2 7
+tie 147.6 -3.2 174.2 -2.6
+rect m1 147.6 -4.2 174.2 -2.6
 
-set xn 228.0
-set yn -20.0
-device MNinv sg13_hv_nmos $xn $yn 0 w 9 l 0.5 nf 12 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 12} {incr i} {
-    set x [expr {$xn - 5.28 + 0.88 * $i}]
-    if {$i % 2 == 0} {
-        rect m2 [expr {$x - 0.2}] [expr {$yn + 4.5}] [expr {$x + 0.2}] [expr {$yn + 7.8}]
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$yn - 5.6}] [expr {$x + 0.2}] [expr {$yn - 4.3}]
-    }
+# PMOS well with its n-tap strip on the outer source
+rect nwell 138.785 -25.6 175.025 -13.83
+rect nsd 140.0 -25.17 173.8 -24.63
+rect nsc 140.07 -25.1 173.73 -24.7
+rect m1 140.0 -25.1 173.8 -23.3
+
+# Trigger capacitor: an NMOS gate on the trigger node, source, drain and bulk on GND, turned with its gate at the left
+device Ctrig sg13_hv_nmos 208.0 -14.5 1 w 63 l 9.5 nf 2 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+
+# all three strips up to the ground bus, and substrate ties on both outer ones
+rect m3 236.0 -24.7 238.0 0.3
+foreach ys {-24.38 -14.5 -4.62} {
+    via 236.1 [expr {$ys - 0.1}] 237.9 [expr {$ys + 0.1}] 2 3
 }
-rect m1 [expr {$xn - 5.28}] [expr {$yn - 5.1}] 236.5 [expr {$yn - 4.545}]
-rect m2 183.5 -13.2 234.0 -12.3
-rect m2 181.0 -26.4 234.0 -25.4
-rect m2 181.0 -29.0 183.0 -25.4
-tie 223.0 -28.4 233.0 -27.6
-rect m1 222.9 -28.5 233.1 -27.5
-via 223.2 -28.3 232.8 -27.7 1 2
-rect m2 222.9 -28.4 233.1 -25.4
+tie 177.5 -3.5 238.5 -2.9
+rect m1 177.5 -4.6 238.5 -2.9
+tie 177.5 -26.1 238.5 -25.5
+rect m1 177.5 -26.1 238.5 -24.4
 
-# trigger node: both inverter gates, the trigger capacitor's gate line and the trigger resistor's free end
-rect m1 235.5 -43.6 236.5 -4.1
-rect m1 10.84 -43.6 240.4 -42.745
-rect m1 239.6 -43.6 240.4 -32.2
-
-# Trigger capacitor: an NMOS gate on the trigger node, source, drain and bulk on GND, under row 1's source band
-set xc 80.0
-set yc -38.2
-device Ctrig sg13_hv_nmos $xc $yc 0 w 9 l 9.5 nf 14 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 14} {incr i} {
-    set x [expr {$xc - 69.16 + 9.88 * $i}]
-    rect m1 [expr {$x - 0.15}] -33.8 [expr {$x + 0.15}] -32.4
-    rect m2 [expr {$x - 0.2}] -33.7 [expr {$x + 0.2}] -32.6
-}
+# trigger node: both inverter gates and the capacitor's gate, then under the capacitor to the trigger resistor's free end
+rect m1 174.545 -27.2 175.1 -4.24
+rect m1 174.545 -15.0 176.455 -14.0
+via 174.6 -27.0 175.0 -26.6 1 2
+rect m2 174.5 -27.3 243.3 -26.7
+rect m2 242.7 -27.3 243.3 -25.1
 
 # Trigger resistor: 26 rppd fingers of 20 um in series, from the trigger node at the left to VCC at the right
 for {set k 0} {$k < 26} {incr k} {
-    set x [expr {240.0 + 2.0 * $k}]
-    device Rtrig_$k rppd $x -22.0 0 w 1 l 20 bar 0 guard 0
+    set x [expr {243.0 + 2.0 * $k}]
+    device Rtrig_$k rppd $x -15.0 0 w 1 l 20 bar 0 guard 0
     if {$k < 25} {
-        set y [expr {$k % 2 == 0 ? -11.72 : -32.28}]
+        set y [expr {$k % 2 == 0 ? -4.72 : -25.28}]
         rect m1 [expr {$x - 0.48}] [expr {$y - 0.145}] [expr {$x + 2.48}] [expr {$y + 0.145}]
     }
 }
-rect m1 289.3 -34.9 290.7 -32.1
-via 289.4 -34.6 290.6 -33.4 1 5
-via 289.0 -35.0 291.0 -33.0 5 7
+
+# supply end up to TopMetal2
+rect m1 292.3 -28.9 293.7 -25.1
+via 292.4 -28.7 293.6 -27.5 1 5
+via 292.0 -29.2 294.0 -27.2 5 7
 
 # Core
 
@@ -970,7 +979,7 @@ foreach x {151.95 241.85} {
 # supply from the clamp's VCC, where the pin enters at the left edge, up a TopMetal2 riser to the strap of the first drawing
 via 58.4 138.0 61.6 146.0 4 7
 rect m7 0.0 136.0 62.0 148.0
-rect m7 40.0 -1.0 56.0 140.0
+rect m7 40.0 -3.0 56.0 140.0
 
 # base clamp beside base1, nine fingers: drains up to the base1 strap, sources, gate and a tie down to the ground bus
 device Mbase1 sg13_hv_nmos 54.5 14.0 0 w 4 l 0.45 nf 9 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
