@@ -890,14 +890,14 @@ place B bias 0.0 0.0
 place CL rail_clamp 0.0 0.0
 
 # input band-pass
-device C1 cap_cmim 21.0 21.0 0 w 36.5 l 36.5 wmax 0 lmax 0
-rect m5 39.5 26.5 44.0 30.5
-via 40.6 27.2 43.4 29.8 3 5
-rect m3 40.4 27.6 56.0 29.6
-device R1 rsil 46.2 22.0 0 w 4 l 33.1 bar 0 guard 0
+device C1 cap_cmim 22.7 23.75 0 w 42 l 42 wmax 0 lmax 0
+rect m5 43.6 26.5 45.0 30.5
+via 43.95 27.2 44.75 29.8 3 5
+rect m3 43.8 27.6 56.0 29.6
+device R1 rsil 46.2 23.95 0 w 4 l 37 bar 0 guard 0
 rect m2 45.9 5.1 46.5 28.7
 via 46.1 28.5 46.3 28.7 2 3
-rect m2 45.9 38.6 46.5 60.0
+rect m2 45.9 42.5 46.5 60.0
 device C2 cap_cmim 31.5 93.0 0 w 57.7 l 57.7 wmax 0 lmax 0
 rect m6 44.5 57.0 48.5 66.0
 via 45.2 57.6 47.2 60.4 2 6
@@ -965,9 +965,9 @@ rect m6 36.0 150.9 70.0 152.6
 rect m2 0.0 0.0 258.0 4.5
 rect m3 0.0 0.0 258.0 4.5
 rect m4 0.0 0.0 1.5 4.5
-rect m4 41.0 0.0 99.0 4.5
+rect m4 45.0 0.0 99.0 4.5
 rect m4 139.0 0.0 258.0 4.5
-via 41.5 0.5 98.0 3.0 2 4
+via 45.5 0.5 98.0 3.0 2 4
 via 140.0 0.5 257.0 3.0 2 4
 via 0.3 0.5 1.2 3.0 2 4
 rect m2 85.8 0.0 90.0 4.6
@@ -981,24 +981,19 @@ via 58.4 138.0 61.6 146.0 4 7
 rect m7 0.0 136.0 62.0 148.0
 rect m7 40.0 -3.0 56.0 140.0
 
-# base clamp beside base1, nine fingers: drains up to the base1 strap, sources, gate and a tie down to the ground bus
-device Mbase1 sg13_hv_nmos 54.5 14.0 0 w 4 l 0.45 nf 9 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-foreach i {0 2 4 6 8} {
-    set xs [expr {50.765 + 0.83 * $i}]
-    rect m2 [expr {$xs - 0.15}] 12.07 [expr {$xs + 0.15}] 17.8
-}
-foreach i {1 3 5 7 9} {
-    set xs [expr {50.765 + 0.83 * $i}]
-    rect m2 [expr {$xs - 0.15}] 9.4 [expr {$xs + 0.15}] 15.93
-}
-rect m2 50.45 17.2 57.555 17.8
-rect m2 50.45 17.2 51.05 28.7
-via 50.55 28.3 50.95 28.7 2 3
-rect m2 51.445 9.4 58.385 10.0
-rect m1 50.765 8.2 58.235 11.86
-tie 51.0 8.5 58.0 9.1
-via 54.0 9.5 56.0 9.9 1 2
-rect m2 54.0 4.0 54.8 10.0
+# base clamp beside base1, three fingers: drains up onto the base stack of Q1a, sources, gate and a tie down to the ground bus
+device Mbase1 sg13_hv_nmos 54.5 14.5 0 w 12 l 0.45 nf 3 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+rect m2 53.155 20.5 53.355 21.6
+rect m2 54.815 20.5 55.015 21.6
+rect m2 52.95 21.0 55.015 21.6
+rect m2 52.95 21.0 53.55 28.0
+rect m2 53.985 7.0 54.185 8.7
+rect m2 55.645 7.0 55.845 8.7
+rect m2 53.5 6.8 55.9 7.45
+rect m2 54.4 4.0 55.2 7.45
+tie 53.3 6.9 55.7 7.5
+rect m1 53.255 6.9 55.745 8.455
+via 53.6 7.05 55.4 7.35 1 2
 
 # Output match at the end of the collector strap, drawn from rt_l, ct_side and cc_side.
 # CC sits beside the strap end, which runs over its top plate, and its bottom plate leaves at the right edge.
