@@ -179,7 +179,7 @@ You can import the small-signal behaviour into a system simulator from Touchston
 Layout
 ------
 
-The core is 258.3 by 257.2 um, drawn in Magic by ``layout/core.tcl`` with the npn13G2 devices from the kit's PCells. The benches simulate it as extracted with capacitance only. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, which sets much of the area. The chokes, the output network and the pads are not part of the drawn core.
+The core is 320.5 by 289.6 um, drawn in Magic by ``layout/core.tcl`` with the npn13G2 devices from the kit's PCells. The benches simulate it as extracted with capacitance only. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, which sets much of the area, and the rail clamp takes a strip along the bottom edge. The chokes, the output network and the pads are not part of the drawn core.
 
 .. figure:: plots/core_layout.png
    :width: 60%

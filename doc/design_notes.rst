@@ -251,3 +251,48 @@ Model curves short of 6 dB
 --------------------------
 
 ``make datasheet`` from the run of commit a16bcde refused to write the datasheet, because the model's high-range curve at 3.1 GHz, which ran to +2 dBm, reached only 5.68 dB of compression at tt, and the datasheet plots each curve out past 6 dB. The stronger output stage compresses later. The curves now run to +6 dBm, and at tt every curve passes 9 dB. The model's figures did not move (``model_op1db`` 0.081 dB at tt before and after).
+
+Clamp fingers as devices of their own
+-------------------------------------
+
+Magic extracts every finger of a multi-finger device as a device of its own. The rail clamp's two rows of 180 fingers of 8.8 um, with the 50-finger inverter PMOS, the 12-finger inverter NMOS, the 14-finger trigger capacitor and the nine-finger base clamp, put 445 PSP instances into every bench, and the comment in ``ip/rail_clamp.sp`` records that they doubled the time of a P1dB run. The clamp rows now have 24 fingers of 66 um each, the inverter 10 and 4 fingers, the capacitor 2 and the base clamp 3, all with the same total widths. ``signoff extract signoff/core.toml core`` now writes 193 MOS devices where the drawing of commit 46e2d6d gave 571. The P1dB run time was not measured again.
+
+The rows are turned, so that their fingers run along the strip below the ground bus, which became 32.5 um deep instead of 43.6 um. In a discharge of 1.33 A each finger carries about 28 mA, and an inner strip of a 66 um finger carries about 56 mA, too much for its 0.2 um of Metal2 along that length. Teeth of Metal3 and Metal4, 2 um wide at a pitch of 2.9 um, therefore cross each row and take every strip of their own net through four Via2 cuts. No strip carries current further than 2.9 um, and each tooth carries about 60 mA.
+
+The straps were computed by hand from the drawn GDS. The cuts were counted in it, and the resistances are those of the kit's typical ITF file (TopMetal2 0.011, TopMetal1 0.018 and Metal2 to Metal5 0.088 ohm/sq, Via1 to Via4 9 ohm, TopVia1 2.2 ohm and TopVia2 1.1 ohm a cut). A tooth that collects current evenly along its length was counted with half its resistance, and so was the TopMetal2 plane, which spreads the current from the VCC pin along the VCC band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Part
+     - Resistance (ohm)
+   * - VCC pin to drain strips
+     - TopMetal2 plane, 134 by 29.9 um
+     - 0.025
+   * -
+     - 136 TopVia2, 640 TopVia1, 2240 Via4 and 2328 Via3 cuts in the VCC band
+     - 0.019
+   * -
+     - 22 VCC teeth
+     - 0.013
+   * -
+     - 1056 Via2 cuts onto the drain strips
+     - 0.009
+   * -
+     - total
+     - 0.066
+   * - Source strips to the ground plane
+     - 1248 Via2 cuts onto the source strips
+     - 0.007
+   * -
+     - 24 GND teeth into the ground bus
+     - 0.011
+   * -
+     - 1080 Via3, 837 Via4 and 318 TopVia1 cuts up to the TopMetal1 plane
+     - 0.026
+   * -
+     - total
+     - 0.045
+
+The Metal1 and Metal2 of the strips add about 0.5 mOhm. The ground bus from the clamp to the ``vss`` pin label, about 0.4 ohm in Metal2 to Metal4, is not counted in the ground strap.

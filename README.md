@@ -82,9 +82,9 @@ The two plots are written by `python3 -m nunap.plots build/release/spec` from th
 
 ## Layout
 
-`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 258.3 by 257.2 um (66,424 um2, with 1.82 pF of extracted wiring), larger than the planned 250 by 200 um, because the bias generator carries 17.5 pF of Miller, filter and decoupling capacitance. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
+`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.39 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, and the rail clamp takes a strip 32.5 um deep along the bottom edge. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
 
-`signoff run signoff/core.toml` in the same `.ci/run` ends in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 13.17 dB at tt, 13.04 dB at slow_cold and 12.89 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
+`signoff run signoff/core.toml` on commit e7495b0 ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 12.45 dB at tt, 12.05 dB at slow_cold and 12.02 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
