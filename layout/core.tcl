@@ -734,130 +734,139 @@ foreach g {211.0 245.0} {
 puts "drawing the rail clamp"
 edit rail_clamp
 
-# Two rows of 180 fingers with their gates contacted on top. Even fingers are drains on VCC, odd ones sources on GND.
-# Row 1 has the VCC band above it and its source band below, row 2 the VCC band below and the ground bus above,
-# and each finger reaches its band in Metal2.
-set xr 92.0
-foreach {row yr vccup} {1 -23.8 1  2 -7.7 0} {
-    device Mclamp_$row sg13_hv_nmos $xr $yr 0 w 8.8 l 0.6 nf 180 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
-    for {set i 0} {$i <= 180} {incr i} {
-        set x [expr {$xr - 88.2 + 0.98 * $i}]
-        if {($i % 2 == 0) == $vccup} {
-            rect m2 [expr {$x - 0.2}] [expr {$yr + 4.2}] [expr {$x + 0.2}] [expr {$yr + 5.3}]
+# Two rows of 24 fingers of 66 um, turned so that the fingers run along x, with their gates contacted at the right.
+# Counted from the bottom, even strips are sources on GND and odd ones drains on VCC.
+# Each strip carries about 56 mA, too much for its 0.2 um of Metal2 over 66 um, so teeth of Metal3 and Metal4
+# cross the row every 2.9 um and take each strip of their own net through a via, GND teeth up to the ground bus
+# and VCC teeth down to the VCC band.
+set yr -14.6
+foreach {row xr} {1 36.3  2 104.0} {
+    device Mclamp_$row sg13_hv_nmos $xr $yr 1 w 66 l 0.6 nf 24 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+
+    # teeth across the row, GND on even ones
+    for {set k 0} {$k < 23} {incr k} {
+        set xt [expr {$xr - 33.0 + 2.9 * $k}]
+        if {$k % 2 == 0} {
+            set y1 -26.66; set y2 0.3; set first 0
         } else {
-            rect m2 [expr {$x - 0.2}] [expr {$yr - 5.0}] [expr {$x + 0.2}] [expr {$yr - 4.4}]
+            set y1 -28.0; set y2 -3.5; set first 1
         }
-        if {$row == 1 && $i % 2 == 1} {
-            rect m1 [expr {$x - 0.15}] [expr {$yr - 4.7}] [expr {$x + 0.15}] [expr {$yr - 4.3}]
+        rect m3 $xt $y1 [expr {$xt + 2.0}] $y2
+        rect m4 $xt $y1 [expr {$xt + 2.0}] $y2
+        via [expr {$xt + 0.1}] [expr {$y1 + 0.1}] [expr {$xt + 1.9}] [expr {$y2 - 0.1}] 3 4
+        for {set i $first} {$i <= 24} {incr i 2} {
+            set ys [expr {$yr - 11.76 + 0.98 * $i}]
+            via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
         }
     }
-    # gate line widened and taken to the gate riser at the right end
-    rect m1 [expr {$xr - 88.2}] [expr {$yr + 4.445}] 185.5 [expr {$yr + 5.0}]
+
+    # substrate tie under the row, joined to the outer source strip
+    tie [expr {$xr - 32.5}] -27.9 [expr {$xr + 32.5}] -27.3
+    rect m1 [expr {$xr - 32.6}] -27.95 [expr {$xr + 32.6}] -26.3
+
+    # gate contacts down to the gate line, narrow past the outer strip
+    set xg [expr {$xr + 33.125}]
+    rect m1 [expr {$xg - 0.08}] -27.0 [expr {$xg + 0.08}] -26.2
+    rect m1 [expr {$xg - 0.25}] -30.4 [expr {$xg + 0.25}] -26.9
+    via [expr {$xg - 0.1}] -30.2 [expr {$xg + 0.1}] -29.8 1 2
 }
 
-# gate riser to the inverter
-rect m1 183.5 -19.355 185.5 -2.7
-via 183.7 -19.1 185.3 -2.95 1 2
+# gate line under the VCC band, on to the inverter
+rect m2 69.0 -30.4 165.0 -29.6
 
-# source band of row 2 on the ground bus, with substrate ties
-rect m2 2.8 -2.5 181.2 0.3
-rect m3 2.8 -2.4 181.2 0.3
-tie 4.0 -1.9 180.0 -1.1
-rect m1 3.9 -2.0 180.1 -1.0
-via 4.2 -1.7 179.8 -1.3 1 2
-via 3.0 -2.3 181.0 -0.6 2 6
+# ground band above the rows on the ground bus, with substrate ties, up to TopMetal1
+tie 3.4 -1.9 137.0 -1.3
+via 3.6 -1.75 136.8 -1.45 1 3
+rect m2 2.8 -2.3 137.6 0.3
+rect m3 2.6 -2.3 137.6 0.3
+rect m4 2.6 -2.3 137.6 0.3
+via 3.0 -2.1 137.0 -0.5 3 6
 
-# VCC band between the rows, Metal2 to Metal5
-rect m2 2.8 -18.6 181.2 -12.6
-via 3.0 -18.4 181.0 -12.8 2 5
+# VCC band under the rows, Metal3 to TopMetal2
+rect m3 2.6 -32.0 137.6 -28.0
+rect m4 2.6 -32.0 137.6 -28.0
+rect m5 2.6 -32.0 137.6 -28.0
+via 3.0 -31.95 137.2 -28.05 3 7
 
-# source band of row 1, with substrate ties
-rect m2 2.8 -32.7 181.2 -28.7
-rect m1 2.8 -32.5 181.2 -28.45
-tie 4.0 -31.8 180.0 -29.2
-via 4.2 -32.3 179.8 -28.9 1 2
-via 3.0 -32.5 181.0 -28.9 2 6
+# GND in TopMetal1 over both rows, VCC in TopMetal2 over the rows and the inverter and along the bottom to the trigger resistor.
+# The TopMetal2 plane stops under 30 um tall, the widest that the kit allows without a slit.
+rect m6 1.0 -25.9 139.5 -0.15
+rect m7 0.0 -32.45 176.0 -2.55
+rect m7 176.0 -32.45 294.5 -27.5
 
-# GND in TopMetal1 over both rows, with holes for the VCC islands that carry the band up to TopMetal2
-rect m6 1.0 -33.2 182.0 -0.15
-for {set cx 12.0} {$cx < 180.0} {set cx [expr {$cx + 20.0}]} {
-    unpaint m6 [expr {$cx - 7.1}] -20.2 [expr {$cx + 7.1}] -11.0
-    via [expr {$cx - 5.0}] -18.1 [expr {$cx + 5.0}] -13.1 5 7
+# Inverter: the PMOS pulls the clamp gate up to VCC, the NMOS holds it at GND, both gates on the trigger node.
+# Both are turned as the rows are, the NMOS under the ground bus and the PMOS above the gate line.
+device MPinv sg13_hv_pmos 157.0 -19.0 1 w 35 l 0.5 nf 10 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+device MNinv sg13_hv_nmos 161.0 -6.0 1 w 27 l 0.5 nf 4 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
+
+# PMOS sources up to TopMetal2
+foreach xt {142.0 157.0 171.5} {
+    rect m3 $xt -23.7 [expr {$xt + 2.0}] -14.3
+    foreach ys {-14.6 -16.36 -18.12 -19.88 -21.64 -23.4} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
+    }
+    via $xt -22.5 [expr {$xt + 2.0}] -15.5 3 7
 }
 
-# VCC in TopMetal2 over the clamp, the inverter and the trigger resistor's supply end
-rect m7 0.0 -30.0 183.0 -0.5
-rect m7 183.0 -4.0 236.0 -0.5
-rect m7 170.0 -35.0 292.0 -29.5
+# drains of both down to the gate line
+foreach xt {148.0 163.0} {
+    rect m3 $xt -30.4 [expr {$xt + 2.0}] -4.8
+    foreach ys {-5.12 -6.88 -15.48 -17.24 -19.0 -20.76 -22.52} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
+    }
+    via [expr {$xt + 0.1}] -30.1 [expr {$xt + 1.9}] -29.9 2 3
+}
 
-# Inverter: the PMOS pulls the clamp gate up to VCC, the NMOS holds it at GND; both gates on the trigger node.
-# Drains meet on the gate band between the two devices, which runs left to the gate riser.
-set xp 211.0
-set yp -8.0
-device MPinv sg13_hv_pmos $xp $yp 0 w 7 l 0.5 nf 50 conn_gates 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 50} {incr i} {
-    set x [expr {$xp - 22.0 + 0.88 * $i}]
-    if {$i % 2 == 1} {
-        rect m2 [expr {$x - 0.2}] [expr {$yp + 3.3}] [expr {$x + 0.2}] [expr {$yp + 4.8}]
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$yp - 4.4}] [expr {$x + 0.2}] [expr {$yp - 3.5}]
+# NMOS sources up to the ground bus, and a substrate tie on the outer one
+foreach xt {152.5 168.0} {
+    rect m3 $xt -8.1 [expr {$xt + 2.0}] 0.3
+    foreach ys {-4.24 -6.0 -7.76} {
+        via [expr {$xt + 0.1}] [expr {$ys - 0.1}] [expr {$xt + 1.9}] [expr {$ys + 0.1}] 2 3
     }
 }
-rect m1 [expr {$xp - 22.0}] [expr {$yp + 3.545}] 236.5 [expr {$yp + 3.9}]
-rect nwell 188.0 -12.3 234.5 -0.9
-rect nsd 189.0 -2.2 233.0 -1.66
-rect nsc 189.07 -2.13 232.93 -1.73
-via 189.5 -2.03 232.5 -1.83 1 2
-rect m2 188.5 -3.4 233.5 -1.0
-via 189.0 -3.2 233.0 -1.2 2 7
+tie 147.6 -3.2 174.2 -2.6
+rect m1 147.6 -4.2 174.2 -2.6
 
-set xn 228.0
-set yn -20.0
-device MNinv sg13_hv_nmos $xn $yn 0 w 9 l 0.5 nf 12 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 12} {incr i} {
-    set x [expr {$xn - 5.28 + 0.88 * $i}]
-    if {$i % 2 == 0} {
-        rect m2 [expr {$x - 0.2}] [expr {$yn + 4.5}] [expr {$x + 0.2}] [expr {$yn + 7.8}]
-    } else {
-        rect m2 [expr {$x - 0.2}] [expr {$yn - 5.6}] [expr {$x + 0.2}] [expr {$yn - 4.3}]
-    }
+# PMOS well with its n-tap strip on the outer source
+rect nwell 138.785 -25.6 175.025 -13.83
+rect nsd 140.0 -25.17 173.8 -24.63
+rect nsc 140.07 -25.1 173.73 -24.7
+rect m1 140.0 -25.1 173.8 -23.3
+
+# Trigger capacitor: an NMOS gate on the trigger node, source, drain and bulk on GND, turned with its gate at the left
+device Ctrig sg13_hv_nmos 208.0 -14.5 1 w 63 l 9.5 nf 2 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+
+# all three strips up to the ground bus, and substrate ties on both outer ones
+rect m3 236.0 -24.7 238.0 0.3
+foreach ys {-24.38 -14.5 -4.62} {
+    via 236.1 [expr {$ys - 0.1}] 237.9 [expr {$ys + 0.1}] 2 3
 }
-rect m1 [expr {$xn - 5.28}] [expr {$yn - 5.1}] 236.5 [expr {$yn - 4.545}]
-rect m2 183.5 -13.2 234.0 -12.3
-rect m2 181.0 -26.4 234.0 -25.4
-rect m2 181.0 -29.0 183.0 -25.4
-tie 223.0 -28.4 233.0 -27.6
-rect m1 222.9 -28.5 233.1 -27.5
-via 223.2 -28.3 232.8 -27.7 1 2
-rect m2 222.9 -28.4 233.1 -25.4
+tie 177.5 -3.5 238.5 -2.9
+rect m1 177.5 -4.6 238.5 -2.9
+tie 177.5 -26.1 238.5 -25.5
+rect m1 177.5 -26.1 238.5 -24.4
 
-# trigger node: both inverter gates, the trigger capacitor's gate line and the trigger resistor's free end
-rect m1 235.5 -43.6 236.5 -4.1
-rect m1 10.84 -43.6 240.4 -42.745
-rect m1 239.6 -43.6 240.4 -32.2
-
-# Trigger capacitor: an NMOS gate on the trigger node, source, drain and bulk on GND, under row 1's source band
-set xc 80.0
-set yc -38.2
-device Ctrig sg13_hv_nmos $xc $yc 0 w 9 l 9.5 nf 14 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-for {set i 0} {$i <= 14} {incr i} {
-    set x [expr {$xc - 69.16 + 9.88 * $i}]
-    rect m1 [expr {$x - 0.15}] -33.8 [expr {$x + 0.15}] -32.4
-    rect m2 [expr {$x - 0.2}] -33.7 [expr {$x + 0.2}] -32.6
-}
+# trigger node: both inverter gates and the capacitor's gate, then under the capacitor to the trigger resistor's free end
+rect m1 174.545 -27.2 175.1 -4.24
+rect m1 174.545 -15.0 176.455 -14.0
+via 174.6 -27.0 175.0 -26.6 1 2
+rect m2 174.5 -27.3 243.3 -26.7
+rect m2 242.7 -27.3 243.3 -25.1
 
 # Trigger resistor: 26 rppd fingers of 20 um in series, from the trigger node at the left to VCC at the right
 for {set k 0} {$k < 26} {incr k} {
-    set x [expr {240.0 + 2.0 * $k}]
-    device Rtrig_$k rppd $x -22.0 0 w 1 l 20 bar 0 guard 0
+    set x [expr {243.0 + 2.0 * $k}]
+    device Rtrig_$k rppd $x -15.0 0 w 1 l 20 bar 0 guard 0
     if {$k < 25} {
-        set y [expr {$k % 2 == 0 ? -11.72 : -32.28}]
+        set y [expr {$k % 2 == 0 ? -4.72 : -25.28}]
         rect m1 [expr {$x - 0.48}] [expr {$y - 0.145}] [expr {$x + 2.48}] [expr {$y + 0.145}]
     }
 }
-rect m1 289.3 -34.9 290.7 -32.1
-via 289.4 -34.6 290.6 -33.4 1 5
-via 289.0 -35.0 291.0 -33.0 5 7
+
+# supply end up to TopMetal2
+rect m1 292.3 -28.9 293.7 -25.1
+via 292.4 -28.7 293.6 -27.5 1 5
+via 292.0 -29.2 294.0 -27.2 5 7
 
 # Core
 
@@ -881,14 +890,14 @@ place B bias 0.0 0.0
 place CL rail_clamp 0.0 0.0
 
 # input band-pass
-device C1 cap_cmim 21.0 21.0 0 w 36.5 l 36.5 wmax 0 lmax 0
-rect m5 39.5 26.5 44.0 30.5
-via 40.6 27.2 43.4 29.8 3 5
-rect m3 40.4 27.6 56.0 29.6
-device R1 rsil 46.2 22.0 0 w 4 l 33.1 bar 0 guard 0
+device C1 cap_cmim 22.7 23.75 0 w 42 l 42 wmax 0 lmax 0
+rect m5 43.6 26.5 45.0 30.5
+via 43.95 27.2 44.75 29.8 3 5
+rect m3 43.8 27.6 56.0 29.6
+device R1 rsil 46.2 23.95 0 w 4 l 37 bar 0 guard 0
 rect m2 45.9 5.1 46.5 28.7
 via 46.1 28.5 46.3 28.7 2 3
-rect m2 45.9 38.6 46.5 60.0
+rect m2 45.9 42.5 46.5 60.0
 device C2 cap_cmim 31.5 93.0 0 w 57.7 l 57.7 wmax 0 lmax 0
 rect m6 44.5 57.0 48.5 66.0
 via 45.2 57.6 47.2 60.4 2 6
@@ -956,9 +965,9 @@ rect m6 36.0 150.9 70.0 152.6
 rect m2 0.0 0.0 258.0 4.5
 rect m3 0.0 0.0 258.0 4.5
 rect m4 0.0 0.0 1.5 4.5
-rect m4 41.0 0.0 99.0 4.5
+rect m4 45.0 0.0 99.0 4.5
 rect m4 139.0 0.0 258.0 4.5
-via 41.5 0.5 98.0 3.0 2 4
+via 45.5 0.5 98.0 3.0 2 4
 via 140.0 0.5 257.0 3.0 2 4
 via 0.3 0.5 1.2 3.0 2 4
 rect m2 85.8 0.0 90.0 4.6
@@ -970,26 +979,21 @@ foreach x {151.95 241.85} {
 # supply from the clamp's VCC, where the pin enters at the left edge, up a TopMetal2 riser to the strap of the first drawing
 via 58.4 138.0 61.6 146.0 4 7
 rect m7 0.0 136.0 62.0 148.0
-rect m7 40.0 -1.0 56.0 140.0
+rect m7 40.0 -3.0 56.0 140.0
 
-# base clamp beside base1, nine fingers: drains up to the base1 strap, sources, gate and a tie down to the ground bus
-device Mbase1 sg13_hv_nmos 54.5 14.0 0 w 4 l 0.45 nf 9 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
-foreach i {0 2 4 6 8} {
-    set xs [expr {50.765 + 0.83 * $i}]
-    rect m2 [expr {$xs - 0.15}] 12.07 [expr {$xs + 0.15}] 17.8
-}
-foreach i {1 3 5 7 9} {
-    set xs [expr {50.765 + 0.83 * $i}]
-    rect m2 [expr {$xs - 0.15}] 9.4 [expr {$xs + 0.15}] 15.93
-}
-rect m2 50.45 17.2 57.555 17.8
-rect m2 50.45 17.2 51.05 28.7
-via 50.55 28.3 50.95 28.7 2 3
-rect m2 51.445 9.4 58.385 10.0
-rect m1 50.765 8.2 58.235 11.86
-tie 51.0 8.5 58.0 9.1
-via 54.0 9.5 56.0 9.9 1 2
-rect m2 54.0 4.0 54.8 10.0
+# base clamp beside base1, three fingers: drains up onto the base stack of Q1a, sources, gate and a tie down to the ground bus
+device Mbase1 sg13_hv_nmos 54.5 14.5 0 w 12 l 0.45 nf 3 conn_gates 1 guard 0 topc 0 botc 1 viasrc 100 viadrn 100 viagate 0
+rect m2 53.155 20.5 53.355 21.6
+rect m2 54.815 20.5 55.015 21.6
+rect m2 52.95 21.0 55.015 21.6
+rect m2 52.95 21.0 53.55 28.0
+rect m2 53.985 7.0 54.185 8.7
+rect m2 55.645 7.0 55.845 8.7
+rect m2 53.5 6.8 55.9 7.45
+rect m2 54.4 4.0 55.2 7.45
+tie 53.3 6.9 55.7 7.5
+rect m1 53.255 6.9 55.745 8.455
+via 53.6 7.05 55.4 7.35 1 2
 
 # Output match at the end of the collector strap, drawn from rt_l, ct_side and cc_side.
 # CC sits beside the strap end, which runs over its top plate, and its bottom plate leaves at the right edge.
