@@ -10,7 +10,7 @@ snap internal
 # The match is drawn from these three, so a retune changes only these lines and the schematic.
 set rt_l 1.8
 set ct_side 60
-set cc_side 40
+set cc_side 45
 
 # Strap primitives
 
