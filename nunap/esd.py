@@ -86,6 +86,8 @@ def discharge(tables, pin):
         value, side, time = extreme(column, True)
         figures[name] = value
         notes.append(f"{name} {value:.4g} V in the {side} discharge at {1e9 * time:.3g} ns")
+    notes.append("pad_peak_v, c1_peak_v and cc_peak_v are printed for reading only, because the kit's diode models "
+                 "are not characterised at amperes")
 
     # Scan every junction of every npn13G2
     for prefix, figure in (("vbc", "vbc_peak_v"), ("veb", "vbe_reverse_v")):
