@@ -332,3 +332,8 @@ The straps were computed by hand from the drawn GDS. The cuts were counted in it
      - 0.045
 
 The Metal1 and Metal2 of the strips add about 0.5 mOhm. The ground bus from the clamp to the ``vss`` pin label, about 0.4 ohm in Metal2 to Metal4, is not counted in the ground strap.
+
+Stage-one overshoot with the IREF pin's capacitance
+---------------------------------------------------
+
+With the pads and the ESD diodes at IREF, ``bias_step`` on the extracted core read 23.7 % of stage-one overshoot at power-up at fast_cold and 14.6 to 17.8 % at tt, slow_cold and fast_hot, against the 10 % limit, and the crossings up to 25.5 %. The release had no pad at IREF in its netlist. The same deck with IREF wired straight to the core read 8.6 %, with the pad alone 10.6 % and with one pair of diodes 16.5 %, so the node's capacitance (about 250 fF in all) set the overshoot, and the 290 ohm in series did not isolate it at the loop's frequencies. The IREF node is the input of the stage-one loop, where Rzero1 (10 kohm) separates it from Cmiller1, so its capacitance made a pole near 80 MHz, close to the loop's crossover. A lower Rzero1 (3 and 5 kohm) and a larger Rzero1 (15 kohm) made the power-up worse (45 to 81 %), and Cmiller1 at 12 pF brought it only to 11.3 %. A damper from the IREF node to GND held it (10 kohm with 3 pF gave 4.5 %, 15 kohm with 2 pF at most 5.4 % over the five corners, as ideal elements in the same deck). ``XRsnub`` (15 kohm of rppd) and ``XCsnub`` (2 pF) in ``ip/bias.sp`` now sit in the free corner of the core above the output match, and the extracted core reads at most 6.02 % (fast_cold).

@@ -18,6 +18,12 @@ XRbleed1 vb1 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the line buffer in its wo
 XCmiller1 vb1 zero1 cap_cmim w=63u l=63u $ 6 pF Miller capacitor across QR1
 XRzero1 zero1 iref vss rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF from reaching the line at once
 
+* IREF node damper
+* Damp the IREF node to GND, because the pad and its two pairs of ESD diodes put about 250 fF on it, which
+* with Rzero1 made a pole near the stage-one loop's crossover and 24 % of overshoot at fast_cold.
+XRsnub iref snub vss rppd w=0.5u l=29.2u $ 15 kohm, well above the node's own impedance in band, so that it damps without loading IREF
+XCsnub snub vss cap_cmim w=36.5u l=36.5u $ 2 pF sets the damping corner near 5 MHz, under the loop's crossover
+
 * copy for the stage-two reference
 XQC pcopy bcopy ecopy vss npn13G2 Nx=1 $ same as QR1
 XRbcopy vb1 bcopy vss rsil w=0.5u l=290u $ matches Rbref1

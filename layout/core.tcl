@@ -1029,6 +1029,23 @@ rect m4 249.0 0.0 255.0 [expr {$ct_top - 0.5}]
 rect m5 249.0 5.0 255.0 [expr {$ct_top - 0.5}]
 via 249.3 5.2 254.7 [expr {$ct_top - 1.0}] 3 5
 
+# IREF node damper in the free corner above the output match, reached from the IREF track in TopMetal2 above the supply decoupling
+# The stacks up to TopMetal2 are 3 um square, since Magic draws no TopVia2 cut in a smaller one.
+via 99.9 151.9 100.1 152.1 3 4
+rect m4 99.8 151.7 100.2 189.0
+via 98.5 186.5 101.5 189.5 4 7
+rect m7 98.0 186.5 268.0 189.5
+device Rsnub rppd 266.0 160.0 0 w 0.5 l 29.2 bar 0 guard 0
+rect m2 265.8 174.6 266.2 188.0
+via 264.5 186.5 267.5 189.5 2 7
+rect m2 265.8 142.8 266.2 145.4
+via 265.0 143.0 267.0 144.8 2 6
+rect m6 265.0 142.8 267.0 162.0
+rect m6 265.0 158.0 277.0 162.0
+device Csnub cap_cmim 290.0 160.0 0 w 36.5 l 36.5 wmax 0 lmax 0
+rect m5 256.0 136.0 295.0 141.9
+via 256.4 137.5 256.8 138.5 4 5
+
 # ports
 pin rfin m6 3.5 19.0 8.0 23.0
 pin base1 m3 47.0 27.6 50.0 29.6
