@@ -16,6 +16,7 @@ PAGE = Path("doc/crossings.rst")
 CONFIG = "crossings/nunap.toml"
 PROJECT = "signoff/nunap.toml"
 BENCHES = ("sp_high", "sp_low", "bias_step", "power", "p1db_high", "esd_vcc", "esd_rfin", "supply_ramp")
+UNPOWERED = ("esd_vcc", "esd_rfin")
 
 
 @dataclass(frozen=True)
@@ -27,6 +28,10 @@ class Crossing:
 
     def options(self):
         return ["--at", f"vdd={self.supply}"] if self.supply else []
+
+    def bears_on(self, bench):
+        # A discharge bench leaves the part unpowered, so a supply crossing changes nothing in it
+        return not (self.supply and bench in UNPOWERED)
 
     def command(self, bench):
         words = ["signoff", "sim", self.config, bench, "--corner", self.corner, *self.options(), "--samples", "0"]
@@ -181,6 +186,9 @@ def render(runs, crossings, benches):
         "   make crossings",
         "",
         f"It runs {bench_list} at each crossing with ``--samples 0``, so the mismatch rows are left out. "
+        + (f"The discharge benches {', '.join(f'``{bench}``' for bench in UNPOWERED if bench in benches)} leave the part "
+           "unpowered, so they run at the passive crossings alone. " if any(bench in benches for bench in UNPOWERED) else "")
+        +
         "Three ngspice runs go at a time, each with one thread, and each run writes into its own folder "
         f"``{FOLDER}/CROSSING/BENCH`` with its log beside it as ``BENCH.log``. The target then writes this page. "
         "The generator exits with an error when a run left no output or an output it cannot read, "
@@ -257,7 +265,7 @@ def render(runs, crossings, benches):
 def generate(folder=FOLDER, page=PAGE, crossings=CROSSINGS, benches=BENCHES):
     runs = []
     for crossing in crossings:
-        for bench in benches:
+        for bench in filter(crossing.bears_on, benches):
             run = read_run(folder, crossing, bench)
             state = run.error or f"{len(run.figures)} rows"
             print(f"read {bench} at {crossing.name}: {state}")
@@ -291,7 +299,7 @@ def generate(folder=FOLDER, page=PAGE, crossings=CROSSINGS, benches=BENCHES):
 def print_runs(folder=FOLDER, crossings=CROSSINGS, benches=BENCHES):
     # Start the long P1dB transients first, so that the three slots stay full to the end
     for bench in reversed(benches):
-        for crossing in crossings:
+        for crossing in [crossing for crossing in crossings if crossing.bears_on(bench)]:
             out, log = run_paths(folder, crossing, bench)
             print(crossing.config, bench, crossing.corner, out, log, *crossing.options())
 

@@ -127,4 +127,6 @@ def test_command_fails_on_empty_folder(tmp_path):
     print(result.stderr[-400:], end="")
 
     assert result.returncode != 0
-    assert result.stderr.count("is missing") == len(CROSSINGS) * len(BENCHES)
+    expected = sum(crossing.bears_on(bench) for crossing in CROSSINGS for bench in BENCHES)
+    assert expected == len(CROSSINGS) * len(BENCHES) - 4
+    assert result.stderr.count("is missing") == expected
