@@ -250,3 +250,15 @@ def test_drive_that_is_not_equal_steps_fails(tmp_path, envelope, message):
     deck.write_text(f"* drive\nVenvelope envelope 0 pwl({envelope})\n")
     with pytest.raises(PostError, match=message):
         read_drive(deck)
+
+
+def test_clamp_probe_replicates_the_clamp_rows():
+    # The replica must carry the clamp's own sizes, or its current is not the clamp's
+    def rows(path, prefix):
+        found = re.findall(rf"(?m)^{prefix}_\d \S+ \S+ \S+ \S+ sg13_hv_nmos (.*?)(?: \$.*)?$", path.read_text())
+        return sorted(found)
+
+    clamp = rows(ROOT / "ip" / "rail_clamp.sp", "XMclamp")
+    replica = rows(ROOT / "bench" / "clamp_probe.sp", "XMreplica")
+    print(f"clamp rows {clamp}, replica rows {replica}")
+    assert len(clamp) == 2 and replica == clamp
