@@ -16,7 +16,9 @@ Xdut rfin rfout vcc vss iref range nunap
 * Run to 1.5 us, because the trigger lets the clamp go after about 0.5 us and VCC then peaks again
 * near 0.7 us while the tail of the discharge still flows.
 * Solve with gear, since the clamp's turn-on stops the default method on a time step too small.
-.option method=gear reltol=1e-4
+* Tie every node to GND through 1 Tohm, because bias nodes of the unpowered part float and the
+* positive discharge into IREF at slow_hot stopped on a time step too small without it.
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.5n 1.5u 0 1n
 
 .control
@@ -32,7 +34,15 @@ foreach sign 1 -1
   end
   alterparam polarity = $sign
   reset
+
+  * Stop the discharge once VCC at the die passes 7 V, well over its rating, because the models stop
+  * converging a few volts above that and a run that stops on an error gives no figure at all.
+  stop when v(vcc) > 7
   run
+  let stopped_at = time[length(time) - 1]
+  if stopped_at < 1.49e-6
+    echo "the $side discharge stopped where VCC passed 7 V"
+  end
   let vcc_die = v(vcc) - v(vss)
   let pad_vcc = v(vcc) - v(vss)
   let pad_rfin = v(xdut.padin) - v(vss)

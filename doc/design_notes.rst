@@ -337,3 +337,18 @@ Stage-one overshoot with the IREF pin's capacitance
 ---------------------------------------------------
 
 With the pads and the ESD diodes at IREF, ``bias_step`` on the extracted core read 23.7 % of stage-one overshoot at power-up at fast_cold and 14.6 to 17.8 % at tt, slow_cold and fast_hot, against the 10 % limit, and the crossings up to 25.5 %. The release had no pad at IREF in its netlist. The same deck with IREF wired straight to the core read 8.6 %, with the pad alone 10.6 % and with one pair of diodes 16.5 %, so the node's capacitance (about 250 fF in all) set the overshoot, and the 290 ohm in series did not isolate it at the loop's frequencies. The IREF node is the input of the stage-one loop, where Rzero1 (10 kohm) separates it from Cmiller1, so its capacitance made a pole near 80 MHz, close to the loop's crossover. A lower Rzero1 (3 and 5 kohm) and a larger Rzero1 (15 kohm) made the power-up worse (45 to 81 %), and Cmiller1 at 12 pF brought it only to 11.3 %. A damper from the IREF node to GND held it (10 kohm with 3 pF gave 4.5 %, 15 kohm with 2 pF at most 5.4 % over the five corners, as ideal elements in the same deck). ``XRsnub`` (15 kohm of rppd) and ``XCsnub`` (2 pF) in ``ip/bias.sp`` now sit in the free corner of the core above the output match, and the extracted core reads at most 6.02 % (fast_cold).
+
+Discharge rows refused for a supply the deck never uses
+-------------------------------------------------------
+
+The first ``.ci/run`` of the protection step ended in SIGNOFF FAIL. The sign-off refused every discharge row, because the corners set ``vdd`` and the discharge decks never use it, and the planted fault ``shorted_trigger`` then counted as caught by nothing, since ``esd_vcc_vcc`` already failed without it. In a discharge the part is unpowered, so no supply belongs in these decks. Each discharge row now says so in its ``reason``, and the corner sets only the models and the temperature there.
+
+Planted clamp fault gave no figure
+----------------------------------
+
+The same run did not count the planted shorted trigger as caught. Without the clamp, VCC at the die runs far over its rating in a discharge into VCC, and the transient stopped on a time step too small, so ``esd_vcc_vcc`` had no value, and a row without a value does not turn from pass to fail. The discharge benches now stop a discharge where VCC at the die passes 7 V and say so in their log. With the fault, ``signoff sim`` of ``esd_vcc`` on a patched copy reads 7.05 to 7.44 V over the five corners. Without it, VCC stays under 3.7 V and no discharge stops early.
+
+Discharge into IREF stopped at slow_hot
+---------------------------------------
+
+In the same run the positive discharge into IREF at slow_hot stopped at 7.2 ns on a time step too small, at QK2b of the bias generator, whose nodes float while the part is unpowered. With ``rshunt=1e12`` in ``bench/esd_body.sp``, which ties every node to GND through 1 Tohm, it runs to the end. A larger ``gmin`` of 1e-11 and the trapezoidal method each gave the same figures within 0.5 mV (4.354 V on the die side of IREF), so the shunt does not move the result.

@@ -231,7 +231,9 @@ def run_esd(options, path):
     tables = {}
     for side in ("positive", "negative"):
         tables[side] = read_wrdata(resolve(getattr(options, side)), ("time", "vcc_die"))
-        print(f"reading {tables[side].path.name}, {len(tables[side].time)} time points of the {side} discharge")
+        table = tables[side]
+        print(f"reading {table.path.name}, {len(table.time)} time points of the {side} discharge "
+              f"to {1e9 * table.time[-1]:.4g} ns")
     figures, notes = discharge(tables, options.pin)
     for note in notes:
         print(note)
