@@ -37,7 +37,7 @@ Block diagram
                               bias generator (IREF, RANGE, VCAS1, VCAS2)
    D: the kit's 2 kV diodes to VCC and from GND at every pin, and an RC-triggered clamp from VCC to GND
 
-A wideband RLC band-pass matches the input. It is made of the DC block C1 (2.7 pF), the rsil shunt R1 (67 ohm), the bias choke L1 (3.8 nH) and the AC ground C2. Stage one drives a resistive rppd load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells at 18.8 mA on the collector choke L2 (3 nH). At the output, RT (67 ohm) in series with CT (5.4 pF) terminates the collector in band, and CC (2.4 pF) couples it through the pad and bond wire. RT, CT and CC are drawn at the end of the collector strap in the core. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, which holds its value from -40 C to 85 C. Every pin carries the kit's ESD diodes, and an RC-triggered clamp guards VCC (see ESD protection).
+A wideband RLC band-pass matches the input. It is made of the DC block C1 (2.7 pF), the rsil shunt R1 (67 ohm), the bias choke L1 (3.8 nH) and the AC ground C2. Stage one drives a resistive rppd load RL1 (40 ohm) and reaches stage two through RI (15 ohm) in series with CI (2 pF). RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. Stage two is four cascode cells at 18.8 mA on the collector choke L2 (3 nH). At the output, RT (67 ohm) in series with CT (5.4 pF) terminates the collector in band, and CC (3 pF) couples it through the pad and bond wire. RT, CT and CC are drawn at the end of the collector strap in the core. The bias generator mirrors IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, which holds its value from -40 C to 85 C. Every pin carries the kit's ESD diodes, and an RC-triggered clamp guards VCC (see ESD protection).
 
 Ports
 -----

@@ -285,6 +285,8 @@ With the kit's diodes at both RF pads and the output match drawn at the end of t
 
 The lower RT costs output power at the top of the band. In stepped-drive decks of the same extracted netlist at slow_hot, the 10.6 GHz output P1dB reads 1.90 dBm with the new values and 2.26 dBm with the release's match, and the 6.5 GHz P1dB 3.38 dBm with the new values. The sweep found S22 at best -8.45 dB with RT at 60 ohm and -8.04 dB with RT at 80 ohm. In decks of the release's extracted core with a match from its schematic, RT at 60 ohm gave a 10.6 GHz P1dB of 1.63 dBm and RT at 80 ohm 2.60 dBm at slow_hot. No value of RT meets the S22 target of -9 dB and the 10.6 GHz P1dB target of 2 dBm at once, so RT sits between them.
 
+With CC at 2.4 pF, abs(delta) of the high range near 0.25 GHz read 0.9936 at fast_hot on the extracted core, close to its 0.999 limit, since CC and L2 leave little loss in the output at the bottom of the sweep. CC is drawn at 3 pF again, which read about 0.991 in the same kind of deck for the same S22, and the release run reads at most DELTA_BEST.
+
 Clamp fingers doubled the bench time
 ------------------------------------
 
@@ -352,3 +354,23 @@ Discharge into IREF stopped at slow_hot
 ---------------------------------------
 
 In the same run the positive discharge into IREF at slow_hot stopped at 7.2 ns on a time step too small, at QK2b of the bias generator, whose nodes float while the part is unpowered. With ``rshunt=1e12`` in ``bench/esd_body.sp``, which ties every node to GND through 1 Tohm, it runs to the end. A larger ``gmin`` of 1e-11 and the trapezoidal method each gave the same figures within 0.5 mV (4.354 V on the die side of IREF), so the shunt does not move the result.
+
+K above 30 GHz under the 1.2 target
+-----------------------------------
+
+With the kit's diodes at both RF pads, Rollett K of the high range from 30 to 50 GHz read about 1.16 at tt, against the target of 1.2 and the limit of 1.001, in sp decks of the extracted netlist of an earlier cut of the protected core, with each change made in place. The same deck read 1.278 without the pad diodes and 1.206 with no path from the paddle to the board, so the diodes' capacitance and the package ground set the figure. Three changes to the damping were run. RI at twice its length gave 1.173, RL1 at 34 ohm gave 1.163 and the cascode base resistors at twice their length gave 1.183. None reached 1.2, and each cost gain in the band, so the design keeps its damping. In the release run K from 30 to 50 GHz is at least 1.12 (fast_hot), and the target stays missed.
+
+Sign-off time with the protection
+---------------------------------
+
+The same run took 40 minutes on 8 cores, 2081 s of it in the driver's benches, against 18 minutes for the release before the protection. A ``p1db_high`` deck at tt, run alone in ngspice on an idle machine, took 192 s against 133 s for the same deck on the release before. Without the clamp's 48 fingers it took 161 s, without the pad diodes 190 s and without any MOS device 93 s, so the PSP models of the clamp and of the bias generator's mirrors set most of the time. The discharge and ramp benches added 30 short runs. With KLU as ngspice's linear solver the same deck took 100 s and gave the same P1dB, Vce, AM-PM and clamp current to five digits, so every configuration now sets ``options = "klu"``. The ``.ci/run`` of the release took CI_TIME.
+
+Overdrive at 10.6 GHz stopped at slow_cold
+------------------------------------------
+
+In the same run ``overdrive_10g6`` at slow_cold stopped on a time step too small at 37.5 ns, at Q1a, under the heaviest drive. With KLU the same deck runs to its end and reads 11 dBm for ``max_input_10g6``. The bench is otherwise unchanged, so a later change of solver or model must watch this run.
+
+Supply ramp stopped at a crossing
+---------------------------------
+
+``make crossings`` on commit 4c962df found no figure for ``supply_ramp`` with fast devices and slow passives at 85 C. The 1 us ramp stopped on a time step too small at 0.53 us, at Q2b of stage two, while the driver woke up. The deck now solves with gear. On the same netlist the default method with ``rshunt=1e12`` still stopped, and gear alone and gear with ``reltol=1e-4`` both ran to the end and gave the same clamp current (0.0046 uA) and settling (0.0027 %).
