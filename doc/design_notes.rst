@@ -237,6 +237,8 @@ RT is now 80 ohm. The 10.6 GHz target of 2 dBm at that crossing stays missed, wi
 
 The band-edge benches were then run at all six crossings and over 10 mismatch samples at slow_hot on commit 665fe45 (``signoff sim`` of ``p1db_high_3g1`` and ``p1db_high_10g6``, extracted core). With fast devices and slow passives at -40 C the peak Vce at 10.6 GHz reads 1.505 V on Q2b_1, over the 1.5 V target and under the 1.6 V limit. The peak Vce is read over the first level that compresses 1 dB, and with 2 dB between levels it jumps with the level that the 1 dB point falls in. The same run read 1.454 V with RT at 70 ohm and 1.469 V with RT at 90 ohm, so none of the three values of RT meets every target at once, and RT stays at 80 ohm with 1.505 V as the best figure that keeps the other targets. Every other band-edge figure at the crossings and over the samples meets its target.
 
+With the protection, RT at 67 ohm for S22 ("Output match on the extracted core" below) and the damper on IREF, ``signoff sim`` of ``p1db_high_10g6`` with ``crossings/nunap.toml`` on commit ab499bc reads 0.75 dBm with slow devices and fast passives at 85 C, over the 0 dBm limit and under the 2 dBm target, and 1.85 dBm at slow_hot. The peak Vce with fast devices and slow passives at -40 C is now 1.485 V, under the 1.5 V target. The three values of RT tried in "Output match on the extracted core" are the attempts on this target for the protected driver.
+
 Crossings lost the drawn core
 -----------------------------
 
@@ -273,6 +275,8 @@ In a positive discharge into IREF or RANGE the die side sits one forward drop of
 
 With the 560 ohm resistor and the longer trigger together the figures were 4.22 V and 4.25 V. None reaches 4 V, so the design keeps 290 ohm, the 2 kV secondaries and the kit's trigger, and the target stays missed with 4.22 V as its best figure.
 
+In the discharge benches at the five corners on the extracted core of the release, the die side reads at most 4.35 V in a discharge into IREF (slow_hot) and 4.56 V in a discharge into RANGE (slow_cold).
+
 Clamp and diode currents read as charging current
 -------------------------------------------------
 
@@ -285,7 +289,7 @@ With the kit's diodes at both RF pads and the output match drawn at the end of t
 
 The lower RT costs output power at the top of the band. In stepped-drive decks of the same extracted netlist at slow_hot, the 10.6 GHz output P1dB reads 1.90 dBm with the new values and 2.26 dBm with the release's match, and the 6.5 GHz P1dB 3.38 dBm with the new values. The sweep found S22 at best -8.45 dB with RT at 60 ohm and -8.04 dB with RT at 80 ohm. In decks of the release's extracted core with a match from its schematic, RT at 60 ohm gave a 10.6 GHz P1dB of 1.63 dBm and RT at 80 ohm 2.60 dBm at slow_hot. No value of RT meets the S22 target of -9 dB and the 10.6 GHz P1dB target of 2 dBm at once, so RT sits between them.
 
-With CC at 2.4 pF, abs(delta) of the high range near 0.25 GHz read 0.9936 at fast_hot on the extracted core, close to its 0.999 limit, since CC and L2 leave little loss in the output at the bottom of the sweep. CC is drawn at 3 pF again, which read about 0.991 in the same kind of deck for the same S22, and the release run reads at most DELTA_BEST.
+With CC at 2.4 pF, abs(delta) of the high range near 0.25 GHz read 0.9936 at fast_hot on the extracted core, close to its 0.999 limit, since CC and L2 leave little loss in the output at the bottom of the sweep. CC is drawn at 3 pF again, which read about 0.991 in the same kind of deck for the same S22, and the release run reads at most 0.989 (fast_hot).
 
 Clamp fingers doubled the bench time
 ------------------------------------

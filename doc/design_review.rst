@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, R19 to R30 come from the review of the drawn core and its package, and R31 to R41 from the review of that release, which asked for margin at every corner and crossing.
+The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, R19 to R30 come from the review of the drawn core and its package, R31 to R41 from the review of that release, which asked for margin at every corner and crossing, and R47 to R50 from the review of the protection plan. R42 to R46 belong to the pulse shaper, which is not built yet.
 
-Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml``, ``signoff/core.toml`` and ``signoff/crossing.toml`` in the ``.ci/run`` on a clean clone of commit 6dbf51c, with the core extracted and the paddle package in every bench, and all three ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 99ec70b and the band-edge figures from ``make band-edge`` on the same commit, whose circuits and benches are those of the release run.
+Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml``, ``signoff/core.toml`` and ``signoff/crossing.toml`` in the ``.ci/run`` on a clean clone of commit 6dbf51c, with the core extracted and the paddle package in every bench, and all three ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 99ec70b and the band-edge figures from ``make band-edge`` on the same commit, whose circuits and benches are those of the release run. Those rows describe the driver before its protection. R47 to R50 quote the run of the protected driver instead, the same three configurations in the ``.ci/run`` on a clean clone of commit PROTECTED_RUN, and ``make crossings`` and ``make band-edge`` on commit 4c962df, whose circuits are those of that run.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +261,27 @@ Unless a row names another run, the status column quotes the release run. That i
      - The low range runs about 9.1 mA, a ratio of 0.48 at tt.
      - ``range_ratio``, ``range_ratio_mismatch``, ``pdc_low``, ``pdc_low_mismatch``.
      - Passed. 0.477 at tt and 0.470 to 0.513 over corners, at least 0.438 over samples. The rppd mirror spreads the ratio by 0.06 over samples, more than the rsil mirror did.
+   * - R47
+     - critical
+     - IREF and RANGE had no series resistor in front of their gates. A positive discharge into IREF took the pad to 13.2 V, on QR1's collector and the gates of MN1 and MHsense, and a negative one put 3.58 V of reverse base-emitter voltage on Q1a and the bias devices.
+     - Both pins carry the kit's diode pair at the pad, a 290 ohm rppd between the pad and the whole die net, and a second pair of the same diodes on the die side (``ip/esd_bias_pin.sp``).
+     - ``esd_iref`` and ``esd_range`` in both polarities at the five corners, with the rows on VCC, base-collector and reverse base-emitter voltage and the die side of both pins.
+     - Passed. The die side reads at most 4.35 V in a discharge into IREF (slow_hot) and 4.56 V in one into RANGE (slow_cold), under the 5.1 V limit and over the 4 V target (``signoff/pending``). In those discharges the base-collector voltage stays at or under 3.64 V and the reverse base-emitter voltage at or under 0.30 V.
+   * - R48
+     - serious
+     - A clamp of the kit's 172 fingers, conducting as a MOS transistor, held VCC at 8.59 V at slow_hot, over the 5.1 V base-collector rating.
+     - ``ip/rail_clamp.sp`` has 3168 um of gate width, the width of 720 of the kit's 4.4 um fingers, sized at slow_hot and drawn as two rows of 24 fingers of 66 um with straps under 0.1 ohm (``doc/design_notes.rst``).
+     - ``esd_vcc`` and the other discharge benches at the five corners, ``supply_ramp``, ``clamp_p1db``, ``clamp_burst``, and the planted fault ``tests/faults/shorted_trigger.patch`` against ``esd_vcc_vcc``.
+     - Passed. VCC at the die reads at most 3.65 V over the five discharge benches (into VCC at slow_cold). After a 1 us or 10 us supply ramp the clamp carries under 0.01 uA, and at most 6.3 uA at the P1dB level and in the burst. With the trigger shorted, ``esd_vcc`` reads 7.05 to 7.44 V over the corners and the fault is caught.
+   * - R49
+     - serious
+     - A negative discharge into RFIN pulled base1 to about -2.1 V through C1 and C2 and put 2.10 V of reverse base-emitter voltage on Q1a.
+     - A grounded-gate sg13_hv_nmos of 36 um on base1 (``XMbase1`` in ``ip/core.sp``) holds it one junction drop under GND, and the input band-pass was retuned around its capacitance.
+     - ``esd_rfin`` in both polarities at the five corners, gating the reverse base-emitter voltage of every npn13G2, and ``s11_high`` and ``s11_low``.
+     - Passed. The reverse base-emitter voltage reads at most 0.99 V in a discharge into RFIN (slow_cold). S11 is at most -8.75 dB (fast_cold), under the -7 dB limit.
+   * - R50
+     - moderate
+     - With the kit's diodes at both RF pads and nothing retuned, S22 of the high range fell to -7.69 dB at tt and K at fast_cold to 1.21 (1.17 from 30 to 50 GHz).
+     - The output match (RT, CT, CC) is drawn in the core, and RT, CT, CC, L2, R1, C1 and L1 were retuned on the extracted core (``doc/design_notes.rst``, "Output match on the extracted core").
+     - ``s11_*``, ``s22_*``, ``k_*``, ``k_high_above`` and ``k_low_above`` at the five corners, over the samples and in ``signoff/crossing.toml``.
+     - Passed against the limits. S11 at most -8.75 dB (fast_cold), S22 at most -8.17 dB (slow_hot), K at least 1.30 from 0.1 to 30 GHz (fast_cold) and 1.12 from 30 to 50 GHz (fast_hot). The -9 dB and 1.2 targets are missed and listed in ``signoff/pending``, with their attempts in ``doc/design_notes.rst``.

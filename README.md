@@ -4,30 +4,35 @@ Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontr
 
 ## Design
 
-The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, whose value holds within about 1 % from -40 C to 85 C, where rsil loses about a fifth of it in the cold.
+The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero. Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, IREF and RANGE reach the die through a series resistor with a second pair of diodes behind it, and an RC-triggered clamp holds VCC to GND at the die. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, whose value holds within about 1 % from -40 C to 85 C, where rsil loses about a fifth of it in the cold.
 
 ```
-              L1 (choke, Q 8)                            VCC             VCC
-              |         |                                 |               |
-RFIN -bond-pad- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
-                     R1   (stage one)  RL1           RB2 (stage two)  |
-                     |                               |                +-- RT -- CT -- GND
-                 cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
-                     |_______________________________|
-                          bias generator (IREF, RANGE, VCAS1, VCAS2)
+               L1 (choke, Q 8)                            VCC             VCC
+               |         |                                 |               |
+RFIN -bond-pad-+- C1 --+--+-- Q1a/Q1b --+-- RI -- CI --+-- Q2a/Q2b x4 --+---- L2 (choke, Q 8)
+               D      R1   (stage one)  RL1           RB2 (stage two)  |
+                      |                               |                +-- RT -- CT -- GND
+                  cold1 + C2 (behind Riso)           line2             +-- CC --+-- pad -- bond -- RFOUT
+                      |_______________________________|                         D
+                           bias generator (IREF, RANGE, VCAS1, VCAS2)
+D: the kit's diodevdd_2kv to VCC and diodevss_2kv from GND at every pin; RC-triggered rail clamp from VCC to GND
 ```
 
 Each block is one hand-written SPICE subcircuit under `ip/`, and each device carries the reason for its size beside it.
 
 | File | Block | Contents |
 |---|---|---|
-| `ip/nunap.sp` | top | core, L1, output network, input pad |
-| `ip/core.sp` | core | bias, stage one, interstage, stage two, C1, R1, C2, Riso, VCC decoupling |
+| `ip/nunap.sp` | top | core, L1, output network, the pads and their protection |
+| `ip/core.sp` | core | bias, stage one, interstage, stage two, output match, rail clamp, C1, R1, C2, Riso, base clamp, VCC decoupling |
 | `ip/bias.sp` | bias generator | QR1 for IREF, line buffers, the stage-two reference legs, range switch, power-down hold-off, VCAS generators |
 | `ip/stage1.sp` | stage one | Q1a, Q1b (Nx 8), RL1, emitter and cascode base resistors |
 | `ip/interstage.sp` | interstage | RI, CI, the four RB2 |
 | `ip/stage2.sp` | stage two | four cascode cells of Nx 8 with emitter and cascode base resistors |
-| `ip/output_network.sp` | output network | L2, RT, CT, CC, output pad and bond |
+| `ip/output_match.sp` | output match | RT, CT and CC, drawn at the end of the collector strap |
+| `ip/rail_clamp.sp` | rail clamp | RC trigger, inverter and two rows of sg13_hv_nmos from VCC to GND |
+| `ip/esd_pin.sp` | RF pin protection | the kit's diodevdd_2kv and diodevss_2kv at RFIN and RFOUT |
+| `ip/esd_bias_pin.sp` | bias pin protection | the same pair at IREF and RANGE, a 290 ohm rppd and a second pair on the die side |
+| `ip/output_network.sp` | output network | L2, output pad and bond |
 | `ip/choke.sp` | choke | lumped L with series and parallel loss for a peak Q of 8 |
 | `ip/pad.sp` | pad | 60 fF pad and 0.4 nH, 0.2 ohm bond wire |
 
@@ -42,38 +47,58 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC | reference current, zero to power down |
 | RANGE | input | 0 or VCC, on-chip pull-down | 1 selects the high range, 0 or open the low range |
 
-Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
+Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. Every signal pin has the 60 fF pad and the 0.4 nH, 0.2 ohm bond wire of `ip/pad.sp` in the IP's netlist, with the kit's ESD diodes on the die side. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
+
+## Protection
+
+The kit's ESD diodes guard every pin, and every figure of this page is read with them in place. RFIN and RFOUT carry `diodevdd_2kv` from the pad to VCC and `diodevss_2kv` from GND to the pad, on the die side of each pad, about 50 fF at each. IREF and RANGE carry the same pair at the pad, then a 290 ohm rppd in series and a second pair of the same diodes on the die side, because the gates behind these pins draw no current and a resistor alone would let them follow the pad. The kit's antenna diodes, which its own secondary protection uses, conduct forward only through hundreds of kohm in their models, so they would show no clamping here. An RC-triggered rail clamp after the clamp of the kit's core-supply pad cell holds VCC to GND at the die. Its two rows of sg13_hv_nmos hold 3168 um of gate width (720 of the kit's 4.4 um fingers), sized at slow_hot so that it conducts a 2 kV human-body discharge as a MOS transistor, with no credit for snapback. A grounded-gate sg13_hv_nmos on base1 holds the base of Q1a one diode drop under GND when a negative discharge reaches it through C1.
+
+The clamp, its trigger and the base clamp are drawn in the core and extracted with it. The kit's diodes are fixed cells beside the pads. Magic draws them but does not extract them, so they stay in the schematic (`ip/esd_pin.sp`, `ip/esd_bias_pin.sp`) beside the pads, outside the drawn core, in every netlist that the benches simulate.
+
+### Discharge ratings
+
+The ESD rating is 2 kV human-body at every pin, judged in simulation. Each discharge bench drives 1.33 A peak, with a 10 ns rise and a 150 ns decay, into one pin with GND as the return, first positive and then negative, with the part unpowered, IREF open, RANGE through its 1 kohm to GND and the other RF port open. A rating holds when, at all five corners, VCC at the die, the base-collector voltage of every npn13G2 and the die side of IREF and RANGE stay at or under 5.1 V, the kit's `vbc_max` for npn13G2, and the reverse base-emitter voltage of every npn13G2 stays at or under 1.6 V, its `vbe_max`. The clamp conducts as a MOS transistor, with no credit for snapback. The kit's diode models are not characterised at amperes, so the pad voltages and the voltages across C1 and CC are printed but not judged.
+
+The table gives the worst figure of the five corners in the release run (RELEASE_RUN).
+
+| Pin | VCC at the die | Base-collector | Reverse base-emitter | Die side of IREF | Die side of RANGE |
+|---|---|---|---|---|---|
+ESD_TABLE
+
+The target of 4 V is met everywhere but on the die side of IREF and RANGE, which sits one forward drop of the secondary diode above VCC in a positive discharge into that pin. Three changes were tried ("Die side of IREF and RANGE over the 4 V target" in `doc/design_notes.rst`), and none reached 4 V.
+
+In use the protection stays quiet. With VCC ramped from zero in 1 us or in 10 us, the clamp carries at most CLAMP_RAMP uA from 2 us after the ramp, and the supply current is within SETTLE % of its settled value. At the P1dB level the clamp's mean current is at most CLAMP_P1DB uA and in the burst at most CLAMP_BURST uA, against rows of 100 uA.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 6dbf51c, with the core drawn in Magic and extracted with capacitance only. The chokes, the output network and the pads stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit RELEASE_COMMIT, with the core drawn in Magic and extracted with capacitance only, and the protection in place. The chokes, L2, the pads and the kit's ESD diodes stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
-| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 13.17 dB | 12.71 dB at slow_hot |
-| gain_low | at least 5 dB | 11.31 dB | 10.51 dB at slow_hot |
-| s11_high | at most -7 dB | -16.30 dB | -9.69 dB at fast_cold |
-| s11_low | at most -7 dB | -16.41 dB | -9.73 dB at fast_cold |
-| s22_high | at most -7 dB | -10.26 dB | -9.15 dB at slow_hot |
-| s22_low | at most -7 dB | -11.39 dB | -10.34 dB at slow_hot |
-| k_high (0.1 to 30 GHz) | above 1.001 | 1.67 | 1.33 at fast_cold |
-| k_low | above 1.001 | 1.93 | 1.63 at fast_cold |
-| delta_high, delta_low | below 0.999 | 0.978, 0.978 | 0.983 at fast_hot |
-| op1db_high (6.5 GHz) | at least 0 dBm | 5.13 dBm | 4.20 dBm at slow_hot |
-| pdc_high, pdc_low | at most 50 mW, 30 mW | 44.47 mW, 26.80 mW | tt only |
-| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.32 V | 1.37 V at slow_cold |
-| burst_gain_tt, burst_gain | at least 9 dB | 14.90 dB | 14.36 dB at slow_cold |
-| bias_overshoot | at most 10 % | 2.81 % | 7.63 % at fast_cold |
-| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 4.81 dBm |
-| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 12.73 dB, 10.85 dB |
-| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 47.07 mW, 28.46 mW |
-| model_op1db | at most 1 dB | 0.08 dB | 0.15 dB at slow_cold |
-| flatness_high (stretch) | at most 1 dB | 0.84 dB | 0.98 dB at fast_hot |
-| oip3_high (stretch, tt) | at least 10 dBm | 15.56 dBm | tt only |
+| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 12.38 dB | 11.58 dB at slow_hot |
+| gain_low | at least 5 dB | 10.40 dB | 9.24 dB at slow_hot |
+| s11_high | at most -7 dB | -11.51 dB | -8.75 dB at fast_cold |
+| s11_low | at most -7 dB | -11.99 dB | -9.27 dB at fast_cold |
+| s22_high | at most -7 dB | -8.94 dB | -8.17 dB at slow_hot |
+| s22_low | at most -7 dB | -9.84 dB | -9.12 dB at slow_hot |
+| k_high (0.1 to 30 GHz) | above 1.001 | 1.45 | 1.30 at fast_cold |
+| k_low | above 1.001 | 1.59 | 1.48 at fast_cold |
+| delta_high, delta_low | below 0.999 | 0.986, 0.986 | 0.989 at fast_hot |
+| op1db_high (6.5 GHz) | at least 0 dBm | 4.33 dBm | 3.36 dBm at slow_hot |
+| pdc_high, pdc_low | at most 50 mW, 30 mW | 44.34 mW, 26.72 mW | tt only |
+| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.30 V | 1.40 V at slow_cold |
+| burst_gain_tt, burst_gain | at least 9 dB | 14.65 dB | 14.12 dB at slow_cold |
+| bias_overshoot | at most 10 % | 2.61 % | 6.02 % at fast_cold |
+| op1db_high_mismatch (slow_cold) | at least 0 dBm | | 3.99 dBm |
+| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.97 dB, 9.80 dB |
+| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 48.40 mW, 29.37 mW |
+| model_op1db | at most 1 dB | 0.10 dB | 0.23 dB at slow_hot |
+| flatness_high (stretch) | at most 1 dB | 1.11 dB | 1.34 dB at slow_hot, missed |
+| oip3_high (stretch, tt) | at least 10 dBm | 14.69 dBm | tt only |
 
-In the same run `signoff/crossing.toml` reads 11.10 dB for `gain_high` and 4.42 dBm for `op1db_high` with slow devices and fast passives at 1.71 V and -40 C.
+In the same run `signoff/crossing.toml` reads CROSSING_GAIN for `gain_high` and CROSSING_P1DB for `op1db_high` with slow devices and fast passives at 1.71 V and -40 C.
 
-The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.470 to 0.513 over corners, 0.438 to 0.498 over samples), `iref_headroom` of at least 0.3 V (0.48 V at slow_cold), `reference_headroom` of at least 0.3 V (0.52 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.0031 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-1 dBm at 3.1 GHz at slow_cold and at 6.5 GHz at tt, at least +3 dBm at 10.6 GHz). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (4.40 and 2.92 dBm) and `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.38 and 1.40 V), the corners where `make band-edge` finds each least. `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.26 and 1.30, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero (at most 0.084 uW and 1.15 uW, at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.18 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (4.26 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (0.22 dBm at slow_hot at least).
+The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.463 to 0.557 over corners, 0.450 to 0.512 over samples), `iref_headroom` of at least 0.3 V (0.42 V at slow_cold), `reference_headroom` of at least 0.3 V (0.52 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.011 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (-1 dBm at 3.1 and 6.5 GHz at tt, MAX_INPUT_10G6 at 10.6 GHz). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (3.25 and 1.85 dBm), `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.41 and 1.39 V), and `am_pm_high_3g1` at slow_cold and `am_pm_high_10g6` at slow_hot of at most 10 degrees (1.47 and 2.05 degrees), the corners where `make band-edge` finds each worst. `am_pm_high` holds the AM-PM at 6.5 GHz at or under 10 degrees at the five corners (2.23 degrees at slow_hot). `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.12 and 1.14, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero, with the rail clamp's leakage included (at most 0.098 uW at fast_hot and 1.16 uW at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.20 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (3.59 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (-0.64 dBm at slow_hot at least). The discharge and protection rows are in the Protection section above.
 
 ![S-parameters at tt](doc/plots/sparameters.png)
 ![Compression at tt](doc/plots/compression.png)
@@ -82,9 +107,9 @@ The two plots are written by `python3 -m nunap.plots build/release/spec` from th
 
 ## Layout
 
-`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.39 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, and the rail clamp takes a strip 32.5 um deep along the bottom edge. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
+`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.44 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, the rail clamp takes a strip 32.5 um deep along the bottom edge, and the damper on the IREF node sits in the corner above the output match. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
 
-`signoff run signoff/core.toml` on commit e7495b0 ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 12.45 dB at tt, 12.05 dB at slow_cold and 12.02 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
+`signoff run signoff/core.toml` in the release run ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of CORE_GAIN on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -101,15 +126,15 @@ make test       # draw the core, then pytest beside the whole sign-off of the co
 
 In the table that `make typical` prints, "met on the schematic" means that some cells of the bench, such as the chokes and pads, were simulated from their schematics while the core was simulated from its drawn, extracted layout, and the line under the table names those cells as the closing line of each bench's log `build/typical.BENCH.log` gives them.
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every row not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` on a clean clone of commit 6dbf51c took 1096 s (18.3 minutes) on an 8-core machine, under the 25 minutes that the project allows itself and the 30 minutes that CI aims at. All three configurations ended in SIGNOFF PASS, with `signoff/pending` empty. The driver's benches took 943 s of that and its planted faults 127 s. The run of commit a16bcde, with the same circuits and benches but for the model's datasheet curves, took 1098 s. Runs of one tree on this machine differ by several percent. The overdrive benches, one a carrier, now run side by side, and the P1dB drive was shortened before the band-edge rows and the crossing configuration were added.
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every figure not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` of the release run took CI_TIME on an 8-core machine, under the 25 minutes that the project allows itself. All three configurations ended in SIGNOFF PASS. The driver's benches took SPEC_TIME of that and its planted faults FAULT_TIME. Every configuration solves with KLU, which halves the transient benches against ngspice's default solver for the same figures ("Sign-off time with the protection" in `doc/design_notes.rst`).
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 99ec70b, took about 15 minutes with three ngspice runs at a time, on the extracted core with the paddle package. Of 132 figures, 131 met their row, and every binding row is met at every crossing. The stretch row `flatness_high` misses with fast devices and slow passives at 85 C (1.15 dB). The crossing of slow devices with fast passives at -40 C, where the release before the rppd loads missed `gain_high` and `op1db_high`, is held in CI by `signoff/crossing.toml` (11.10 dB and 4.42 dBm).
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 4c962df with `supply_ramp` run again after its change to gear on commit ab499bc, used the extracted core with the paddle package. Of 196 figures, 190 met their row, and every binding row is met at every crossing. The stretch row `flatness_high` misses at all six crossings (1.51 dB at worst, with fast devices and slow passives at 85 C). The crossing of slow devices with fast passives at -40 C is held in CI by `signoff/crossing.toml`. `signoff sim` of `p1db_high_10g6` with `crossings/nunap.toml` on commit ab499bc reads 0.75 dBm with slow devices and fast passives at 85 C, over the 0 dBm limit and under the 2 dBm target, and a peak Vce of 1.485 V with fast devices and slow passives at -40 C.
 
-`make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core every binding S-parameter row holds up to 10 pH, where Rollett K of the high range is 1.19 at fast_cold, and at 20 pH it falls to 0.96 there.
+`make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core of commit ab499bc every binding S-parameter row holds up to 10 pH, where Rollett K of the high range is 1.18 at fast_cold, and at 20 pH it falls to 0.98 there.
 
-`make band-edge` runs `p1db_high_3g1`, `p1db_high` and `p1db_high_10g6` at the five corners and writes `doc/band_edge.rst`, outside CI. On commit 99ec70b the output P1dB is at least 4.40 dBm at 3.1 GHz, 4.20 dBm at 6.5 GHz and 2.92 dBm at 10.6 GHz, each least at slow_hot, and the peak Vce at most 1.40 V, at slow_cold. Draw the core once before you start several of these targets side by side, since each one draws it again and the GDS is missing while Magic writes it.
+`make band-edge` runs `p1db_high_3g1`, `p1db_high` and `p1db_high_10g6` at the five corners and writes `doc/band_edge.rst`, outside CI. On commit 4c962df the output P1dB is at least 3.25 dBm at 3.1 GHz, 3.36 dBm at 6.5 GHz and 1.85 dBm at 10.6 GHz, each least at slow_hot, the peak Vce at most 1.41 V, at slow_cold, and the AM-PM at most 2.23 degrees, at 6.5 GHz at slow_hot. Draw the core once before you start several of these targets side by side, since each one draws it again and the GDS is missing while Magic writes it.
 
 You can run one bench at one corner while you work:
 
@@ -122,18 +147,22 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 | Bench | Analysis | Figures |
 |---|---|---|
 | `sp_high`, `sp_low` | `.sp` from 0.1 to 50 GHz in 50 MHz steps, Touchstone reduced by `nunap.post sp`, the locked figures from 0.1 to 30 GHz | gain_min_db, s11_max_db, s22_max_db, k_min, delta_max, flatness_db, group_delay_ps, group_delay_spread_ps, k_above_min (30 to 50 GHz) |
-| `p1db_high` | eight drive levels at 6.5 GHz, -28 dBm as the gain reference and -13 to -1 dBm in 2 dB steps, 12 ns each after a 5 ns lead, last 3 ns read | op1db_dbm, vce_peak_v, settle_db |
-| `p1db_low` | the same drive with RANGE low | op1db_dbm, vce_peak_v, settle_db |
-| `p1db_high_3g1`, `p1db_high_10g6` | the same drive at 3.1 and 10.6 GHz | op1db_dbm, vce_peak_v, settle_db |
+| `p1db_high` | eight drive levels at 6.5 GHz, -28 dBm as the gain reference and -13 to -1 dBm in 2 dB steps, 12 ns each after a 5 ns lead, last 3 ns read | op1db_dbm, vce_peak_v, settle_db, am_pm_deg, clamp_peak_ua, diode_mean_ua |
+| `p1db_low` | the same drive with RANGE low | as `p1db_high` |
+| `p1db_high_3g1`, `p1db_high_10g6` | the same drive at 3.1 and 10.6 GHz | as `p1db_high` |
 | `overdrive_3g1`, `overdrive_6g5`, `overdrive_10g6` | nine drive levels from -3 to +13 dBm in 2 dB steps, one carrier a bench, 5 ns each, every npn13G2 scanned | max_input_dbm |
 | `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
 | `power_down` | IREF off at 50 ns and held at zero for 50 us, then a second run from the operating point at IREF zero, both read from 1 us after IREF reaches zero | pdc_off_uw, pdc_off_peak_uw |
-| `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db |
+| `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db, clamp_peak_ua |
 | `bias_step` | IREF on, RANGE low and high, IREF to 150 uA and back | overshoot_pct, range_ratio, settle_iref_ns, settle_range_ns |
+| `esd_vcc`, `esd_rfin`, `esd_rfout`, `esd_iref`, `esd_range` | 1.33 A peak, 10 ns rise and 150 ns decay into one pin with GND as the return, positive then negative, the part unpowered, 1.5 us each or until VCC at the die passes 7 V | vcc_peak_v, vbc_peak_v, vbe_reverse_v, iref_die_v, range_die_v, and for reading only pad_peak_v, c1_peak_v, cc_peak_v |
+| `supply_ramp` | VCC from zero to the corner's supply in 1 us and in 10 us with IREF on, held 14 us | clamp_ramp_ua, supply_settle_pct |
 | `two_tone` | 6.45 and 6.55 GHz at -28 dBm each, 30 ns settling, 20 ns read | oip3_dbm |
 | `model` | command bench `python3 -m nunap.model_bench`: fits and drives the Verilog-A model against the transistors | op1db_error_db, op1db_dbm, s21_error_db, s11_error_db, s22_error_db |
 
-The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` on inputs with known answers, among them a tanh limiter for P1dB, an attenuator pad for K and abs(delta), unequal bands for the worst-point picker and a truncated Touchstone file.
+The Python package `nunap/` reduces the bench outputs. It is tested in `tests/` on inputs with known answers, among them a tanh limiter for P1dB, the same limiter with a known phase law for AM-PM, an attenuator pad for K and abs(delta), unequal bands for the worst-point picker, discharge tables with known peaks in either polarity and a truncated Touchstone file.
+
+The AM-PM is the turn of the output phase, against the source, from the -28 dBm level to the output P1dB. The rail clamp's current comes from a replica of its two rows (`bench/clamp_probe.sp`), driven through ideal followers by the die's clamp gate and VCC, because the extracted netlist renumbers the clamp's devices. The clamp's current is its largest mean over ten carrier periods, and the pad diodes' current their mean over the read window of the P1dB level, since both junctions carry a charging current of about 1 mA in every RF period.
 
 ## Model
 
@@ -149,4 +178,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` is empty. Nothing binding is missed at the five corners, over the mismatch samples or at the crossings, and the stretch rows are met at the five corners. Outside CI, `flatness_high` misses at one crossing (1.15 dB with fast devices and slow passives at 85 C), and the 10.6 GHz output P1dB with slow devices and fast passives at 85 C is 1.85 dBm, over the 0 dBm limit but under the 2 dBm that the margin step aimed at, after three values of RT were tried ("Output P1dB at slow devices with fast passives at 85 C" in `doc/design_notes.rst`). With fast devices and slow passives at -40 C the peak Vce at 10.6 GHz is 1.505 V, under the 1.6 V limit but over the 1.5 V target, in the same note. The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
+`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst`. Four aims of the protection step are missed after three recorded attempts each, with their best figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.75 dB and -8.17 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.85 dBm) and with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12). The die side of IREF and RANGE reaches 4.35 V and 4.56 V in a discharge, over 4 V. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
