@@ -367,7 +367,7 @@ With the kit's diodes at both RF pads, Rollett K of the high range from 30 to 50
 Sign-off time with the protection
 ---------------------------------
 
-The same run took 40 minutes on 8 cores, 2081 s of it in the driver's benches, against 18 minutes for the release before the protection. A ``p1db_high`` deck at tt, run alone in ngspice on an idle machine, took 192 s against 133 s for the same deck on the release before. Without the clamp's 48 fingers it took 161 s, without the pad diodes 190 s and without any MOS device 93 s, so the PSP models of the clamp and of the bias generator's mirrors set most of the time. The discharge and ramp benches added 30 short runs. With KLU as ngspice's linear solver the same deck took 100 s and gave the same P1dB, Vce, AM-PM and clamp current to five digits, so every configuration now sets ``options = "klu"``. The ``.ci/run`` of the release took CI_TIME.
+The same run took 40 minutes on 8 cores, 2081 s of it in the driver's benches, against 18 minutes for the release before the protection. A ``p1db_high`` deck at tt, run alone in ngspice on an idle machine, took 192 s against 133 s for the same deck on the release before. Without the clamp's 48 fingers it took 161 s, without the pad diodes 190 s and without any MOS device 93 s, so the PSP models of the clamp and of the bias generator's mirrors set most of the time. The discharge and ramp benches added 30 short runs. With KLU as ngspice's linear solver the same deck took 100 s and gave the same P1dB, Vce, AM-PM and clamp current to five digits, so every configuration now sets ``options = "klu"``. The ``.ci/run`` of the release took 1196 s on 8 cores, 1023 s of it in the driver's benches.
 
 Overdrive at 10.6 GHz stopped at slow_cold
 ------------------------------------------
@@ -378,3 +378,14 @@ Supply ramp stopped at a crossing
 ---------------------------------
 
 ``make crossings`` on commit 4c962df found no figure for ``supply_ramp`` with fast devices and slow passives at 85 C. The 1 us ramp stopped on a time step too small at 0.53 us, at Q2b of stage two, while the driver woke up. The deck now solves with gear. On the same netlist the default method with ``rshunt=1e12`` still stopped, and gear alone and gear with ``reltol=1e-4`` both ran to the end and gave the same clamp current (0.0046 uA) and settling (0.0027 %).
+
+High-range gain at the held crossing under the 10.5 dB target
+-------------------------------------------------------------
+
+The release run reads ``gain_high`` of 10.15 dB in ``signoff/crossing.toml``, with slow devices and fast passives at 1.71 V and -40 C, over the 9 dB limit and under the 10.5 dB target of the protection step. Fast rppd is low there, so RL1 and RT both take less of the signal. Three changes were run in sp decks of that run's extracted netlist, each made in place.
+
+#. RL1 at 44 ohm instead of 40 ohm gave 10.54 dB there. In the same decks at the five corners it moved S11 of the high range at fast_cold from -8.75 dB to -8.65 dB and the flatness at slow_hot from 1.34 dB to 1.44 dB, both further from their aims.
+#. RI at 10 ohm instead of 15 ohm gave 10.39 dB.
+#. RT at 80 ohm instead of 67 ohm gave 10.79 dB, but S22 rose to -7.93 dB there.
+
+None meets the gain target without moving another figure further from its own, and the first change was not carried through the layout and the other benches, so the design keeps RL1 at 40 ohm and the target stays missed with 10.15 dB as its figure.
