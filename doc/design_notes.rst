@@ -362,7 +362,7 @@ In the same run the positive discharge into IREF at slow_hot stopped at 7.2 ns o
 K above 30 GHz under the 1.2 target
 -----------------------------------
 
-With the kit's diodes at both RF pads, Rollett K of the high range from 30 to 50 GHz read about 1.16 at tt, against the target of 1.2 and the limit of 1.001, in sp decks of the extracted netlist of an earlier cut of the protected core, with each change made in place. The same deck read 1.278 without the pad diodes and 1.206 with no path from the paddle to the board, so the diodes' capacitance and the package ground set the figure. Three changes to the damping were run. RI at twice its length gave 1.173, RL1 at 34 ohm gave 1.163 and the cascode base resistors at twice their length gave 1.183. None reached 1.2, and each cost gain in the band, so the design keeps its damping. In the release run K from 30 to 50 GHz is at least 1.12 (fast_hot), and the target stays missed.
+With the kit's diodes at both RF pads, Rollett K of the high range from 30 to 50 GHz read about 1.16 at tt, against the target of 1.2 and the limit of 1.001, in sp decks of the extracted netlist of an earlier cut of the protected core, with each change made in place. The same deck read 1.278 without the pad diodes and 1.206 with no path from the paddle to the board, so the diodes' capacitance and the package ground set the figure. Three changes to the damping were run. RI at twice its length gave 1.173, RL1 at 34 ohm gave 1.163 and the cascode base resistors at twice their length gave 1.183. None reached 1.2, so the design keeps its damping. In the release run K from 30 to 50 GHz is at least 1.12 (fast_hot), and the target stays missed.
 
 Sign-off time with the protection
 ---------------------------------
