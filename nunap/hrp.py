@@ -163,6 +163,11 @@ def correlation_figures(lags, curve):
     return figures
 
 
+def relative_db(ratio):
+    """Power ratio in dB, held at the floor where the ratio is zero."""
+    return 10 * np.log10(np.maximum(ratio, 10 ** (FLOOR_DB / 10)))
+
+
 def spectrum_dbr(envelope, time, span=None):
     """Power spectrum of the envelope in dB to its own peak, against the offset from the carrier."""
     time, envelope = check_values(time, envelope, "envelope")
@@ -174,7 +179,7 @@ def spectrum_dbr(envelope, time, span=None):
     offsets = np.fft.fftshift(np.fft.fftfreq(size, step))
     if not power.max() > 0:
         raise PostError("envelope holds no energy in the window")
-    dbr = 10 * np.log10(np.maximum(power / power.max(), 10 ** (FLOOR_DB / 10)))
+    dbr = relative_db(power / power.max())
 
     # Keep the span that the low-pass let through
     if span is not None:
@@ -225,4 +230,4 @@ def harmonic_dbr(time, voltage, carrier, order, bandwidth):
     if not fundamental > 0:
         raise PostError("RF waveform holds no power near the carrier")
     harmonic = band_peak(order * carrier)
-    return float(10 * np.log10(max(harmonic / fundamental, 10 ** (FLOOR_DB / 10))))
+    return float(relative_db(harmonic / fundamental))

@@ -230,8 +230,8 @@ def run_esd(options, path):
 
     tables = {}
     for side in ("positive", "negative"):
-        tables[side] = read_wrdata(resolve(getattr(options, side)), ("time", "vcc_die"))
-        table = tables[side]
+        table = read_wrdata(resolve(getattr(options, side)), ("time", "vcc_die"))
+        tables[side] = table
         print(f"reading {table.path.name}, {len(table.time)} time points of the {side} discharge "
               f"to {1e9 * table.time[-1]:.4g} ns")
     figures, notes = discharge(tables, options.pin)
