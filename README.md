@@ -182,4 +182,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst`. Five aims of the protection step are missed after three recorded attempts each, with their best figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.75 dB and -8.17 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.85 dBm) and with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.15 dB). The die side of IREF and RANGE reaches 4.35 V and 4.56 V in a discharge, over 4 V. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
+`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst`. Five aims of the protection step are missed after three recorded attempts each, with their best figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.75 dB and -8.17 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.85 dBm) and with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12 at fast_hot, 1.11 over the mismatch samples at tt, read from the release run's sample logs). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.15 dB). The die side of IREF and RANGE reaches 4.35 V and 4.56 V in a discharge, over 4 V. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
