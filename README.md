@@ -59,7 +59,7 @@ The clamp, its trigger and the base clamp are drawn in the core and extracted wi
 
 The ESD rating is 2 kV human-body at every pin, judged in simulation. Each discharge bench drives 1.33 A peak, with a 10 ns rise and a 150 ns decay, into one pin with GND as the return, first positive and then negative, with the part unpowered, IREF open, RANGE through its 1 kohm to GND and the other RF port open. A rating holds when, at all five corners, VCC at the die, the base-collector voltage of every npn13G2 and the die side of IREF and RANGE stay at or under 5.1 V, the kit's `vbc_max` for npn13G2, and the reverse base-emitter voltage of every npn13G2 stays at or under 1.6 V, its `vbe_max`. The clamp conducts as a MOS transistor, with no credit for snapback. The kit's diode models are not characterised at amperes, so the pad voltages and the voltages across C1 and CC are printed but not judged.
 
-The table gives the worst figure of the five corners in the release run (the `.ci/run` on a clean clone of commit 4dad697).
+The table gives the worst figure of the five corners in the release run (the `.ci/run` on a clean clone of commit 4dad697), on the extracted core with the pads and the kit's diodes from their schematics.
 
 | Pin | VCC at the die | Base-collector | Reverse base-emitter | Die side of IREF | Die side of RANGE |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The table gives the worst figure of the five corners in the release run (the `.c
 
 The target of 4 V is met everywhere but on the die side of IREF and RANGE, which sits one forward drop of the secondary diode above VCC in a positive discharge into that pin. Three changes were tried ("Die side of IREF and RANGE over the 4 V target" in `doc/design_notes.rst`), and none reached 4 V.
 
-In use the protection stays quiet. With VCC ramped from zero in 1 us or in 10 us, the clamp carries at most 0.005 uA from 2 us after the ramp, and the supply current is within 0.002 % of its settled value. At the P1dB level the clamp's mean current is at most 6.1 uA and in the burst at most 6.2 uA, against rows of 100 uA.
+In use the protection stays quiet, in the same run. With VCC ramped from zero in 1 us or in 10 us, the clamp carries at most 0.005 uA from 2 us after the ramp, and the supply current is within 0.002 % of its settled value. At the P1dB level the clamp's mean current is at most 6.1 uA and in the burst at most 6.2 uA, against rows of 100 uA.
 
 ## Results
 
