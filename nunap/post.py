@@ -104,9 +104,9 @@ def build_parser():
     bias.add_argument("file")
     bias.add_argument("--steps", type=time_list, required=True)
     bias.add_argument("--average", type=float, default=5e-9)
-    bias.add_argument("--high", type=time_pair, required=True)
-    bias.add_argument("--low", type=time_pair, required=True)
-    bias.add_argument("--iref-on", type=float)
+    bias.add_argument("--high", type=time_pair, help="high-range window of the range ratio, with --low")
+    bias.add_argument("--low", type=time_pair, help="low-range window of the range ratio, with --high")
+    bias.add_argument("--iref-on", type=time_list, default=[], help="the steps at which IREF turns on")
     bias.add_argument("--range-steps", type=time_list, default=[])
     return parser
 

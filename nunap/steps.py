@@ -86,7 +86,7 @@ def settle_steps(table, steps, chosen, average, what):
     return worst
 
 
-def bias_step(table, times, average, high, low, iref_on=None, range_steps=()):
+def bias_step(table, times, average, high=None, low=None, iref_on=(), range_steps=()):
     times = [float(when) for when in times]
     if not times:
         raise PostError("no step times")
@@ -94,24 +94,28 @@ def bias_step(table, times, average, high, low, iref_on=None, range_steps=()):
         raise PostError("step times do not increase")
     if not average > 0:
         raise PostError(f"average of {average:g} s is not positive")
+    if (high is None) != (low is None):
+        raise PostError("the range ratio needs both a high-range and a low-range window")
 
     steps = step_response(table, "i1", times, average) + step_response(table, "i2", times, average)
     scored = [step.overshoot_pct for step in steps if step.overshoot_pct is not None]
     if not scored:
         raise PostError("no step moves either column, there is no overshoot to score")
+    figures = {"overshoot_pct": max(scored)}
 
     # Range ratio
-    table.check_window(*high, "high-range window")
-    table.check_window(*low, "low-range window")
-    i2 = table.column("i2")
-    reference = mean(table.time, i2, *high)
-    if reference == 0:
-        raise PostError("i2 averages to zero in the high range, the range ratio does not exist")
-    figures = {"overshoot_pct": max(scored), "range_ratio": mean(table.time, i2, *low) / reference}
+    if high is not None:
+        table.check_window(*high, "high-range window")
+        table.check_window(*low, "low-range window")
+        i2 = table.column("i2")
+        reference = mean(table.time, i2, *high)
+        if reference == 0:
+            raise PostError("i2 averages to zero in the high range, the range ratio does not exist")
+        figures["range_ratio"] = mean(table.time, i2, *low) / reference
 
     # Settling to 1 % of the final currents
-    if iref_on is not None:
-        figures["settle_iref_ns"] = 1e9 * settle_steps(table, steps, [iref_on], average, "IREF turn-on")
+    if iref_on:
+        figures["settle_iref_ns"] = 1e9 * settle_steps(table, steps, iref_on, average, "IREF turn-on")
     if range_steps:
         figures["settle_range_ns"] = 1e9 * settle_steps(table, steps, range_steps, average, "RANGE step")
     return figures, steps

@@ -140,7 +140,7 @@ def settling_file(path, taus, ripple=0.0):
 
 def settle_figures(path):
     return bias_step(read_wrdata(path), SETTLE_STEPS, 5e-9, (95e-9, 105e-9), (195e-9, 205e-9),
-                     iref_on=SETTLE_STEPS[0], range_steps=SETTLE_STEPS[1:])
+                     iref_on=SETTLE_STEPS[:1], range_steps=SETTLE_STEPS[1:])
 
 
 @pytest.mark.parametrize("taus", [
@@ -190,3 +190,53 @@ def test_settle_time_not_a_step(tmp_path):
         "bias_step", path, "--steps", "5e-9,105e-9,205e-9", "--high", "95e-9,105e-9", "--low", "195e-9,205e-9",
         "--range-steps", "105e-9,150e-9",
     ))
+
+
+# Turn-on after a power-down, with no range step
+
+RESTART_STEPS = (5e-9, 105e-9, 205e-9)
+
+
+def restart_file(path, taus):
+    time = jittered_time(SETTLE_END, 0.05e-9, seed=5)
+    on, off, again = RESTART_STEPS
+
+    # Both stages turn on, off and on again, each stage with its own time constants
+    columns = {}
+    for name, (rise, fall, second_rise) in taus.items():
+        wave = exponential(time, on, 0.0, 1.0, rise)
+        wave = np.where(time < off, wave, exponential(time, off, 1.0, 0.0, fall))
+        columns[name] = np.where(time < again, wave, exponential(time, again, 0.0, 1.0, second_rise))
+    return write_wrdata(path, {"time": time, **columns})
+
+
+@pytest.mark.parametrize("taus", [
+    {"i1": (2e-9, 1e-9, 7e-9), "i2": (3e-9, 1e-9, 4e-9)},
+    {"i1": (7e-9, 1e-9, 2e-9), "i2": (4e-9, 1e-9, 3e-9)},
+])
+def test_restart_settling(tmp_path, taus):
+    path = restart_file(tmp_path / "restart.txt", taus)
+    slowest = max(max(taus["i1"][0], taus["i1"][2]), max(taus["i2"][0], taus["i2"][2]))
+    print(f"turn-on time constants {taus}, slowest {slowest:g} s")
+
+    figures, steps = bias_step(read_wrdata(path), RESTART_STEPS, 5e-9, iref_on=[RESTART_STEPS[0], RESTART_STEPS[2]])
+    assert set(figures) == {"overshoot_pct", "settle_iref_ns"}
+    assert figures["settle_iref_ns"] == pytest.approx(1e9 * slowest * np.log(100), rel=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_restart_post(tmp_path):
+    path = restart_file(tmp_path / "restart.txt", {"i1": (2e-9, 1e-9, 7e-9), "i2": (3e-9, 1e-9, 4e-9)})
+    result, figures = run_post(
+        "bias_step", path.name, "--steps", "5e-9,105e-9,205e-9", "--iref-on", "5e-9,205e-9", signoff_dir=tmp_path,
+    )
+
+    assert result.returncode == 0
+    assert set(figures) == {"overshoot_pct", "settle_iref_ns"}
+    assert figures["settle_iref_ns"] == pytest.approx(7 * np.log(100), rel=2e-3)
+
+
+def test_range_ratio_needs_both_windows(tmp_path):
+    path = restart_file(tmp_path / "restart.txt", {"i1": (2e-9, 1e-9, 7e-9), "i2": (3e-9, 1e-9, 4e-9)})
+    assert_failed(*call_post("bias_step", path, "--steps", "5e-9,105e-9,205e-9", "--high", "95e-9,105e-9"))
+    assert_failed(*call_post("bias_step", path, "--steps", "5e-9,105e-9,205e-9", "--low", "195e-9,205e-9"))
