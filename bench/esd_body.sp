@@ -11,7 +11,7 @@ Xbonds sup vcc vss bonds
 Xdut rfin rfout vcc vss iref range nunap
 
 * keep the nodes that the figures need
-.save v(vcc) v(vss) v(xdut.padin) v(xdut.padout) v(xdut.irefpad) v(xdut.rangepad) v(xdut.range_die) v(xdut.xcore.xclamp_gate) v(xdut.base1) v(xdut.col) v(xdut.iref_die) v(xdut.xcore.base2) v(xdut.xcore.out1) v(xdut.xcore.xbias_bcopy) v(xdut.xcore.xbias_bk1) v(xdut.xcore.xbias_bk2a) v(xdut.xcore.xbias_bk2b) v(xdut.xcore.xbias_bref1) v(xdut.xcore.xbias_bref2) v(xdut.xcore.xbias_brefl) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_bcas) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_bcas_1) v(xdut.xcore.xs2_bcas_2) v(xdut.xcore.xs2_bcas_3) v(xdut.xcore.xs2_bcas_4) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4)
+.save v(vcc) v(vss) v(xdut.xcore.xbias_ref1) v(xdut.padin) v(xdut.padout) v(xdut.irefpad) v(xdut.rangepad) v(xdut.range_die) v(xdut.xcore.xclamp_gate) v(xdut.base1) v(xdut.col) v(xdut.iref_die) v(xdut.xcore.base2) v(xdut.xcore.out1) v(xdut.xcore.xbias_bcopy) v(xdut.xcore.xbias_bk1) v(xdut.xcore.xbias_bk2a) v(xdut.xcore.xbias_bk2b) v(xdut.xcore.xbias_bref1) v(xdut.xcore.xbias_bref2) v(xdut.xcore.xbias_brefl) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_bcas) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_bcas_1) v(xdut.xcore.xs2_bcas_2) v(xdut.xcore.xs2_bcas_3) v(xdut.xcore.xs2_bcas_4) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4)
 
 * Run to 1.5 us, because the trigger lets the clamp go after about 0.5 us and VCC then peaks again
 * near 0.7 us while the tail of the discharge still flows.
@@ -74,7 +74,7 @@ foreach sign 1 -1
   let veb_q2b_3 = v(xdut.xcore.xs2_mid_3) - v(xdut.xcore.xs2_bcas_3)
   let vbc_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2_bcas_4)
   let veb_q2b_4 = v(xdut.xcore.xs2_mid_4) - v(xdut.xcore.xs2_bcas_4)
-  let vbc_qr1 = v(xdut.iref_die) - v(xdut.xcore.xbias_bref1)
+  let vbc_qr1 = v(xdut.xcore.xbias_ref1) - v(xdut.xcore.xbias_bref1)
   let veb_qr1 = v(xdut.xcore.xbias_eref1) - v(xdut.xcore.xbias_bref1)
   let vbc_qc = v(xdut.xcore.xbias_pcopy) - v(xdut.xcore.xbias_bcopy)
   let veb_qc = v(xdut.xcore.xbias_ecopy) - v(xdut.xcore.xbias_bcopy)

@@ -25,7 +25,7 @@ Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 
 * keep the nodes that the figures need
-.save v(source) v(rfout) v(xdut.iref_die) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
+.save v(source) v(rfout) v(xdut.xcore.xbias_ref1) v(xdut.col) v(xdut.xcore.out1) v(xdut.xcore.xbias_ecopy) v(xdut.xcore.xbias_ek1) v(xdut.xcore.xbias_ek2a) v(xdut.xcore.xbias_ek2b) v(xdut.xcore.xbias_eref1) v(xdut.xcore.xbias_eref2) v(xdut.xcore.xbias_erefl) v(xdut.xcore.xbias_pcopy) v(xdut.xcore.xbias_ref2) v(xdut.xcore.xs1_col1) v(xdut.xcore.xs1_emit1) v(xdut.xcore.xs2_emit_1) v(xdut.xcore.xs2_emit_2) v(xdut.xcore.xs2_emit_3) v(xdut.xcore.xs2_emit_4) v(xdut.xcore.xs2_mid_1) v(xdut.xcore.xs2_mid_2) v(xdut.xcore.xs2_mid_3) v(xdut.xcore.xs2_mid_4) v(xdut.xcore.xbias_ck1) v(xdut.xcore.xbias_ck2a) v(xdut.xcore.xbias_ck2b)
 
 .tran 2p 47n 0 2p
 
@@ -48,7 +48,7 @@ let vce_q2b_1 = v(xdut.col) - v(xdut.xcore.xs2_mid_1)
 let vce_q2b_2 = v(xdut.col) - v(xdut.xcore.xs2_mid_2)
 let vce_q2b_3 = v(xdut.col) - v(xdut.xcore.xs2_mid_3)
 let vce_q2b_4 = v(xdut.col) - v(xdut.xcore.xs2_mid_4)
-let vce_qr1 = v(xdut.iref_die) - v(xdut.xcore.xbias_eref1)
+let vce_qr1 = v(xdut.xcore.xbias_ref1) - v(xdut.xcore.xbias_eref1)
 let vce_qc = v(xdut.xcore.xbias_pcopy) - v(xdut.xcore.xbias_ecopy)
 let vce_qr2 = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_eref2)
 let vce_qr2l = v(xdut.xcore.xbias_ref2) - v(xdut.xcore.xbias_erefl)

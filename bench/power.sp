@@ -47,6 +47,13 @@ meas tran reference_low min reference_margin from=160n to=200n
 let reference_headroom_v = min(reference_high, reference_low)
 print reference_headroom_v
 
+* find the least margin of the stage-one reference collector below VCC
+let mirror_margin = v(vcc) - v(xdut.xcore.xbias_ref1)
+meas tran mirror_high min mirror_margin from=60n to=100n
+meas tran mirror_low min mirror_margin from=160n to=200n
+let mirror_headroom_v = min(mirror_high, mirror_low)
+print mirror_headroom_v
+
 * read the IREF pin against GND in the high range
 let pin = v(iref) - v(vss)
 meas tran iref_pin avg pin from=60n to=100n

@@ -20,8 +20,9 @@ Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 Xprobe xdut.xcore.xclamp_gate vcc vss clamp_probe
 
-* Solve with gear, since the 1 us ramp with fast devices and slow passives at 85 C stopped on a time step too small.
-.option method=gear
+* Solve with gear, since the 1 us ramp with fast devices and slow passives at 85 C stopped on a time step too small,
+* and with reltol=1e-4, since with the IREF input mirror it stopped so at slow_hot and fast_hot as well.
+.option method=gear reltol=1e-4
 
 * Hold the step to 5 ns, because ngspice never steps wider than the print step.
 .save v(sup) i(Vsup) i(v.xprobe.vsense)

@@ -389,3 +389,21 @@ The release run reads ``gain_high`` of 10.15 dB in ``signoff/crossing.toml``, wi
 #. RT at 80 ohm instead of 67 ohm gave 10.79 dB, but S22 rose to -7.93 dB there.
 
 None meets the gain target without moving another figure further from its own, and the first change was not carried through the layout and the other benches, so the design keeps RL1 at 40 ohm and the target stays missed with 10.15 dB as its figure.
+
+Bias loop overshoot with capacitance on IREF
+--------------------------------------------
+
+``bias_step`` put nothing on the IREF pin, read each final value 100 ns after its edge, just before the next step, and never turned IREF on after a power-down. Its turn-on figures were read against currents that were still moving, so the 83.4 ns (tt) and 94.7 ns (slow_hot) of turn-on settling that the datasheet gave were too short. The bench now holds IREF on for 1 us before its RANGE step and every later step for 0.5 us, and ``bias_restart`` drives the pin from 200 uA alone, with no resistor across it, and turns IREF on again after 2 us at zero. Both solve with gear under a 0.5 ns step limit. Gear read 5.21 % against 5.24 % from a trapezoidal run at a fixed 50 ps step at fast_cold, where the trapezoidal rule under the same limit read 5.95 % and stopped on a time step too small at fast_hot, and a 2 ns limit put a false peak on the stage-one turn-on.
+
+On the extracted core of commit fe43ef7, with the final benches in ngspice decks of the same netlist, ``bias_step`` read 68.2 %, 88.3 % and 75.5 % of overshoot at tt with 2, 5 and 20 pF from the pin to GND, and ``bias_restart`` 23.1 % at tt and 35.7 % at fast_cold with no capacitance, against the 10 % limit. The IREF pin was QR1's collector and MN1's gate, the input node of the stage-one loop, so whatever the source put on the pin moved the loop's second pole near its crossover. The damper ``XRsnub`` and ``XCsnub`` had been sized for the pad's own 250 fF with 100 kohm across the source. A source with no resistor across it also left the pin near 0.34 V after a power-down, so the loop started from another state.
+
+IREF now enters an NMOS diode (``XMNin``) whose mirror (``XMNout``) feeds a PMOS diode (``XMPin``), and ``XMPout`` delivers the current onto the stage-one reference collector ``ref1``, which only the core's own devices load. The damper stays on ``ref1``. The runs below are ngspice decks of the extracted netlist of fe43ef7 with the new devices added in place, read with the final benches.
+
+#. The mirror alone, with the damper and no hold-off on ``ref1``, read 20.8 % at tt and 23.2 % at fast_cold in ``bias_restart``. While IREF is zero nothing holds ``ref1``, so MPout's leakage decides where the loop starts. ``XMHold1`` now holds ``ref1`` at GND from the same hold-off that holds the stage-two reference, and ``XMHsense`` senses the pin.
+#. With the hold-off, no damper and an RC of 52 kohm on the gates of MNout, ``bias_step`` read at most 5.2 % at fast_cold, and with twice that filter 0.23 %. The filtered gate must first climb to its threshold, so the first filter held stage two under 90 % of its current until 108 ns after IREF at tt, against 72 ns without it, and the second kept stage two off through the read window of ``burst``, 110 to 120 ns after IREF. Without the filter and without the damper the turn-on read 21.3 % at fast_cold, where the reference charges ``ref1`` to the rail before the line can follow. Cmiller1 at 12 pF brought that to 8.6 %, and other pairs of Cmiller1 and Rzero1 read 13 to 134 %.
+#. With the hold-off, the damper and no filter, the worst read 6.4 % at fast_cold, on the step of IREF from 200 to 150 uA. Other dampers from 10 to 40 kohm and from 1.5 to 4 pF read 5.2 to 6.5 % there, and 10 kohm with 2 pF 13.4 %, so the damper keeps its sizes. The mirror devices are 1 um long, since 2 um devices with their fourfold gate capacitance held stage two 8 ns later at slow_hot.
+#. With 1 um devices the mirror's gain fell 4.6 % at slow_cold, where MNout and MPout see much less drain voltage than their diodes. ``XRlevel_n`` (1.1 kohm) and ``XRlevel_p`` (1.6 kohm) move the diodes' drains towards those of their outputs, and the stage-one current is now within -2.7 % at the slow corners and +1.8 % at the fast corners of what it was before the mirror.
+
+The own rows ``bias_overshoot_pin`` (2, 5 and 20 pF on the pin with the source of every bench) and ``bias_overshoot_restart`` (200 uA alone, with no capacitance and with 20 pF) hold the limit of ``bias_overshoot`` at the five corners, and ``mirror_headroom`` holds ``ref1`` at least 0.3 V under VCC, so that MPout stays saturated.
+
+The first run of ``supply_ramp`` with the mirror stopped on a time step too small at slow_hot and fast_hot during the 1 us ramp, at Q2b of stage two. With ``reltol=1e-4`` beside gear it runs to the end at both corners, and at slow_hot it read the same clamp current and settling as a run with a 1 ns step limit (0.000426 uA and 0.00186 %).

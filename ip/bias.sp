@@ -1,13 +1,23 @@
 * Nunap bias generator
 .subckt bias iref range vb1 vb2 vcas1 vcas2 vcc vss
 
+* IREF input mirror
+* Mirror the pin current onto the stage-one reference collector, so that the source and whatever
+* capacitance it puts on the pin stay outside the stage-one loop.
+XMNin ndiode iref vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ the pin sits one Vgs above GND, 1.04 V at tt and 1.10 V at slow_cold
+XRlevel_n iref ndiode vss rppd w=1u l=4u $ 1.1 kohm lowers the diode's drain towards that of MNout
+XMNout pgate iref vss vss sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ same as MNin, short, so that the pin charges its gates within a few ns
+XMPin pdiode pgate vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ wide, so that MPout stays saturated under a reference collector at 1.23 V with VCC at 1.71 V
+XRlevel_p pdiode pgate vss rppd w=1u l=6u $ 1.6 kohm raises the diode's drain towards that of MPout
+XMPout ref1 pgate vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u $ same as MPin
+
 * stage-one reference
-XQR1 iref bref1 eref1 vss npn13G2 Nx=1 $ 0.2 mA, 20 times below stage one
+XQR1 ref1 bref1 eref1 vss npn13G2 Nx=1 $ 0.2 mA, 20 times below stage one
 XRbref1 vb1 bref1 vss rsil w=0.5u l=290u $ 4 kohm, 20 times Riso so that base drops cancel
 XReref1 eref1 vss vss rppd w=0.5u l=0.91u $ 600 ohm trims the 2.5 times density step to Q1a for 4 mA, rppd as Re1
 
 * stage-one line buffer
-XMN1 drive1 iref src1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ long, to limit the line current at power-up, wide enough to keep IREF 0.4 V under VCC
+XMN1 drive1 ref1 src1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ long, to limit the line current at power-up, wide enough to keep the reference collector 0.48 V under VCC at slow_cold
 XRsrc1 src1 vss vss rsil w=0.5u l=215u $ 3 kohm lowers the loop gain
 XMPd1 drive1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ one unit, a quarter of the line current
 XMPo1_1 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u $ four units source the line
@@ -16,12 +26,12 @@ XMPo1_3 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.
 XMPo1_4 vb1 drive1 vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.4u pd=21.4u
 XRbleed1 vb1 vss vss rsil w=0.5u l=582u $ 8 kohm keeps the line buffer in its working range
 XCmiller1 vb1 zero1 cap_cmim w=63u l=63u $ 6 pF Miller capacitor across QR1
-XRzero1 zero1 iref vss rsil w=0.5u l=725u $ 10 kohm keeps a current step on IREF from reaching the line at once
+XRzero1 zero1 ref1 vss rsil w=0.5u l=725u $ 10 kohm keeps a reference step from reaching the line at once
 
-* IREF node damper
-* Damp the IREF node to GND, because the pad and its two pairs of ESD diodes put about 250 fF on it, which
-* with Rzero1 made a pole near the stage-one loop's crossover and 24 % of overshoot at fast_cold.
-XRsnub iref snub vss rppd w=0.5u l=29.2u $ 15 kohm, well above the node's own impedance in band, so that it damps without loading IREF
+* reference collector damper
+* Damp the stage-one reference collector to GND, because without it the reference charges that node to
+* the rail at turn-on and the line overshoots its final value by 21 % at fast_cold.
+XRsnub ref1 snub vss rppd w=0.5u l=29.2u $ 15 kohm, well above the node's own impedance in band, so that it damps without loading the reference
 XCsnub snub vss cap_cmim w=36.5u l=36.5u $ 2 pF sets the damping corner near 5 MHz, under the loop's crossover
 
 * copy for the stage-two reference
@@ -78,11 +88,12 @@ XCmiller2 vb2 zero2 cap_cmim w=58u l=58u $ 5 pF keeps the loop damped with 80 fF
 XRzero2 zero2 ref2 vss rsil w=0.5u l=86.5u $ 1.2 kohm, above 1/gm of the buffer and mirror, damps the power-up from the held-off loop without ringing on a range step
 
 * power-down hold-off
-* Hold the stage-two reference collector low while IREF is zero, because leakage otherwise charges it
-* until the stage-two loop turns on and fires a supply burst.
+* Hold both reference collectors low while IREF is zero, because leakage otherwise charges them
+* until a loop turns on and fires a supply burst.
 XMHpull hold vss vcc vcc sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, the only current the hold-off draws with IREF on
 XMHsense hold iref vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one Vgs on the IREF pin pulls hold low against the pull-up
-XMHold ref2 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so that it adds little to the reference collector
+XMHold1 ref1 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the stage-one reference collector, which MPout's leakage would otherwise lift
+XMHold2 ref2 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, so that it adds little to the reference collector
 
 * cascode bases
 XQK1 ck1 bk1 ek1 vss npn13G2 Nx=1 $ 0.2 mA, same as QR1

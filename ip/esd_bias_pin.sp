@@ -6,7 +6,7 @@ XDvcc vcc pad vss diodevdd_2kv $ the kit's 2 kV cell, pad to VCC
 XDvss vcc pad vss diodevss_2kv $ the kit's 2 kV cell, GND to pad
 
 * series resistor
-* A gate behind the pin draws no current, so this resistor limits only what the secondary pair takes.
+* The devices behind the pin carry at most the reference current, so this resistor limits mainly what the secondary pair takes.
 XRseries pad die vss rppd w=2u l=2u $ 290 ohm drops 58 mV at 200 uA, inside the IREF headroom, and 2 um wide to carry the secondary current
 
 * secondary pair on the die side

@@ -473,7 +473,7 @@ foreach {section x0 fingers pitch units} $row {
         track 150.0 $xg [expr {$last + $half}]
     }
 }
-track 148.85 2.0 251.0
+track 148.85 2.0 261.0
 
 # stage-two reference mirror: MPa gates on PCOPY, MPb gates on the filtered PFILT
 foreach unit {MPa1 MPa2 MPa3 MPa4} {
@@ -557,6 +557,8 @@ mark Rrange.b 128.85 160.0
 # power-down hold-off
 nmos MHsense 205.0 1 1 1
 nmos_pins MHsense 205.0 1 0.69 1
+nmos MHold1 210.0 1 0.45 1
+nmos_pins MHold1 210.0 1 0.415 1
 
 # pull-up in its own n-well, pads taken out sideways as for Mpull
 set xh 219.0
@@ -567,17 +569,17 @@ rect nwell [expr {$xh - 6.5}] 157.0 [expr {$xh + 7.0}] 161.0
 rect nsd [expr {$xh - 5.0}] 157.3 [expr {$xh + 6.5}] 157.84
 rect nsc [expr {$xh - 4.93}] 157.37 [expr {$xh + 6.43}] 157.77
 
-# Stack MHold's drain straight onto the reference collector's track, because wiring on that node upsets the stage-two loop.
+# Stack MHold2's drain straight onto the reference collector's track, because wiring on that node upsets the stage-two loop.
 set xh 238.8
-device MHold sg13_hv_nmos $xh 156.0 0 w 1 l 0.45 nf 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+device MHold2 sg13_hv_nmos $xh 156.0 0 w 1 l 0.45 nf 1 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
 via [expr {$xh - 0.515}] 155.9 [expr {$xh - 0.315}] 156.1 1 3
 via [expr {$xh + 0.315}] 155.9 [expr {$xh + 0.515}] 156.1 1 2
-mark MHold.s1 [expr {$xh + 0.415}] 156.0
+mark MHold2.s1 [expr {$xh + 0.415}] 156.0
 rect m1 [expr {$xh + 0.215}] 156.64 [expr {$xh + 1.815}] 156.8
 rect m1 [expr {$xh + 1.415}] 156.615 [expr {$xh + 1.815}] 156.825
 rect via1 [expr {$xh + 1.515}] 156.62 [expr {$xh + 1.715}] 156.82
 rect m2 [expr {$xh + 1.415}] 156.6 [expr {$xh + 1.815}] 156.84
-mark MHold.g [expr {$xh + 1.615}] 156.72
+mark MHold2.g [expr {$xh + 1.615}] 156.72
 
 tie 64.0 165.6 250.0 166.0
 rect m1 63.9 165.5 250.1 166.1
@@ -594,23 +596,25 @@ stub MN2.g 156.0
 stub MS.d0 152.0
 stub MS.g 155.0
 # hold-off tracks
-stub MHsense.g 152.0
+stub MHsense.g 168.0
+stub MHold1.d0 152.0
+stub MHold1.g 163.5
 stub MHsense.d0 163.5
 stub MHpull.d 163.5
 stub MHpull.s 148.85
-stub MHold.g 163.5
-track 163.5 [px MHsense.d0] [px MHold.g]
+stub MHold2.g 163.5
+track 163.5 [px MHsense.d0] [px MHold2.g]
 stub Mpull.d 155.0
 stub Rrange.a 155.0
 track 155.0 [px Mpull.d] [px MS.g]
-track 152.0 70.0 [px MHsense.g]
+track 152.0 70.0 [px MHold1.d0]
 track 152.0 [px QR2L.b] [px MS.d0]
 track 153.0 [px Rsrc1.a] [px MN1.s1]
 track 154.0 [px Rsrc2.a] [px MN2.s1]
 track 156.0 [px QR2L.c] [px MN2.g]
 
 # ground and range from the row
-foreach key {MS.s1 Mpull.s MHsense.s1 MHold.s1} {
+foreach key {MS.s1 Mpull.s MHsense.s1 MHold1.s1 MHold2.s1} {
     stub $key 171.0
     via [expr {[px $key] - 0.1}] 165.7 [expr {[px $key] + 0.1}] 165.9 1 2
 }
@@ -629,7 +633,7 @@ track 76.6 49.35 [px Rk1.a]
 foreach key {Rck2a.b Rck2b.b Rk2.a} { stub $key 76.6 }
 track 76.6 [expr {min([px Rck2a.b], [px Rck2b.b])}] 199.0
 stub Rzero1.a 78.6
-track 78.6 2.0 70.0
+track 78.6 [px Rzero1.a] 70.0
 stub Rzero2.a 78.6
 track 78.6 [px Rzero2.a] [px QR2.c]
 foreach key {Rfilt.a Rlevel.a} { stub $key 79.6 }
@@ -673,11 +677,102 @@ riser [px Rzero2.b] 132.5 174.0
 
 # ground straps down both sides
 foreach x {0.9 256.6} {
-    rect m4 [expr {$x - 0.2}] 1.0 [expr {$x + 0.2}] 171.26
+    rect m4 [expr {$x - 0.2}] 1.0 [expr {$x + 0.2}] [expr {$x > 100 ? 209.26 : 171.26}]
     via [expr {$x - 0.1}] 130.4 [expr {$x + 0.1}] 130.6 3 4
     via [expr {$x - 0.1}] 170.9 [expr {$x + 0.1}] 171.1 3 4
 }
 track 171.0 0.0 257.5
+
+# IREF input mirror in the corner above the damper
+# MPout's drains reach the reference collector through the damper's TopMetal2 track.
+proc mirror_device {name generator x y w l fingers} {
+    device $name $generator $x $y 0 w $w l $l nf $fingers conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
+    set half [expr {0.69 * $fingers}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xs [expr {$x - $half + 1.38 * $i}]
+        via [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}] 1 2
+        mark $name.$i $xs $y
+    }
+
+    # gate pad past the right end of the gate strip, the top one of a PMOS and the bottom one of an NMOS
+    set side [expr {$generator eq "sg13_hv_pmos" ? 1 : -1}]
+    set yg [expr {$y + $side * ($w / 2.0 + 0.22)}]
+    set xg [expr {$x + $half + 1.1}]
+    rect m1 [expr {$x + $half - 0.2}] [expr {$yg - 0.08}] [expr {$xg + 0.2}] [expr {$yg + 0.08}]
+    rect m1 [expr {$xg - 0.2}] [expr {$yg - 0.105}] [expr {$xg + 0.2}] [expr {$yg + 0.105}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.2}] [expr {$yg - 0.125}] [expr {$xg + 0.2}] [expr {$yg + 0.125}]
+    mark $name.g $xg $yg
+}
+
+# Even strips are sources and odd ones drains, so that each drain is shared by two fingers.
+proc strips {name fingers parity y} {
+    for {set i $parity} {$i <= $fingers} {incr i 2} { stub $name.$i $y }
+}
+
+mirror_device MPout sg13_hv_pmos 272.0 240.0 10 1 8
+mirror_device MPin sg13_hv_pmos 292.0 240.0 10 1 8
+mirror_device MNin sg13_hv_nmos 272.0 215.0 5 1 4
+mirror_device MNout sg13_hv_nmos 284.0 215.0 5 1 4
+device Rlevel_n rppd 300.0 216.0 0 w 1 l 4 bar 0 guard 0
+mark Rlevel_n.a 300.0 213.76
+mark Rlevel_n.b 300.0 218.24
+device Rlevel_p rppd 306.0 228.0 0 w 1 l 6 bar 0 guard 0
+mark Rlevel_p.a 306.0 224.76
+mark Rlevel_p.b 306.0 231.24
+
+# one well over both PMOS and its n-tap strip on VCC
+rect nwell 265.5 233.9 298.9 247.2
+rect nsd 266.0 246.03 298.0 246.57
+rect nsc 266.07 246.1 297.93 246.5
+via 281.8 246.2 282.2 246.4 1 2
+rect m2 281.8 246.04 282.2 247.76
+via 281.9 247.4 282.1 247.6 2 3
+
+# substrate tie under the NMOS pair on GND
+tie 268.5 208.7 287.5 209.3
+rect m1 268.4 208.6 287.6 209.4
+foreach x {270.62 282.62} { via [expr {$x - 0.1}] 208.9 [expr {$x + 0.1}] 209.1 1 3 }
+
+# supply and ground
+strips MPout 8 0 247.5
+strips MPin 8 0 247.5
+track 247.5 261.0 [px MPin.8]
+riser 261.0 148.85 247.5
+strips MNin 4 0 209.0
+strips MNout 4 0 209.0
+track 209.0 256.6 287.5
+via 256.5 208.9 256.7 209.1 3 4
+
+# pin: both NMOS gates and Rlevel_n, and the hold-off sense in the NMOS row
+foreach key {MNin.g MNout.g Rlevel_n.a} { stub $key 206.0 }
+track 206.0 259.0 [px Rlevel_n.a]
+riser 259.0 168.0 206.0
+track 168.0 [px MHsense.g] 259.0
+
+# NMOS diode drain through Rlevel_n
+strips MNin 4 1 221.0
+stub Rlevel_n.b 221.0
+track 221.0 [px MNin.1] [px Rlevel_n.b]
+
+# PMOS gates, MNout's drains and Rlevel_p
+foreach key {MPout.g MPin.g} { stub $key 249.0 }
+track 249.0 [px MPout.g] 302.0
+riser 302.0 219.5 249.0
+strips MNout 4 1 219.5
+stub Rlevel_p.a 219.5
+track 219.5 [px MNout.1] [px Rlevel_p.a]
+
+# PMOS diode drain through Rlevel_p
+strips MPin 8 1 233.0
+stub Rlevel_p.b 233.0
+track 233.0 [px MPin.1] [px Rlevel_p.b]
+
+# MPout's drains down onto the damper's stack, with no cuts of their own inside it
+strips MPout 8 1 231.5
+track 231.5 266.0 [px MPout.7]
+rect m4 265.8 187.0 266.2 231.76
+via 265.9 231.4 266.1 231.6 3 4
 
 # Miller, filter and decoupling capacitors above the rows
 set yc 193.0
@@ -1052,7 +1147,7 @@ pin base1 m3 47.0 27.6 50.0 29.6
 pin cold1 m6 44.5 61.0 48.5 63.0
 pin col m7 250.0 26.0 255.0 30.0
 pin out m7 [expr {$cc_right + 1.5}] [expr {$cc_y - 5.0}] [expr {$cc_right + 4.5}] [expr {$cc_y + 5.0}]
-pin iref m3 1.74 78.4 3.0 78.8
+pin iref m3 296.5 205.8 299.0 206.2
 pin range m3 1.74 171.8 3.0 172.2
 pin vcc m7 0.0 -29.5 3.0 -4.0
 pin vss m3 200.0 0.5 210.0 4.0

@@ -4,7 +4,7 @@ Nunap is a two-range ultra-wideband transmit driver IP for a wireless microcontr
 
 ## Design
 
-The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. A hold-off keeps the stage-two loop off while IREF is zero. Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, IREF and RANGE reach the die through a series resistor with a second pair of diodes behind it, and an RC-triggered clamp holds VCC to GND at the die. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, whose value holds within about 1 % from -40 C to 85 C, where rsil loses about a fifth of it in the cold.
+The driver is two npn13G2 cascode stages. A wideband RLC band-pass (C1, the rsil shunt R1, the bias choke L1 and the AC ground C2) matches the input, stage one drives a resistive load RL1 and reaches stage two through RI in series with CI, and stage two sits on the collector choke L2. RL1 and RI hold the gain down above the band, where the package ground would otherwise close a loop around both stages. At the output, RT in series with CT terminates the collector resistively in band, and CC couples it through the pad and bond wire. A bias generator mirrors the reference current IREF into both stages, and the RANGE pin switches a second reference device into the stage-two mirror. IREF enters through an NMOS and PMOS current mirror, so the source and any capacitance on the pin stay outside the bias loops, and a hold-off keeps both loops off while IREF is zero. Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, IREF and RANGE reach the die through a series resistor with a second pair of diodes behind it, and an RC-triggered clamp holds VCC to GND at the die. The loads, the emitter resistors, the termination and the mirror's emitter resistors are rppd, whose value holds within about 1 % from -40 C to 85 C, where rsil loses about a fifth of it in the cold.
 
 ```
                L1 (choke, Q 8)                            VCC             VCC
@@ -24,7 +24,7 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 |---|---|---|
 | `ip/nunap.sp` | top | core, L1, output network, the pads and their protection |
 | `ip/core.sp` | core | bias, stage one, interstage, stage two, output match, rail clamp, C1, R1, C2, Riso, base clamp, VCC decoupling |
-| `ip/bias.sp` | bias generator | QR1 for IREF, line buffers, the stage-two reference legs, range switch, power-down hold-off, VCAS generators |
+| `ip/bias.sp` | bias generator | IREF input mirror, QR1, line buffers, the stage-two reference legs, range switch, power-down hold-off, VCAS generators |
 | `ip/stage1.sp` | stage one | Q1a, Q1b (Nx 8), RL1, emitter and cascode base resistors |
 | `ip/interstage.sp` | interstage | RI, CI, the four RB2 |
 | `ip/stage2.sp` | stage two | four cascode cells of Nx 8 with emitter and cascode base resistors |
@@ -44,14 +44,14 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | RFOUT | output | 50 ohm, AC coupled | RF output to the antenna |
 | VCC | supply | 1.71 to 1.89 V | the only supply |
 | GND | ground | 0 V | the exposed paddle under the die, the node `vss` in the netlists, since ngspice takes any node named gnd for its global ground |
-| IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC | reference current, zero to power down |
+| IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC, up to 20 pF from the pin to GND | reference current, zero to power down |
 | RANGE | input | 0 or VCC, on-chip pull-down | 1 selects the high range, 0 or open the low range |
 
-Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. Every signal pin has the 60 fF pad and the 0.4 nH, 0.2 ohm bond wire of `ip/pad.sp` in the IP's netlist, with the kit's ESD diodes on the die side. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
+Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. `bias_step` also runs with 2, 5 and 20 pF from the IREF pin to GND, and `bias_restart` drives the pin from 200 uA alone. Every signal pin has the 60 fF pad and the 0.4 nH, 0.2 ohm bond wire of `ip/pad.sp` in the IP's netlist, with the kit's ESD diodes on the die side. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
 
 ## Protection
 
-The kit's ESD diodes guard every pin, and every figure of this page is read with them in place. RFIN and RFOUT carry `diodevdd_2kv` from the pad to VCC and `diodevss_2kv` from GND to the pad, on the die side of each pad, about 50 fF at each. IREF and RANGE carry the same pair at the pad, then a 290 ohm rppd in series and a second pair of the same diodes on the die side, because the gates behind these pins draw no current and a resistor alone would let them follow the pad. The kit's antenna diodes, which its own secondary protection uses, conduct forward only through hundreds of kohm in their models, so they would show no clamping here. An RC-triggered rail clamp after the clamp of the kit's core-supply pad cell holds VCC to GND at the die. Its two rows of sg13_hv_nmos hold 3168 um of gate width (720 of the kit's 4.4 um fingers), sized at slow_hot so that it conducts a 2 kV human-body discharge as a MOS transistor, with no credit for snapback. A grounded-gate sg13_hv_nmos on base1 holds the base of Q1a one diode drop under GND when a negative discharge reaches it through C1.
+The kit's ESD diodes guard every pin, and every figure of this page is read with them in place. RFIN and RFOUT carry `diodevdd_2kv` from the pad to VCC and `diodevss_2kv` from GND to the pad, on the die side of each pad, about 50 fF at each. IREF and RANGE carry the same pair at the pad, then a 290 ohm rppd in series and a second pair of the same diodes on the die side, because the devices behind these pins carry at most the reference current, so a resistor alone would let them follow the pad. The kit's antenna diodes, which its own secondary protection uses, conduct forward only through hundreds of kohm in their models, so they would show no clamping here. An RC-triggered rail clamp after the clamp of the kit's core-supply pad cell holds VCC to GND at the die. Its two rows of sg13_hv_nmos hold 3168 um of gate width (720 of the kit's 4.4 um fingers), sized at slow_hot so that it conducts a 2 kV human-body discharge as a MOS transistor, with no credit for snapback. A grounded-gate sg13_hv_nmos on base1 holds the base of Q1a one diode drop under GND when a negative discharge reaches it through C1.
 
 The clamp, its trigger and the base clamp are drawn in the core and extracted with it. The kit's diodes are fixed cells beside the pads. Magic draws them but does not extract them, so they stay in the schematic (`ip/esd_pin.sp`, `ip/esd_bias_pin.sp`) beside the pads, outside the drawn core, in every netlist that the benches simulate.
 
@@ -111,7 +111,7 @@ The two plots are written by `python3 -m nunap.plots build/release/spec` from th
 
 ## Layout
 
-`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.44 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, the rail clamp takes a strip 32.5 um deep along the bottom edge, and the damper on the IREF node sits in the corner above the output match. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
+`make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.53 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, the rail clamp takes a strip 32.5 um deep along the bottom edge, and the IREF input mirror and the damper on the stage-one reference collector sit in the corner above the output match. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
 
 `signoff run signoff/core.toml` in the release run ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 12.38 dB at tt, 12.04 dB at slow_cold and 11.98 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
@@ -155,10 +155,11 @@ signoff sim signoff/nunap.toml sp_high --corner tt --samples 0
 | `p1db_low` | the same drive with RANGE low | as `p1db_high` |
 | `p1db_high_3g1`, `p1db_high_10g6` | the same drive at 3.1 and 10.6 GHz | as `p1db_high` |
 | `overdrive_3g1`, `overdrive_6g5`, `overdrive_10g6` | nine drive levels from -3 to +13 dBm in 2 dB steps, one carrier a bench, 5 ns each, every npn13G2 scanned | max_input_dbm |
-| `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, iref_pin_v |
+| `power` | no drive, high range then low | pdc_high_mw, pdc_low_mw, iref_headroom_v, reference_headroom_v, mirror_headroom_v, iref_pin_v |
 | `power_down` | IREF off at 50 ns and held at zero for 50 us, then a second run from the operating point at IREF zero, both read from 1 us after IREF reaches zero | pdc_off_uw, pdc_off_peak_uw |
 | `burst` | IREF on at 5 ns, -25 dBm burst at 6.5 GHz from 105 ns | gain_db, clamp_peak_ua |
-| `bias_step` | IREF on, RANGE low and high, IREF to 150 uA and back | overshoot_pct, range_ratio, settle_iref_ns, settle_range_ns |
+| `bias_step` | IREF on for 1 us, then RANGE low and high and IREF to 150 uA and back, 0.5 us each, final values read at the end of each step, also with 2, 5 and 20 pF on IREF | overshoot_pct, range_ratio, settle_iref_ns, settle_range_ns |
+| `bias_restart` | IREF from 200 uA alone with 1 ns edges, on for 1 us, zero for 2 us and on again for 1 us, also with 20 pF on IREF | overshoot_pct, settle_iref_ns |
 | `esd_vcc`, `esd_rfin`, `esd_rfout`, `esd_iref`, `esd_range` | 1.33 A peak, 10 ns rise and 150 ns decay into one pin with GND as the return, positive then negative, the part unpowered, 1.5 us each or until VCC at the die passes 7 V | vcc_peak_v, vbc_peak_v, vbe_reverse_v, iref_die_v, range_die_v, and for reading only pad_peak_v, c1_peak_v, cc_peak_v |
 | `supply_ramp` | VCC from zero to the corner's supply in 1 us and in 10 us with IREF on, held 14 us | clamp_ramp_ua, supply_settle_pct |
 | `two_tone` | 6.45 and 6.55 GHz at -28 dBm each, 30 ns settling, 20 ns read | oip3_dbm |
