@@ -14,11 +14,13 @@ Use in a ranging burst
 The microcontroller drives Nunap for each ranging burst in four steps.
 
 #. Turn IREF on, with 200 uA into the pin.
-#. Wait for the bias to settle. Both stage currents are within 1 % of their final values {{greatest bias_step.settle_iref_ns}} ns after IREF turns on at the slowest corner ({{greatest_corner bias_step.settle_iref_ns}}).
+#. Wait for the bias to settle. With no capacitance on IREF, both stage currents are within 1 % of their final values {{greatest bias_step.settle_iref_ns}} ns after IREF turns on at the slowest corner ({{greatest_corner bias_step.settle_iref_ns}}). With 20 pF from the pin to ground this takes {{greatest bias_step.settle_iref_ns@iref_cap_20p}} ns ({{greatest_corner bias_step.settle_iref_ns@iref_cap_20p}}), because the source must first charge the pin to one gate voltage of the input mirror.
 #. Send the burst through RFIN.
 #. Set IREF to zero after the burst. From 1 us after IREF reaches zero, the driver draws at most {{greatest power_down.pdc_off_uw}} uW from VCC on average and at most {{greatest power_down.pdc_off_peak_uw}} uW at any instant over the corners.
 
-A hold-off in the bias generator keeps the stage-two loop off while IREF is zero, so the driver stays quiet for as long as IREF stays at zero. The power-down figures cover 50 us after IREF falls, and also 50 us from the DC operating point at IREF zero, which is the state that the driver finds when VCC comes up before IREF.
+A hold-off in the bias generator keeps both bias loops off while IREF is zero, so the driver stays quiet for as long as IREF stays at zero. The power-down figures cover 50 us after IREF falls, and also 50 us from the DC operating point at IREF zero, which is the state that the driver finds when VCC comes up before IREF.
+
+IREF enters the bias generator through a current mirror, so whatever the source puts on the pin stays outside the bias loops. The overshoot of either stage current stays at or under {{greatest bias_step.overshoot_pct@iref_cap_2p}} % with 2 pF on the pin, {{greatest bias_step.overshoot_pct@iref_cap_5p}} % with 5 pF and {{greatest bias_step.overshoot_pct@iref_cap_20p}} % with 20 pF over the corners. A source of 200 uA with no resistor across it, whose pin floats while IREF is zero, gives at most {{greatest bias_restart.overshoot_pct@iref_cap_0}} % when it turns on, also after 2 us at zero, and {{greatest bias_restart.overshoot_pct@iref_cap_20p}} % with 20 pF on the pin.
 
 Set RANGE low before IREF turns on when the link is short. If you change RANGE while IREF is on, wait {{greatest bias_step.settle_range_ns}} ns before the burst, which is the longest settling after a RANGE change over the corners.
 
@@ -101,7 +103,7 @@ Operating conditions
    * - Paddle to board
      - 5 pH and 0.01 ohm from the paddle to the board's ground plane, shared by every ground current
 
-The characteristics below hold with the bonding above, which every bench uses. The down-bonds of one side couple to each other with coupling factors of 0.28, 0.16 and 0.11 for neighbours one, two and three places apart. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
+The characteristics below hold with the bonding above, which every bench uses. The down-bonds of one side couple to each other with coupling factors of 0.28, 0.16 and 0.11 for neighbours one, two and three places apart. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. ``bias_step`` also runs with 2, 5 and 20 pF from the IREF pin to ground, and ``bias_restart`` drives the pin from 200 uA alone, with no capacitance and with 20 pF. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
 
 {{table corners}}
 
@@ -122,7 +124,7 @@ Keep the available RF input at or under {{least_input}} dBm, which is the least 
 ESD protection
 --------------
 
-Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, ``diodevdd_2kv`` from the pad to VCC and ``diodevss_2kv`` from GND to the pad. IREF and RANGE reach the die through a 290 ohm rppd resistor with a second pair of the same diodes behind it, because the gates behind these pins draw no current and would otherwise follow the pad. An RC-triggered sg13_hv_nmos clamp of 3168 um gate width in two rows, after the clamp of the kit's core-supply pad cell, holds VCC to GND at the die, and a grounded-gate sg13_hv_nmos junction holds the base of Q1a when a negative discharge reaches it through C1. The clamp and the base clamp are drawn and extracted with the core. The kit's diodes are fixed cells beside the pads, which Magic draws but does not extract, so every netlist keeps them as the kit's subcircuits.
+Every pin carries the kit's 2 kV ESD diodes on the die side of its pad, ``diodevdd_2kv`` from the pad to VCC and ``diodevss_2kv`` from GND to the pad. IREF and RANGE reach the die through a 290 ohm rppd resistor with a second pair of the same diodes behind it, because the devices behind these pins carry at most the reference current and would otherwise follow the pad. An RC-triggered sg13_hv_nmos clamp of 3168 um gate width in two rows, after the clamp of the kit's core-supply pad cell, holds VCC to GND at the die, and a grounded-gate sg13_hv_nmos junction holds the base of Q1a when a negative discharge reaches it through C1. The clamp and the base clamp are drawn and extracted with the core. The kit's diodes are fixed cells beside the pads, which Magic draws but does not extract, so every netlist keeps them as the kit's subcircuits.
 
 The benches ``esd_vcc``, ``esd_rfin``, ``esd_rfout``, ``esd_iref`` and ``esd_range`` drive the current of a 2 kV human-body discharge (1.33 A peak, 10 ns rise, 150 ns decay) into one pin with GND as the return, first positive and then negative. The part is unpowered, IREF is open, RANGE has its 1 kohm to GND and the other RF port is open. The clamp conducts as a MOS transistor in these benches, with no credit for snapback. The sign-off holds VCC at the die, the base-collector voltage of every npn13G2 and the die side of IREF and RANGE at or under 5.1 V, the base-collector rating (``vbc_max``) of the kit's npn13G2 model, and the reverse base-emitter voltage of every npn13G2 at or under 1.6 V (``vbe_max``). The kit's diode models are not characterised at amperes, so the pad voltages and the voltages across C1 and CC are given as figures and not judged.
 
@@ -160,7 +162,7 @@ Low range
 Supply and bias
 ~~~~~~~~~~~~~~~
 
-The settling times run from the IREF or RANGE edge until both stage collector currents stay within 1 % of their final values. The DC power includes the reference current.
+The settling times run from the IREF or RANGE edge until both stage collector currents stay within 1 % of their final values, which ``bias_step`` reads 1 us after IREF turns on and 0.5 us after each later step. The DC power includes the reference current.
 
 {{table supply}}
 

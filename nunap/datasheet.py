@@ -77,9 +77,10 @@ class Filler:
 
     def fill_source(self, argument):
         benches = list(dict.fromkeys(quantity.bench for quantity in QUANTITIES.values())) if argument == "all" else argument.split()
-        for name in benches:
-            for corner in self.run.plan.bench_corners(name):
-                self.run.attempt(self.run.netlist, name, corner)
+        for quantity in QUANTITIES.values():
+            if quantity.bench in benches:
+                for corner in self.run.plan.bench_corners(quantity.bench):
+                    self.run.attempt(self.run.netlist, quantity.bench, quantity.point(corner))
         return netlists(self.run, benches)
 
     def fill_config(self, _):

@@ -36,6 +36,7 @@ class Row:
     corners: tuple | None
     samples: int
     stretch: bool
+    at: tuple = ()
 
     @property
     def bench(self):
@@ -49,6 +50,14 @@ class Row:
         if self.maximum is not None:
             return f"at most {self.maximum:g}"
         return "no limit"
+
+
+def at_suffixes(config, row):
+    """The folder suffixes of a row's points away from the bench's defaults, as in tt_iref_cap_20p."""
+    at = row.get("at", {})
+    if len(at) > 1:
+        raise PostError(f"{config}: row {row['name']} sets {len(at)} parameters with at, and the datasheet reads one")
+    return tuple(f"{name}_{value}" for name, values in at.items() for value in values)
 
 
 class Plan:
@@ -73,14 +82,18 @@ class Plan:
             self.rows.append(Row(
                 row["name"], row["figure"], row.get("min"), row.get("max"),
                 tuple(row["corners"]) if "corners" in row else None, int(row.get("samples", 0)), bool(row.get("stretch", False)),
+                at_suffixes(config, row),
             ))
 
     @property
     def corner_names(self):
         return [corner.name for corner in self.corners]
 
-    def rows_of(self, bench, figure):
-        return [row for row in self.rows if row.figure == f"{bench}.{figure}" and not row.samples]
+    def rows_of(self, bench, figure, at=""):
+        return [
+            row for row in self.rows
+            if row.figure == f"{bench}.{figure}" and not row.samples and (at in row.at if at else not row.at)
+        ]
 
     def bench_corners(self, bench):
         # Take every corner where no row names the bench, so that an absent run shows as missing folders

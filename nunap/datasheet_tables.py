@@ -15,10 +15,14 @@ class Quantity:
     condition: str
     unit: str
     decimals: int | None
+    at: str = ""
 
     @property
     def key(self):
-        return f"{self.bench}.{self.figure}"
+        return f"{self.bench}.{self.figure}" + (f"@{self.at}" if self.at else "")
+
+    def point(self, corner):
+        return f"{corner}_{self.at}" if self.at else corner
 
 
 def range_quantities(band):
@@ -52,9 +56,18 @@ SUPPLY = [
     Quantity("power_down", "pdc_off_peak_uw", "DC power from VCC with IREF at zero, peak", "1 to 50 us after IREF reaches zero", "uW", None),
     Quantity("power", "iref_pin_v", "IREF pin voltage", "200 uA, high range", "V", 3),
     Quantity("power", "iref_headroom_v", "IREF pin below VCC, least", "both ranges", "V", 3),
-    Quantity("bias_step", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %", "ns", 1),
+    Quantity("power", "mirror_headroom_v", "Stage-one reference collector below VCC, least", "both ranges", "V", 3),
+    Quantity("bias_step", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %, no capacitance on IREF", "ns", 1),
+    Quantity("bias_step", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %, 20 pF on IREF", "ns", 1, "iref_cap_20p"),
+    Quantity("bias_restart", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %, 200 uA alone, also after 2 us at zero", "ns", 1, "iref_cap_0"),
     Quantity("bias_step", "settle_range_ns", "Settling after a RANGE change", "both stages within 1 %", "ns", 1),
-    Quantity("bias_step", "overshoot_pct", "Overshoot of a stage current after a step", "IREF or RANGE step", "percent", 2),
+    Quantity("bias_step", "overshoot_pct", "Overshoot of a stage current after a step", "IREF or RANGE step, no capacitance on IREF", "percent", 2),
+    *(
+        Quantity("bias_step", "overshoot_pct", "Overshoot of a stage current after a step", f"IREF or RANGE step, {picofarads} pF on IREF", "percent", 2, f"iref_cap_{picofarads}p")
+        for picofarads in (2, 5, 20)
+    ),
+    Quantity("bias_restart", "overshoot_pct", "Overshoot of a stage current at turn-on", "200 uA alone, also after 2 us at zero, no capacitance on IREF", "percent", 2, "iref_cap_0"),
+    Quantity("bias_restart", "overshoot_pct", "Overshoot of a stage current at turn-on", "200 uA alone, also after 2 us at zero, 20 pF on IREF", "percent", 2, "iref_cap_20p"),
     Quantity("bias_step", "range_ratio", "Stage-two current, low over high range", "", "", 3),
 ]
 MODEL = [
@@ -135,10 +148,10 @@ def summarise(values, samples=None):
 
 def read_summary(run, quantity):
     corners = run.plan.bench_corners(quantity.bench)
-    values = {corner: run.attempt(run.figure, quantity.bench, corner, quantity.figure) for corner in corners}
-    points = run.plan.sample_points(quantity.bench, quantity.figure)
+    values = {corner: run.attempt(run.figure, quantity.bench, quantity.point(corner), quantity.figure) for corner in corners}
+    points = [] if quantity.at else run.plan.sample_points(quantity.bench, quantity.figure)
     samples = {point: run.attempt(run.figure, quantity.bench, point, quantity.figure) for point in points}
-    for point in [*corners, *points]:
+    for point in [*map(quantity.point, corners), *points]:
         run.attempt(run.netlist, quantity.bench, point)
     if None in values.values() or None in samples.values():
         return None
@@ -146,11 +159,11 @@ def read_summary(run, quantity):
 
 
 def netlists(run, benches):
+    # Take every point of the benches that was read, with or without a parameter set by a row's at
     found = []
     for bench in benches:
-        for point in run.plan.bench_corners(bench):
-            netlist = run.netlists.get((bench, point))
-            if netlist and netlist not in found:
+        for (name, _), netlist in run.netlists.items():
+            if name == bench and netlist not in found:
                 found.append(netlist)
     return " and ".join(found) or "unknown netlist"
 
@@ -165,7 +178,7 @@ def list_table(title, header, rows, widths):
 
 def limits(run, quantity):
     texts = []
-    for row in run.plan.rows_of(quantity.bench, quantity.figure):
+    for row in run.plan.rows_of(quantity.bench, quantity.figure, quantity.at):
         text = row.limit()
         if row.corners is not None and len(row.corners) < len(run.plan.corner_names):
             text += f" at {' and '.join(row.corners)}"

@@ -9,6 +9,7 @@ from PIL import Image
 from support import CASES, ROOT
 
 from nunap import PostError, datasheet, datasheet_plots
+from nunap.datasheet_run import Plan
 from nunap.datasheet_tables import summarise
 
 CASE = CASES / "datasheet_run"
@@ -85,6 +86,55 @@ def test_tables_give_least_typical_and_greatest(tmp_path, corners):
     assert table_row(page, "Low range", "S21, least")[2:5] == ["13.00", "13.00", "13.50"]
     assert table_row(page, "High range", "OIP3")[2:5] == ["tt only", "13.75", "tt only"]
     assert table_row(page, "Supply and bias", "Settling after IREF turns on")[2:5] == ["40.0", "40.0", "60.0"]
+
+
+def table_rows(page, title, label):
+    # Every row of a table under one label, keyed by its condition
+    lines = page.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".. list-table:: {title}"))
+    rows = {}
+    for index in range(start, len(lines)):
+        if lines[index] == f"   * - {label}":
+            cells = [label]
+            for line in lines[index + 1:]:
+                if not line.startswith("     - ") and line != "     -":
+                    break
+                cells.append(line[7:])
+            rows[cells[1]] = cells
+        elif index > start and lines[index].startswith(".. list-table::"):
+            break
+    return rows
+
+
+def test_points_with_capacitance_on_iref(tmp_path):
+    code, page, _, _ = generate(tmp_path)
+    assert code == 0
+    print("settling and overshoot read from the points that a row's at puts beside each corner")
+
+    settling = table_rows(page, "Supply and bias", "Settling after IREF turns on")
+    assert settling["both stages within 1 %, no capacitance on IREF"][2:5] == ["40.0", "40.0", "60.0"]
+    assert settling["both stages within 1 %, 20 pF on IREF"][2:5] == ["140.0", "140.0", "160.0"]
+    assert settling["both stages within 1 %, 200 uA alone, also after 2 us at zero"][2:5] == ["45.0", "45.0", "65.0"]
+
+    # Least at slow_cold with 2 pF, at tt with 5 pF
+    overshoot = table_rows(page, "Supply and bias", "Overshoot of a stage current after a step")
+    assert overshoot["IREF or RANGE step, 2 pF on IREF"][2:5] == ["3.00", "4.00", "4.00"]
+    assert overshoot["IREF or RANGE step, 5 pF on IREF"][2:5] == ["3.50", "3.50", "4.50"]
+    assert overshoot["IREF or RANGE step, 20 pF on IREF"][2:5] == ["1.50", "2.50", "2.50"]
+    assert overshoot["IREF or RANGE step, 20 pF on IREF"][7] == "at most 10 (``bias_overshoot_pin``)"
+    assert overshoot["IREF or RANGE step, no capacitance on IREF"][7] == "at most 10 (``bias_overshoot``)"
+    restart = table_rows(page, "Supply and bias", "Overshoot of a stage current at turn-on")
+    assert restart["200 uA alone, also after 2 us at zero, 20 pF on IREF"][2:5] == ["1.80", "1.80", "2.80"]
+
+
+def test_missing_point_with_capacitance_is_named(tmp_path):
+    run = copy_run(tmp_path)
+    shutil.rmtree(run / "spec" / "bias_step" / "slow_cold_iref_cap_20p")
+    code, page, _, stderr = generate(tmp_path, run)
+    assert code == 1
+    folder = run / "spec" / "bias_step" / "slow_cold_iref_cap_20p"
+    assert f"bias_step at slow_cold_iref_cap_20p: the run holds no folder {folder}" in stderr
+    assert not page.exists()
 
 
 def band_rows(page):
@@ -275,3 +325,14 @@ def test_am_pm_plot_needs_two_levels():
     curve = [(-28.0, -14.8, 0.0), (-13.0, 0.1, -0.4)]
     with pytest.raises(PostError, match="low-range AM-PM curve holds 1 levels"):
         datasheet_plots.am_pm(curve, curve[:1], "build/release", "schematic")
+
+
+def test_row_with_two_parameters_fails(tmp_path):
+    config = tmp_path / "nunap.toml"
+    config.write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[spec]]\nname = "bias_overshoot_pin"\nfigure = "bias_step.overshoot_pct"\nmax = 10\n'
+        'at = {iref_cap = ["2p"], vdd = [1.71]}\n'
+    )
+    with pytest.raises(PostError, match="sets 2 parameters with at"):
+        Plan(config)

@@ -1,0 +1,2 @@
+* The cells of bench bias_restart
+* core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench bias_step
+* core, extracted by Magic
