@@ -505,6 +505,15 @@ proc nmos {name x w l fingers} {
     device $name sg13_hv_nmos $x $::yn 0 w $w l $l nf $fingers conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0
 }
 
+# Gate pad in Metal2 at xg, joined in Metal1 to the gate strip that ends at xend
+proc gate_pad {name xend xg yg} {
+    rect m1 [expr {$xend - 0.2}] [expr {$yg - 0.08}] [expr {$xg + 0.2}] [expr {$yg + 0.08}]
+    rect m1 [expr {$xg - 0.2}] [expr {$yg - 0.105}] [expr {$xg + 0.2}] [expr {$yg + 0.105}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    rect m2 [expr {$xg - 0.2}] [expr {$yg - 0.125}] [expr {$xg + 0.2}] [expr {$yg + 0.125}]
+    mark $name.g $xg $yg
+}
+
 proc nmos_pins {name x w reach fingers} {
     set xs [expr {$x - $reach}]
     for {set i 0} {$i <= $fingers} {incr i} {
@@ -515,11 +524,7 @@ proc nmos_pins {name x w reach fingers} {
     }
     set yg [expr {$::yn - $w / 2.0 - 0.22}]
     set xg [expr {$x + $reach + 1.2}]
-    rect m1 [expr {$x + $reach - 0.2}] [expr {$yg - 0.08}] [expr {$xg + 0.2}] [expr {$yg + 0.08}]
-    rect m1 [expr {$xg - 0.2}] [expr {$yg - 0.105}] [expr {$xg + 0.2}] [expr {$yg + 0.105}]
-    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
-    rect m2 [expr {$xg - 0.2}] [expr {$yg - 0.125}] [expr {$xg + 0.2}] [expr {$yg + 0.125}]
-    mark $name.g $xg $yg
+    gate_pad $name [expr {$x + $reach}] $xg $yg
 }
 
 # Take a long-gate device's drain and source out sideways past its gate, to pads at reach from x
@@ -697,12 +702,7 @@ proc mirror_device {name generator x y w l fingers} {
     # gate pad past the right end of the gate strip, the top one of a PMOS and the bottom one of an NMOS
     set side [expr {$generator eq "sg13_hv_pmos" ? 1 : -1}]
     set yg [expr {$y + $side * ($w / 2.0 + 0.22)}]
-    set xg [expr {$x + $half + 1.1}]
-    rect m1 [expr {$x + $half - 0.2}] [expr {$yg - 0.08}] [expr {$xg + 0.2}] [expr {$yg + 0.08}]
-    rect m1 [expr {$xg - 0.2}] [expr {$yg - 0.105}] [expr {$xg + 0.2}] [expr {$yg + 0.105}]
-    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
-    rect m2 [expr {$xg - 0.2}] [expr {$yg - 0.125}] [expr {$xg + 0.2}] [expr {$yg + 0.125}]
-    mark $name.g $xg $yg
+    gate_pad $name [expr {$x + $half}] [expr {$x + $half + 1.1}] $yg
 }
 
 # Even strips are sources and odd ones drains, so that each drain is shared by two fingers.

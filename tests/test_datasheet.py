@@ -40,18 +40,34 @@ def generate(tmp_path, run=None, corners="tt,slow_cold"):
     return code, page, plots, stderr.getvalue()
 
 
-def table_row(page, title, label):
+def table_cells(page, title, label):
+    # Every row of one table under a label, as lists of cells
     lines = page.read_text().splitlines()
     start = next(index for index, line in enumerate(lines) if line.startswith(f".. list-table:: {title}"))
+    found = []
     for index in range(start, len(lines)):
+        if index > start and lines[index].startswith(".. list-table::"):
+            break
         if lines[index] == f"   * - {label}":
             cells = [label]
             for line in lines[index + 1:]:
                 if not line.startswith("     - ") and line != "     -":
                     break
                 cells.append(line[7:])
-            return cells
-    raise AssertionError(f"no row {label!r} in table {title!r}")
+            found.append(cells)
+    return found
+
+
+def table_row(page, title, label):
+    found = table_cells(page, title, label)
+    if not found:
+        raise AssertionError(f"no row {label!r} in table {title!r}")
+    return found[0]
+
+
+def table_rows(page, title, label):
+    # Keyed by the condition, for a label that the table repeats
+    return {cells[1]: cells for cells in table_cells(page, title, label)}
 
 
 # Least, typical and greatest
@@ -86,24 +102,6 @@ def test_tables_give_least_typical_and_greatest(tmp_path, corners):
     assert table_row(page, "Low range", "S21, least")[2:5] == ["13.00", "13.00", "13.50"]
     assert table_row(page, "High range", "OIP3")[2:5] == ["tt only", "13.75", "tt only"]
     assert table_row(page, "Supply and bias", "Settling after IREF turns on")[2:5] == ["40.0", "40.0", "60.0"]
-
-
-def table_rows(page, title, label):
-    # Every row of a table under one label, keyed by its condition
-    lines = page.read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(f".. list-table:: {title}"))
-    rows = {}
-    for index in range(start, len(lines)):
-        if lines[index] == f"   * - {label}":
-            cells = [label]
-            for line in lines[index + 1:]:
-                if not line.startswith("     - ") and line != "     -":
-                    break
-                cells.append(line[7:])
-            rows[cells[1]] = cells
-        elif index > start and lines[index].startswith(".. list-table::"):
-            break
-    return rows
 
 
 def test_points_with_capacitance_on_iref(tmp_path):
