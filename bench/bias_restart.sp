@@ -22,8 +22,10 @@ Rsource rfin 0 50
 Rload rfout 0 50
 Xdut rfin rfout vcc vss iref range nunap
 
-* Solve as bench/bias_step.sp does
-.option method=gear
+* Solve as bench/bias_step.sp does, and tie every node to GND through 1 Tohm, because with every device off at
+* IREF zero the operating point failed with fast devices and slow passives at 85 C. At the five corners the
+* overshoot moved by at most 0.35 points with the ties.
+.option method=gear rshunt=1e12
 .tran 50p 4.005u 0 0.5n
 
 .control

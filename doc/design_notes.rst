@@ -407,3 +407,7 @@ IREF now enters an NMOS diode (``XMNin``) whose mirror (``XMNout``) feeds a PMOS
 The own rows ``bias_overshoot_pin`` (2, 5 and 20 pF on the pin with the source of every bench) and ``bias_overshoot_restart`` (200 uA alone, with no capacitance and with 20 pF) hold the limit of ``bias_overshoot`` at the five corners, and ``mirror_headroom`` holds ``ref1`` at least 0.3 V under VCC, so that MPout stays saturated.
 
 The first run of ``supply_ramp`` with the mirror stopped on a time step too small at slow_hot and fast_hot during the 1 us ramp, at Q2b of stage two. With ``reltol=1e-4`` beside gear it runs to the end at both corners, and at slow_hot it read the same clamp current and settling as a run with a 1 ns step limit (0.000426 uA and 0.00186 %).
+
+With the mirror, ``bias_restart`` could not find its operating point with fast devices and slow passives at 85 C, where every device is off at IREF zero and several nodes float. It now ties every node to GND through 1 Tohm (``rshunt=1e12``), as the discharge benches do. At the five corners the overshoot moved by at most 0.35 points with the ties (4.83 % against 4.49 % at fast_cold with no capacitance on the pin).
+
+Outside CI, ``bias_step``, ``bias_restart`` and ``power`` were run at the six crossings of ``make crossings`` on commit af98edf. The overshoot reads at most 5.90 % with the source of every bench, 6.88 % with 5 pF on the pin and 4.29 % from 200 uA alone, all with slow devices and fast passives at -40 C, where ``mirror_headroom`` is least, 0.43 V. Every own row holds there. With fast devices and slow passives at -40 C the low range draws 30.07 mW, over the 30 mW that the specification asks at typical alone, against 28.86 mW in ``make crossings`` on commit 4c962df, since the mirror's own branch draws 0.38 mW at 1.89 V and the stage currents run 1.8 % higher at the fast corners. ``signoff/pending`` lists it. A mirror that turns around half the current would save half of that branch.
