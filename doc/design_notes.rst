@@ -406,6 +406,8 @@ IREF now enters an NMOS diode (``XMNin``) whose mirror (``XMNout``) feeds a PMOS
 
 The own rows ``bias_overshoot_pin`` (2, 5 and 20 pF on the pin with the source of every bench) and ``bias_overshoot_restart`` (200 uA alone, with no capacitance and with 20 pF) hold the limit of ``bias_overshoot`` at the five corners, and ``mirror_headroom`` holds ``ref1`` at least 0.3 V under VCC, so that MPout stays saturated.
 
+In the release run, the ``.ci/run`` on a clean clone of commit ea6ef78 on the extracted core, ``bias_overshoot`` reads at most 6.41 %, ``bias_overshoot_pin`` 7.86 % (with 5 pF) and ``bias_overshoot_restart`` 4.49 %, all at fast_cold, and ``mirror_headroom`` at least 0.478 V at slow_cold. Both stage currents settle within 1 % of their final values at most 207 ns after IREF turns on with no capacitance on the pin (slow_cold) and 368 ns with 20 pF (slow_hot). The same run reads 1.65 dBm for ``op1db_high_10g6`` at slow_hot, against 1.85 dBm before the mirror, since stage two runs about 2.7 % lower at 1.71 V, and 10.04 dB for ``gain_high`` in ``signoff/crossing.toml``, against 10.15 dB.
+
 The first run of ``supply_ramp`` with the mirror stopped on a time step too small at slow_hot and fast_hot during the 1 us ramp, at Q2b of stage two. With ``reltol=1e-4`` beside gear it runs to the end at both corners, and at slow_hot it read the same clamp current and settling as a run with a 1 ns step limit (0.000426 uA and 0.00186 %).
 
 With the mirror, ``bias_restart`` could not find its operating point with fast devices and slow passives at 85 C, where every device is off at IREF zero and several nodes float. It now ties every node to GND through 1 Tohm (``rshunt=1e12``), as the discharge benches do. At the five corners the overshoot moved by at most 0.35 points with the ties (4.83 % against 4.49 % at fast_cold with no capacitance on the pin).

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, R19 to R30 come from the review of the drawn core and its package, R31 to R41 from the review of that release, which asked for margin at every corner and crossing, and R47 to R50 from the review of the protection plan. R42 to R46 belong to the pulse shaper, which is not built yet.
+The plan of Nunap was reviewed before the circuits were written, and the findings below are the faults that the review showed with a failing case. Each row gives the fix that the design carries and the row, test or run that covers it. R13 to R16 come from a second review, of the first transistor cut. R17 and R18 were found while the model and the datasheet were built, R19 to R30 come from the review of the drawn core and its package, R31 to R41 from the review of that release, which asked for margin at every corner and crossing, and R47 to R50 from the review of the protection plan. R51 was found after that release, with a board's capacitance on IREF. R42 to R46 belong to the pulse shaper, which is not built yet.
 
-Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml``, ``signoff/core.toml`` and ``signoff/crossing.toml`` in the ``.ci/run`` on a clean clone of commit 6dbf51c, with the core extracted and the paddle package in every bench, and all three ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 99ec70b and the band-edge figures from ``make band-edge`` on the same commit, whose circuits and benches are those of the release run. Those rows describe the driver before its protection. R47 to R50 quote the run of the protected driver instead, the same three configurations in the ``.ci/run`` on a clean clone of commit 4dad697, and ``make crossings`` and ``make band-edge`` on commit 4c962df, whose circuits are those of that run.
+Unless a row names another run, the status column quotes the release run. That is the whole ``signoff run`` of ``signoff/nunap.toml``, ``signoff/core.toml`` and ``signoff/crossing.toml`` in the ``.ci/run`` on a clean clone of commit 6dbf51c, with the core extracted and the paddle package in every bench, and all three ended in SIGNOFF PASS. The crossings quoted come from ``make crossings`` on commit 99ec70b and the band-edge figures from ``make band-edge`` on the same commit, whose circuits and benches are those of the release run. Those rows describe the driver before its protection. R47 to R50 quote the run of the protected driver instead, the same three configurations in the ``.ci/run`` on a clean clone of commit 4dad697, and ``make crossings`` and ``make band-edge`` on commit 4c962df, whose circuits are those of that run. R51 quotes the ``.ci/run`` on a clean clone of commit ea6ef78.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +285,9 @@ Unless a row names another run, the status column quotes the release run. That i
      - The output match (RT, CT, CC) is drawn in the core, and RT, CT, CC, L2, R1, C1 and L1 were retuned on the extracted core (``doc/design_notes.rst``, "Output match on the extracted core").
      - ``s11_*``, ``s22_*``, ``k_*``, ``k_high_above`` and ``k_low_above`` at the five corners, over the samples and in ``signoff/crossing.toml``.
      - Passed against the limits. S11 at most -8.75 dB (fast_cold), S22 at most -8.17 dB (slow_hot), K at least 1.30 from 0.1 to 30 GHz (fast_cold) and 1.12 from 30 to 50 GHz (fast_hot). In ``signoff/crossing.toml`` S21 of the high range reads 10.15 dB. The -9 dB, 1.2 and 10.5 dB targets are missed and listed in ``signoff/pending``, with their attempts in ``doc/design_notes.rst``.
+   * - R51
+     - serious
+     - IREF was the stage-one loop's input, so 2 to 20 pF gave 68 to 88 % overshoot at tt.
+     - IREF reaches a held internal node through an NMOS and PMOS mirror.
+     - ``bias_overshoot_pin``, ``bias_overshoot_restart``.
+     - Passed, 7.86 % at worst.

@@ -59,50 +59,50 @@ The clamp, its trigger and the base clamp are drawn in the core and extracted wi
 
 The ESD rating is 2 kV human-body at every pin, judged in simulation. Each discharge bench drives 1.33 A peak, with a 10 ns rise and a 150 ns decay, into one pin with GND as the return, first positive and then negative, with the part unpowered, IREF open, RANGE through its 1 kohm to GND and the other RF port open. A rating holds when, at all five corners, VCC at the die, the base-collector voltage of every npn13G2 and the die side of IREF and RANGE stay at or under 5.1 V, the kit's `vbc_max` for npn13G2, and the reverse base-emitter voltage of every npn13G2 stays at or under 1.6 V, its `vbe_max`. The clamp conducts as a MOS transistor, with no credit for snapback. The kit's diode models are not characterised at amperes, so the pad voltages and the voltages across C1 and CC are printed but not judged.
 
-The table gives the worst figure of the five corners in the release run (the `.ci/run` on a clean clone of commit 4dad697), on the extracted core with the pads and the kit's diodes from their schematics.
+The table gives the worst figure of the five corners in the release run (the `.ci/run` on a clean clone of commit ea6ef78), on the extracted core with the pads and the kit's diodes from their schematics.
 
 | Pin | VCC at the die | Base-collector | Reverse base-emitter | Die side of IREF | Die side of RANGE |
 |---|---|---|---|---|---|
-| VCC | 3.65 V (slow_cold) | 3.65 V (slow_cold) | 0.63 V (slow_cold) | 0.43 V (slow_hot) | 0.20 V (fast_hot) |
-| RFIN | 3.64 V (slow_cold) | 3.59 V (slow_cold) | 0.99 V (slow_cold) | 0.66 V (slow_cold) | 0.20 V (fast_hot) |
-| RFOUT | 3.64 V (slow_cold) | 3.63 V (slow_cold) | 0.43 V (slow_cold) | 0.43 V (slow_hot) | 0.20 V (slow_hot) |
-| IREF | 3.25 V (slow_hot) | 3.29 V (slow_cold) | 0.29 V (fast_cold) | 4.35 V (slow_hot) | 0.21 V (fast_hot) |
-| RANGE | 3.64 V (slow_cold) | 3.63 V (slow_cold) | 0.18 V (slow_hot) | 0.45 V (slow_hot) | 4.56 V (slow_cold) |
+| VCC | 3.65 V (slow_cold) | 3.65 V (slow_cold) | 0.63 V (slow_cold) | 0.65 V (slow_hot) | 0.20 V (fast_hot) |
+| RFIN | 3.64 V (slow_cold) | 3.61 V (slow_cold) | 1.00 V (slow_cold) | 0.63 V (slow_cold) | 0.20 V (fast_hot) |
+| RFOUT | 3.64 V (slow_cold) | 3.63 V (slow_cold) | 0.43 V (slow_cold) | 0.63 V (slow_cold) | 0.20 V (slow_hot) |
+| IREF | 3.27 V (slow_hot) | 2.14 V (slow_hot) | 0.11 V (slow_hot) | 4.37 V (slow_hot) | 0.20 V (slow_hot) |
+| RANGE | 3.64 V (slow_cold) | 3.64 V (slow_cold) | 0.18 V (slow_hot) | 0.63 V (slow_cold) | 4.56 V (slow_cold) |
 
 The target of 4 V is met everywhere but on the die side of IREF and RANGE, which sits one forward drop of the secondary diode above VCC in a positive discharge into that pin. Three changes were tried ("Die side of IREF and RANGE over the 4 V target" in `doc/design_notes.rst`), and none reached 4 V.
 
-In use the protection stays quiet, in the same run. With VCC ramped from zero in 1 us or in 10 us, the clamp carries at most 0.005 uA from 2 us after the ramp, and the supply current is within 0.002 % of its settled value. At the P1dB level the clamp's mean current is at most 6.1 uA and in the burst at most 6.2 uA, against rows of 100 uA.
+In use the protection stays quiet, in the same run. With VCC ramped from zero in 1 us or in 10 us, the clamp carries at most 0.005 uA from 2 us after the ramp, and the supply current is within 0.002 % of its settled value. At the P1dB level the clamp's mean current is at most 6.0 uA and in the burst at most 6.3 uA, against rows of 100 uA.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit 4dad697, with the core drawn in Magic and extracted with capacitance only, and the protection in place. The chokes, L2, the pads and the kit's ESD diodes stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit ea6ef78, with the core drawn in Magic and extracted with capacitance only, and the protection in place. The chokes, L2, the pads and the kit's ESD diodes stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
-| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 12.38 dB | 11.58 dB at slow_hot |
-| gain_low | at least 5 dB | 10.40 dB | 9.24 dB at slow_hot |
-| s11_high | at most -7 dB | -11.51 dB | -8.75 dB at fast_cold |
-| s11_low | at most -7 dB | -11.99 dB | -9.27 dB at fast_cold |
-| s22_high | at most -7 dB | -8.94 dB | -8.17 dB at slow_hot |
-| s22_low | at most -7 dB | -9.84 dB | -9.12 dB at slow_hot |
-| k_high (0.1 to 30 GHz) | above 1.001 | 1.45 | 1.30 at fast_cold |
-| k_low | above 1.001 | 1.59 | 1.48 at fast_cold |
-| delta_high, delta_low | below 0.999 | 0.986, 0.986 | 0.989 at fast_hot |
-| op1db_high (6.5 GHz) | at least 0 dBm | 4.33 dBm | 3.36 dBm at slow_hot |
-| pdc_high, pdc_low | at most 50 mW, 30 mW | 44.34 mW, 26.72 mW | tt only |
-| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.30 V | 1.40 V at slow_cold |
-| burst_gain_tt, burst_gain | at least 9 dB | 14.65 dB | 14.12 dB at slow_cold |
-| bias_overshoot | at most 10 % | 2.61 % | 6.02 % at fast_cold |
+| gain_high (S21, 3.1 to 10.6 GHz) | at least 9 dB | 12.38 dB | 11.46 dB at slow_hot |
+| gain_low | at least 5 dB | 10.38 dB | 9.08 dB at slow_hot |
+| s11_high | at most -7 dB | -11.51 dB | -8.73 dB at fast_cold |
+| s11_low | at most -7 dB | -12.00 dB | -9.25 dB at fast_cold |
+| s22_high | at most -7 dB | -8.94 dB | -8.20 dB at fast_cold |
+| s22_low | at most -7 dB | -9.84 dB | -9.15 dB at slow_hot |
+| k_high (0.1 to 30 GHz) | above 1.001 | 1.45 | 1.29 at fast_cold |
+| k_low | above 1.001 | 1.59 | 1.47 at fast_cold |
+| delta_high, delta_low | below 0.999 | 0.981, 0.981 | 0.985 at fast_hot |
+| op1db_high (6.5 GHz) | at least 0 dBm | 4.30 dBm | 3.13 dBm at slow_hot |
+| pdc_high, pdc_low | at most 50 mW, 30 mW | 44.89 mW, 27.33 mW | tt only |
+| vce_peak (every npn13G2 at P1dB) | at most 1.6 V | 1.30 V | 1.39 V at slow_cold |
+| burst_gain_tt, burst_gain | at least 9 dB | 14.64 dB | 14.01 dB at slow_hot |
+| bias_overshoot | at most 10 % | 4.44 % | 6.41 % at fast_cold |
 | op1db_high_mismatch (slow_cold) | at least 0 dBm | | 3.99 dBm |
-| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.97 dB, 9.80 dB |
-| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 48.40 mW, 29.37 mW |
-| model_op1db | at most 1 dB | 0.10 dB | 0.23 dB at slow_hot |
+| gain_high_mismatch, gain_low_mismatch | at least 9 dB, 5 dB | | 11.93 dB, 9.83 dB |
+| pdc_high_mismatch, pdc_low_mismatch | at most 50 mW, 30 mW | | 48.95 mW, 28.92 mW |
+| model_op1db | at most 1 dB | 0.10 dB | 0.21 dB at slow_hot |
 | flatness_high (stretch) | at most 1 dB | 1.11 dB | 1.34 dB at slow_hot, missed |
-| oip3_high (stretch, tt) | at least 10 dBm | 14.69 dBm | tt only |
+| oip3_high (stretch, tt) | at least 10 dBm | 14.66 dBm | tt only |
 
-In the same run `signoff/crossing.toml` reads 10.15 dB for `gain_high` and 3.45 dBm for `op1db_high` with slow devices and fast passives at 1.71 V and -40 C.
+In the same run `signoff/crossing.toml` reads 10.04 dB for `gain_high` and 3.15 dBm for `op1db_high` with slow devices and fast passives at 1.71 V and -40 C.
 
-The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.463 to 0.557 over corners, 0.450 to 0.512 over samples), `iref_headroom` of at least 0.3 V (0.42 V at slow_cold), `reference_headroom` of at least 0.3 V (0.52 V at slow_cold), `p1db_settle` of at most 0.05 dB (0.011 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (at least -1 dBm at 3.1 and 6.5 GHz, both at tt, and +3 dBm at 10.6 GHz, at fast_cold). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (3.25 and 1.85 dBm), `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.41 and 1.39 V), and `am_pm_high_3g1` at slow_cold and `am_pm_high_10g6` at slow_hot of at most 10 degrees (1.47 and 2.05 degrees), the corners where `make band-edge` finds each worst. `am_pm_high` holds the AM-PM at 6.5 GHz at or under 10 degrees at the five corners (2.23 degrees at slow_hot). `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.12 and 1.14, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero, with the rail clamp's leakage included (at most 0.098 uW at fast_hot and 1.16 uW at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.20 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (3.59 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (-0.64 dBm at slow_hot at least). The discharge and protection rows are in the Protection section above.
+The project adds its own rows. For the design review: `range_ratio` from 0.4 to 0.6 (0.480 to 0.491 over corners, 0.461 to 0.497 over samples), `iref_headroom` of at least 0.3 V (0.54 V at slow_hot), `reference_headroom` and `mirror_headroom` of at least 0.3 V for the reference collectors of stage two and stage one (0.52 V and 0.48 V, both at slow_cold), `p1db_settle` of at most 0.05 dB (0.0096 dB at worst), and `max_input_3g1`, `max_input_6g5` and `max_input_10g6`, the largest RF input at each carrier at which every npn13G2 stays at or under 1.6 V, of at least -3 dBm (at least -1 dBm at 3.1 and 6.5 GHz, both at tt, and +3 dBm at 10.6 GHz, at fast_cold). The band edges are held by `op1db_high_3g1` and `op1db_high_10g6` of at least 0 dBm at slow_hot (2.99 and 1.65 dBm), `vce_peak_3g1` and `vce_peak_10g6` of at most 1.6 V at slow_cold (1.40 and 1.38 V), and `am_pm_high_3g1` at slow_cold and `am_pm_high_10g6` at slow_hot of at most 10 degrees (1.45 and 2.01 degrees), the corners where `make band-edge` finds each worst. `am_pm_high` holds the AM-PM at 6.5 GHz at or under 10 degrees at the five corners (2.17 degrees at slow_hot). `k_high_above` and `k_low_above` hold Rollett K above 1.001 from 30 to 50 GHz (at least 1.12 and 1.14, both at fast_hot). With IREF at zero, `power_down` holds the mean supply power at or under 10 uW and `power_down_peak` the peak at or under 100 uW, both read from 1 us after IREF reaches zero, with the rail clamp's leakage included (at most 0.100 uW at fast_hot and 1.17 uW at slow_hot). For the model: `model_s21`, its S21 within 1 dB of the transistors' (0.20 dB at worst, at fast_cold), and `model_output_p1db`, its own P1dB of at least 0 dBm (3.34 dBm at slow_hot). The stretch row `op1db_low` of at least -6 dBm is met (-0.84 dBm at slow_hot at least). The bias loops are held by `bias_overshoot_pin`, the overshoot with 2, 5 and 20 pF from the IREF pin to GND (7.86 % at fast_cold with 5 pF), and `bias_overshoot_restart`, with IREF from 200 uA alone and turned on again after 2 us at zero (4.49 % at fast_cold), both at most 10 % at the five corners. The discharge and protection rows are in the Protection section above.
 
 ![S-parameters at tt](doc/plots/sparameters.png)
 ![Compression at tt](doc/plots/compression.png)
@@ -113,7 +113,7 @@ The two plots are written by `python3 -m nunap.plots build/release/spec` from th
 
 `make layout` draws the core with `layout/core.tcl` into `build/layout/core.gds`, which is never committed. The npn13G2 devices come from the kit's KLayout PCells, written by `layout/npn.py`, and every other device from Magic's sg13g2 generators. The core is 320.5 by 289.6 um (92,821 um2, with 3.53 pF of extracted wiring), larger than the planned 250 by 200 um. The bias generator carries 17.5 pF of Miller, filter and decoupling capacitance, the output match takes a column at the right edge, the rail clamp takes a strip 32.5 um deep along the bottom edge, and the IREF input mirror and the damper on the stage-one reference collector sit in the corner above the output match. The clamp's rows are turned, so that their 66 um fingers run along the strip. Magic writes its rppd resistors without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd after Magic has written the GDS.
 
-`signoff run signoff/core.toml` in the release run ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 12.38 dB at tt, 12.04 dB at slow_cold and 11.98 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
+`signoff run signoff/core.toml` in the release run ended in SIGNOFF PASS with zero DRC errors, an LVS match, and `core_gain_high` of 12.38 dB at tt, 11.95 dB at slow_cold and 12.06 dB at fast_hot on the extracted core in the paddle package. Its planted fault, a via dropped from R1 in the layout, is caught by LVS.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -130,7 +130,7 @@ make test       # draw the core, then pytest beside the whole sign-off of the co
 
 In the table that `make typical` prints, "met on the schematic" means that some cells of the bench, such as the chokes and pads, were simulated from their schematics while the core was simulated from its drawn, extracted layout, and the line under the table names those cells as the closing line of each bench's log `build/typical.BENCH.log` gives them.
 
-You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every figure not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` of the release run took 1196 s (19.9 minutes) on an 8-core machine, under the 25 minutes that the project allows itself. All three configurations ended in SIGNOFF PASS. The driver's benches took 1023 s of that and its planted faults 143 s. Every configuration solves with KLU, which halves the transient benches against ngspice's default solver for the same figures ("Sign-off time with the protection" in `doc/design_notes.rst`).
+You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a Python with the klayout module. `make test` is what CI runs through `.ci/run`. It prints `signoff/pending`, the list of every figure not met and every part of the specification not built yet, runs `signoff run` on `signoff/nunap.toml` with pytest, `signoff run signoff/core.toml` and `signoff run signoff/crossing.toml` beside it, prints their logs when the driver's run ends, and fails on SIGNOFF FAIL in any of the three configurations or on a failed test. The `.ci/run` of the release run took 2608 s (43 minutes) on this 8-core machine, over the 25 minutes that the project allows itself and the specification's aim of 30 minutes, and `signoff/pending` lists it. All three configurations ended in SIGNOFF PASS. The driver's benches took 2366 s of that and its planted faults 192 s. A 30 ns stretch of the `p1db_high` deck at tt takes 70 s alone on this machine, where the earlier release runs, of about 20 minutes, recorded 100 s for the whole 101 ns deck, and the 40 runs of `bias_step` and `bias_restart` take 2200 of the run's 17,500 CPU seconds of decks. Every configuration solves with KLU, which halves the transient benches against ngspice's default solver for the same figures ("Sign-off time with the protection" in `doc/design_notes.rst`).
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
@@ -175,7 +175,7 @@ The AM-PM is the turn of the output phase, against the source, from the -28 dBm 
 
 The `model` bench fits it at each corner. It simulates the transistors' S-parameters of both ranges through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (so on the extracted core) and fits every small-signal element with `nunap.model_fit`. It then runs the two amplifier stages as a block at the driver's operating point and sets the limiter from the block's output at 1 dB compression, never from the stepped drive that it is compared with. It compiles the model, checks that it reflects less than it receives from 0.1 to 30 GHz, and drives the model and the transistors at 6.5 GHz with the levels of the P1dB benches, which it reads from `bench/p1db_drive.sp`. Its folder keeps the model cards (`model.inc`) and `curves.csv`, the model's compression out past 6 dB at 3.1, 6.5 and 10.6 GHz in both ranges.
 
-The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. Stage two then runs far below its current, but the model's own P1dB stayed just above 0 dBm (0.005 dBm at slow_hot) when the slip was run on the driver before its protection, so the row `model_output_p1db` cannot be relied on to catch it. The 10.6 GHz output P1dB at slow_hot falls to -2.22 dBm in the release run's fault check, and the row `op1db_high_10g6` catches it. The planted fault `tests/faults/shorted_trigger.patch` shorts the rail clamp's trigger resistor, and `esd_vcc_vcc` catches it, since VCC at the die then runs past 7 V, where the discharge bench stops.
+The planted slip `tests/faults/wrong_reference.patch` gives the stage-two reference QR2 eight emitters in the netlist and the layout. Stage two then runs far below its current, but the model's own P1dB stayed just above 0 dBm (0.005 dBm at slow_hot) when the slip was run on the driver before its protection, so the row `model_output_p1db` cannot be relied on to catch it. The 10.6 GHz output P1dB at slow_hot falls to -2.49 dBm in the release run's fault check, and the row `op1db_high_10g6` catches it. The planted fault `tests/faults/shorted_trigger.patch` shorts the rail clamp's trigger resistor, and `esd_vcc_vcc` catches it, since VCC at the die then runs past 7 V, where the discharge bench stops.
 
 ## Datasheet and views
 
@@ -183,4 +183,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst`. Five aims of the protection step are missed after three recorded attempts each, with their best figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.75 dB and -8.17 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.85 dBm) and with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12 at fast_hot, 1.11 over the mismatch samples at tt, read from the release run's sample logs). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.15 dB). The die side of IREF and RANGE reaches 4.35 V and 4.56 V in a discharge, over 4 V. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
+`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst` on commit 4c962df. With the IREF input mirror, `bias_step`, `bias_restart` and `power` were run again at the six crossings ("Bias loop overshoot with capacitance on IREF" in `doc/design_notes.rst`). Five aims of the protection step are missed after three recorded attempts each, with their figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.73 dB and -8.20 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.65 dBm) and, on an earlier commit, with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12 at fast_hot, 1.11 over the mismatch samples at tt, read from the release run's sample logs). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.04 dB). The die side of IREF and RANGE reaches 4.37 V and 4.56 V in a discharge, over 4 V. CI takes 43 minutes on this machine, over its 30 minute aim. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
