@@ -70,7 +70,7 @@ Ports
      - ground, the exposed paddle under the die
    * - IREF
      - input
-     - 200 uA into the pin, pin at least 0.3 V below VCC
+     - 200 uA into the pin, pin at least 0.3 V below VCC, up to 20 pF from the pin to ground
      - reference current, zero to power down
    * - RANGE
      - input
@@ -91,7 +91,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Reference current IREF
-     - 200 uA into the pin
+     - 200 uA into the pin, with up to 20 pF from the pin to ground
    * - RF source and load
      - 50 ohm
    * - RF pads

@@ -400,7 +400,7 @@ On the extracted core of commit fe43ef7, with the final benches in ngspice decks
 IREF now enters an NMOS diode (``XMNin``) whose mirror (``XMNout``) feeds a PMOS diode (``XMPin``), and ``XMPout`` delivers the current onto the stage-one reference collector ``ref1``, which only the core's own devices load. The damper stays on ``ref1``. The runs below are ngspice decks of the extracted netlist of fe43ef7 with the new devices added in place, read with the final benches.
 
 #. The mirror alone, with the damper and no hold-off on ``ref1``, read 20.8 % at tt and 23.2 % at fast_cold in ``bias_restart``. While IREF is zero nothing holds ``ref1``, so MPout's leakage decides where the loop starts. ``XMHold1`` now holds ``ref1`` at GND from the same hold-off that holds the stage-two reference, and ``XMHsense`` senses the pin.
-#. With the hold-off, no damper and an RC of 52 kohm on the gates of MNout, ``bias_step`` read at most 5.2 % at fast_cold, and with twice that filter 0.23 %. The filtered gate must first climb to its threshold, so the first filter held stage two under 90 % of its current until 108 ns after IREF at tt, against 72 ns without it, and the second kept stage two off through the read window of ``burst``, 110 to 120 ns after IREF. Without the filter and without the damper the turn-on read 21.3 % at fast_cold, where the reference charges ``ref1`` to the rail before the line can follow. Cmiller1 at 12 pF brought that to 8.6 %, and other pairs of Cmiller1 and Rzero1 read 13 to 134 %.
+#. With the hold-off, no damper and an RC of 52 kohm on the gates of MNout, ``bias_step`` read at most 5.2 % at fast_cold, and with twice that filter 0.23 %. The filtered gate must first climb to its threshold, so with the first filter stage two reached 90 % of its current 103 ns after IREF at tt, against 67 ns in the design kept below, and with the second it stayed off through the read window of ``burst``, 110 to 120 ns after IREF. Without the filter and without the damper the turn-on read 21.3 % at fast_cold, where the reference charges ``ref1`` to the rail before the line can follow. Cmiller1 at 12 pF brought that to 8.6 %, and other pairs of Cmiller1 and Rzero1 read 13 to 134 %.
 #. With the hold-off, the damper and no filter, the worst read 6.4 % at fast_cold, on the step of IREF from 200 to 150 uA. Other dampers from 10 to 40 kohm and from 1.5 to 4 pF read 5.2 to 6.5 % there, and 10 kohm with 2 pF 13.4 %, so the damper keeps its sizes. The mirror devices are 1 um long, since 2 um devices with their fourfold gate capacitance held stage two 8 ns later at slow_hot.
 #. With 1 um devices the mirror's gain fell 4.6 % at slow_cold, where MNout and MPout see much less drain voltage than their diodes. ``XRlevel_n`` (1.1 kohm) and ``XRlevel_p`` (1.6 kohm) move the diodes' drains towards those of their outputs, and the stage-one current is now within -2.7 % at the slow corners and +1.8 % at the fast corners of what it was before the mirror.
 
@@ -412,4 +412,4 @@ The first run of ``supply_ramp`` with the mirror stopped on a time step too smal
 
 With the mirror, ``bias_restart`` could not find its operating point with fast devices and slow passives at 85 C, where every device is off at IREF zero and several nodes float. It now ties every node to GND through 1 Tohm (``rshunt=1e12``), as the discharge benches do. At the five corners the overshoot moved by at most 0.35 points with the ties (4.83 % against 4.49 % at fast_cold with no capacitance on the pin).
 
-Outside CI, ``bias_step``, ``bias_restart`` and ``power`` were run at the six crossings of ``make crossings`` on commit af98edf. The overshoot reads at most 5.90 % with the source of every bench, 6.88 % with 5 pF on the pin and 4.29 % from 200 uA alone, all with slow devices and fast passives at -40 C, where ``mirror_headroom`` is least, 0.43 V. Every own row holds there. With fast devices and slow passives at -40 C the low range draws 30.07 mW, over the 30 mW that the specification asks at typical alone, against 28.86 mW in ``make crossings`` on commit 4c962df, since the mirror's own branch draws 0.38 mW at 1.89 V and the stage currents run 1.8 % higher at the fast corners. ``signoff/pending`` lists it. A mirror that turns around half the current would save half of that branch.
+Outside CI, ``bias_step``, ``bias_restart`` and ``power`` were run at the six crossings of ``make crossings``, on the circuits of commit af98edf and with ``bias_restart`` as in commit ea6ef78. The overshoot reads at most 5.90 % with the source of every bench, 6.88 % with 5 pF on the pin and 4.29 % from 200 uA alone, all with slow devices and fast passives at -40 C, where ``mirror_headroom`` is least, 0.43 V. Every own row holds there. With fast devices and slow passives at -40 C the low range draws 30.07 mW, over the 30 mW that the specification asks at typical alone, against 28.86 mW in ``make crossings`` on commit 4c962df, mainly because the mirror's own branch draws 0.38 mW at 1.89 V and the mirror runs the stages a little higher at that supply. ``signoff/pending`` lists it. A mirror that turns around half the current would save half of that branch.
