@@ -13,7 +13,7 @@ Use in a ranging burst
 
 The microcontroller drives Nunap for each ranging burst in four steps.
 
-#. Turn IREF on, with 200 uA into the pin.
+#. Turn IREF on, from 200 uA with 100 kohm in parallel.
 #. Wait for the bias to settle. With no capacitance on IREF, both stage currents are within 1 % of their final values {{greatest bias_step.settle_iref_ns}} ns after IREF turns on at the slowest corner ({{greatest_corner bias_step.settle_iref_ns}}). With 20 pF from the pin to ground this takes {{greatest bias_step.settle_iref_ns@iref_cap_20p}} ns ({{greatest_corner bias_step.settle_iref_ns@iref_cap_20p}}), because the source must first charge the pin to one gate voltage of the input mirror.
 #. Send the burst through RFIN.
 #. Set IREF to zero after the burst. From 1 us after IREF reaches zero, the driver draws at most {{greatest power_down.pdc_off_uw}} uW from VCC on average and at most {{greatest power_down.pdc_off_peak_uw}} uW at any instant over the corners.
@@ -70,7 +70,7 @@ Ports
      - ground, the exposed paddle under the die
    * - IREF
      - input
-     - 200 uA into the pin, pin at least 0.3 V below VCC, up to 20 pF from the pin to ground
+     - 200 uA from a source with 100 kohm in parallel (189 uA into the pin at tt), pin at least 0.3 V below VCC, up to 20 pF from the pin to ground
      - reference current, zero to power down
    * - RANGE
      - input
@@ -91,7 +91,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Reference current IREF
-     - 200 uA into the pin, with up to 20 pF from the pin to ground
+     - 200 uA from a source with 100 kohm in parallel (189 uA into the pin at tt), with up to 20 pF from the pin to ground
    * - RF source and load
      - 50 ohm
    * - RF pads
@@ -103,7 +103,7 @@ Operating conditions
    * - Paddle to board
      - 5 pH and 0.01 ohm from the paddle to the board's ground plane, shared by every ground current
 
-The characteristics below hold with the bonding above, which every bench uses. The down-bonds of one side couple to each other with coupling factors of 0.28, 0.16 and 0.11 for neighbours one, two and three places apart. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. ``bias_step`` also runs with 2, 5 and 20 pF from the IREF pin to ground, and ``bias_restart`` drives the pin from 200 uA alone, with no capacitance and with 20 pF. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
+The characteristics below hold with the bonding above, which every bench uses. The down-bonds of one side couple to each other with coupling factors of 0.28, 0.16 and 0.11 for neighbours one, two and three places apart. The benches feed IREF from a 200 uA source with 100 kohm in parallel and RANGE through 1 kohm with 100 ps edges. ``bias_step`` also runs with 2, 5 and 20 pF from the IREF pin to ground, and ``bias_restart`` drives the pin from 200 uA alone, with no capacitance and with 20 pF. The figures hold for the source with 100 kohm in parallel, which puts 189 uA into the pin at tt. With all 200 uA into the pin, as in ``bias_restart``, the stage currents at tt are 6.8 % (stage one) and 5.6 % (stage two) above those of ``bias_step``, and the DC power rises with them. The run covers the corners below, where the resistors, capacitors and HBTs follow the MOS devices and the supply follows the process.
 
 {{table corners}}
 
@@ -208,8 +208,8 @@ Limits of the IP
 ----------------
 
 * Rollett K stays above 1 from 0.1 to 50 GHz, and abs(delta) below 1 from 0.1 to 30 GHz, only on the exposed paddle described under Mounting. abs(delta) above 30 GHz is not judged. With GND through a few bond wires, or a shared path from the paddle to the plane well above 10 pH, Rollett K falls below 1 above the band.
-* The figures hold at the five corners above. ``make crossings`` on the extracted core at commit 99ec70b meets every binding row at the six crossings that the corners leave out, listed in ``doc/crossings.rst``, and ``signoff/crossing.toml`` holds the crossing of slow devices with fast passives at -40 C and 1.71 V in CI. With fast devices and slow passives at 85 C the flatness is 1.15 dB, with slow devices and fast passives at 85 C the output P1dB at 10.6 GHz is 1.85 dBm, and with fast devices and slow passives at -40 C the peak Vce at the 10.6 GHz P1dB is 1.505 V.
-* The chokes L1 (4 nH) and L2 (3.9 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
+* The figures hold at the five corners above. ``make crossings`` on the extracted core at commit 4c962df meets every binding row at the six crossings that the corners leave out, listed in ``doc/crossings.rst``, and ``signoff/crossing.toml`` holds the crossing of slow devices with fast passives at -40 C and 1.71 V in CI. In that run the flatness is 1.51 dB with fast devices and slow passives at 85 C. ``signoff sim`` of ``p1db_high_10g6`` with ``crossings/nunap.toml`` on the extracted core at commit 297b12a, whose circuits are those of commit ea6ef78, reads an output P1dB at 10.6 GHz of 0.49 dBm with slow devices and fast passives at 85 C, and a peak Vce at the 10.6 GHz P1dB of 1.4945 V with fast devices and slow passives at -40 C.
+* The chokes L1 (3.8 nH) and L2 (3 nH) are lumped models with a peak Q of 8. They are not drawn, so you must draw them and check that your inductors meet that Q and inductance.
 * The ESD rating of 2 kV human-body comes from simulation on the kit's models, with the clamp conducting as a MOS transistor and no credit for snapback. The kit's diode models are not characterised at amperes, so the pad voltages in a discharge are rough figures.
 * No noise figure is given, because none was simulated.
 * The DC power limits of the specification are judged at tt alone, and the OIP3 is simulated at tt alone.

@@ -24,7 +24,7 @@ Unless a row names another run, the status column quotes the release run. That i
    * - R2
      - serious
      - A series-loss choke drops up to 0.22 V, and the cascode base sits above the supply, so the common-base device saturates at slow_cold.
-     - The choke model has series and parallel loss for a peak Q of 8. L2 of 3.9 nH drops about 0.17 V at 18.8 mA. Each cascode base sits 0.13 V below VCC, set by an IREF copy through rsil. That drop grows with temperature but does not follow Vbe exactly.
+     - The choke model has series and parallel loss for a peak Q of 8. L2 of 3 nH drops about 0.13 V at 18.8 mA. Each cascode base sits 0.13 V below VCC, set by an IREF copy through rsil. That drop grows with temperature but does not follow Vbe exactly.
      - ``op1db_high`` at the slow corners, ``vce_peak`` at fast_cold, and the crossings run outside CI.
      - Passed at the five corners (least P1dB 4.20 dBm at slow_hot) and at every crossing (least 3.09 dBm with slow devices and fast passives at 85 C).
    * - R3

@@ -54,7 +54,7 @@ LOW = range_quantities("low")
 SUPPLY = [
     Quantity("power_down", "pdc_off_uw", "DC power from VCC with IREF at zero, mean", "1 to 50 us after IREF reaches zero", "uW", None),
     Quantity("power_down", "pdc_off_peak_uw", "DC power from VCC with IREF at zero, peak", "1 to 50 us after IREF reaches zero", "uW", None),
-    Quantity("power", "iref_pin_v", "IREF pin voltage", "200 uA, high range", "V", 3),
+    Quantity("power", "iref_pin_v", "IREF pin voltage", "200 uA with 100 kohm in parallel, high range", "V", 3),
     Quantity("power", "iref_headroom_v", "IREF pin below VCC, least", "both ranges", "V", 3),
     Quantity("power", "mirror_headroom_v", "Stage-one reference collector below VCC, least", "both ranges", "V", 3),
     Quantity("bias_step", "settle_iref_ns", "Settling after IREF turns on", "both stages within 1 %, no capacitance on IREF", "ns", 1),

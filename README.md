@@ -44,10 +44,10 @@ Each block is one hand-written SPICE subcircuit under `ip/`, and each device car
 | RFOUT | output | 50 ohm, AC coupled | RF output to the antenna |
 | VCC | supply | 1.71 to 1.89 V | the only supply |
 | GND | ground | 0 V | the exposed paddle under the die, the node `vss` in the netlists, since ngspice takes any node named gnd for its global ground |
-| IREF | input | 200 uA into the pin, pin at least 0.3 V below VCC, up to 20 pF from the pin to GND | reference current, zero to power down |
+| IREF | input | 200 uA from a source with 100 kohm in parallel (189 uA into the pin at tt), pin at least 0.3 V below VCC, up to 20 pF from the pin to GND | reference current, zero to power down |
 | RANGE | input | 0 or VCC, on-chip pull-down | 1 selects the high range, 0 or open the low range |
 
-Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. `bias_step` also runs with 2, 5 and 20 pF from the IREF pin to GND, and `bias_restart` drives the pin from 200 uA alone. Every signal pin has the 60 fF pad and the 0.4 nH, 0.2 ohm bond wire of `ip/pad.sp` in the IP's netlist, with the kit's ESD diodes on the die side. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
+Every bench uses the package of `bench/fixture.sp`. VCC comes through two bond wires of 0.4 nH and 0.2 ohm, with 60 fF from each supply pad to the substrate. The die's ground reaches an exposed paddle through 16 down-bonds of 0.25 nH and 0.1 ohm, four a side at a 160 um pitch and coupled within a side (k 0.28, 0.16 and 0.11), and the paddle reaches the board through 5 pH and 0.01 ohm. IREF comes from a 200 uA source with 100 kohm in parallel, RANGE through 1 kohm with 100 ps edges, and RF through 50 ohm ports. `bias_step` also runs with 2, 5 and 20 pF from the IREF pin to GND, and `bias_restart` drives the pin from 200 uA alone. The figures hold for the source with 100 kohm in parallel, which puts 189 uA into the pin at tt. With all 200 uA into the pin, as in `bias_restart`, the stage currents at tt are 6.8 % (stage one) and 5.6 % (stage two) above those of `bias_step` in the release run of commit ea6ef78, and the DC power rises with them. Every signal pin has the 60 fF pad and the 0.4 nH, 0.2 ohm bond wire of `ip/pad.sp` in the IP's netlist, with the kit's ESD diodes on the die side. Mount the die as the datasheet's "Mounting" section describes, since every S-parameter row holds only while the shared path from the paddle to the board stays at or under 10 pH (`doc/paddle.rst`).
 
 ## Protection
 
@@ -75,7 +75,7 @@ In use the protection stays quiet, in the same run. With VCC ramped from zero in
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit ea6ef78, with the core drawn in Magic and extracted with capacitance only, and the protection in place. The chokes, L2, the pads and the kit's ESD diodes stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
+The figures below come from the whole `signoff run signoff/nunap.toml` of the `.ci/run` on a clean clone of commit ea6ef78, with the core drawn in Magic and extracted with capacitance only, and the protection in place. The chokes L1 and L2, the pads and the kit's ESD diodes stay schematic. The run covers the five corners of the locked limits file: tt, slow_cold and slow_hot (ss, 1.71 V), fast_cold and fast_hot (ff, 1.89 V), at -40 C and 85 C. Mismatch rows use 10 fixed-seed samples. It ends in SIGNOFF PASS, and so do `signoff/core.toml` and `signoff/crossing.toml` in the same run. Its folder was copied from the clean clone into `build/release`, which is not committed, and the datasheet is written from it.
 
 | Row | Limit | tt | Worst over corners |
 |---|---|---|---|
@@ -134,7 +134,7 @@ You also need Magic, Netgen, KLayout and OpenVAF, and `PYTHON_EXE` must name a P
 
 The benches probe inner nets by their names in the extracted core (`xdut.xcore.xbias_ref2`, `xdut.xcore.xs2_mid_1`), so `power` and `p1db_high` need the drawn core and do not run with `--schematic`.
 
-`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 4c962df with `supply_ramp` run again after its change to gear on commit ab499bc, used the extracted core with the paddle package. Of 196 figures, 190 met their row, and every binding row is met at every crossing. The stretch row `flatness_high` misses at all six crossings (1.51 dB at worst, with fast devices and slow passives at 85 C). The crossing of slow devices with fast passives at -40 C is held in CI by `signoff/crossing.toml`. `signoff sim` of `p1db_high_10g6` with `crossings/nunap.toml` on commit ab499bc reads 0.75 dBm with slow devices and fast passives at 85 C, over the 0 dBm limit and under the 2 dBm target, and a peak Vce of 1.485 V with fast devices and slow passives at -40 C.
+`make crossings` runs the shortest bench of each block at the six crossings that the corners leave out, with `crossings/nunap.toml` for the passive crossings, and writes `doc/crossings.rst`. It is not part of CI. Its last run, on commit 4c962df with `supply_ramp` run again after its change to gear on commit ab499bc, used the extracted core with the paddle package. Of 196 figures, 190 met their row, and every binding row is met at every crossing. The stretch row `flatness_high` misses at all six crossings (1.51 dB at worst, with fast devices and slow passives at 85 C). The crossing of slow devices with fast passives at -40 C is held in CI by `signoff/crossing.toml`. `signoff sim` of `p1db_high_10g6` with `crossings/nunap.toml` on the extracted core at commit 297b12a, whose circuits are those of commit ea6ef78, reads 0.49 dBm with slow devices and fast passives at 85 C, over the 0 dBm limit and under the 2 dBm target, and a peak Vce of 1.4945 V with fast devices and slow passives at -40 C.
 
 `make paddle` sweeps the shared path from the paddle to the board over 0, 2, 5, 10 and 20 pH at the five corners with `sp_high` and `sp_low` and writes `doc/paddle.rst`, outside CI. On the extracted core of commit ab499bc every binding S-parameter row holds up to 10 pH, where Rollett K of the high range is 1.18 at fast_cold, and at 20 pH it falls to 0.98 there.
 
@@ -183,4 +183,4 @@ The planted slip `tests/faults/wrong_reference.patch` gives the stage-two refere
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst` on commit 4c962df. With the IREF input mirror, `bias_step`, `bias_restart` and `power` were run again at the six crossings ("Bias loop overshoot with capacitance on IREF" in `doc/design_notes.rst`). Five aims of the protection step are missed after three recorded attempts each, with their figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.73 dB and -8.20 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.65 dBm) and, on an earlier commit, with slow devices and fast passives at 85 C (0.75 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12 at fast_hot, 1.11 over the mismatch samples at tt, read from the release run's sample logs). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.04 dB). The die side of IREF and RANGE reaches 4.37 V and 4.56 V in a discharge, over 4 V. CI takes 43 minutes on this machine, over its 30 minute aim. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
+`signoff/pending` lists what is not met or not built. The pulse shaper, the specification's later work, is not built yet. Only its post-processing is in place, `nunap/hrp.py` with its tests in `tests/test_hrp.py` (the standard's root-raised-cosine reference pulse, downconversion by the known carrier, the correlation figures, the transmit mask and the harmonic levels), and no bench uses it yet. Every locked and own row is met at the five corners, over the mismatch samples and in `signoff/crossing.toml`, and every binding row at the crossings of `doc/crossings.rst` on commit 4c962df. With the IREF input mirror, `bias_step`, `bias_restart` and `power` were run again at the six crossings ("Bias loop overshoot with capacitance on IREF" in `doc/design_notes.rst`). Five aims of the protection step are missed after three recorded attempts each, with their figures in `signoff/pending` and the attempts in `doc/design_notes.rst`. S11 and S22 stay over -9 dB (-8.73 dB and -8.20 dB at worst). The 10.6 GHz output P1dB is under 2 dBm at slow_hot (1.65 dBm) and with slow devices and fast passives at 85 C (0.49 dBm). Rollett K from 30 to 50 GHz is under 1.2 (1.12 at fast_hot, 1.11 over the mismatch samples at tt, read from the release run's sample logs). The high range's S21 in `signoff/crossing.toml` is under 10.5 dB (10.04 dB). The die side of IREF and RANGE reaches 4.37 V and 4.56 V in a discharge, over 4 V. CI takes 43 minutes on this machine, over its 30 minute aim. The stretch row `flatness_high` misses (1.34 dB at slow_hot). The design review table is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, the crossings are in `doc/crossings.rst`, the paddle sweep is in `doc/paddle.rst` and the band-edge compression is in `doc/band_edge.rst`.
