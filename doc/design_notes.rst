@@ -414,4 +414,4 @@ With the mirror, ``bias_restart`` could not find its operating point with fast d
 
 Outside CI, ``bias_step``, ``bias_restart`` and ``power`` were run at the six crossings of ``make crossings``, on the circuits of commit af98edf and with ``bias_restart`` as in commit ea6ef78. The overshoot reads at most 5.90 % with the source of every bench, 6.88 % with 5 pF on the pin and 4.29 % from 200 uA alone, all with slow devices and fast passives at -40 C, where ``mirror_headroom`` is least, 0.43 V. Every own row holds there. With fast devices and slow passives at -40 C the low range draws 30.07 mW, over the 30 mW that the specification asks at typical alone, against 28.86 mW in ``make crossings`` on commit 4c962df, mainly because the mirror's own branch draws 0.38 mW at 1.89 V and the mirror runs the stages a little higher at that supply. ``signoff/pending`` lists it. A mirror that turns around half the current would save half of that branch.
 
-On commit 297b12a, whose circuits are those of ea6ef78, ``signoff sim`` of ``p1db_high_10g6`` with ``crossings/nunap.toml`` reads 0.49 dBm with slow devices and fast passives at 85 C, against 0.75 dBm on commit ab499bc, for the same reason as at slow_hot. The peak Vce with fast devices and slow passives at -40 C reads 1.4945 V, against 1.485 V, still under the 1.5 V target.
+On commit 297b12a, whose circuits are those of ea6ef78, ``signoff sim`` of ``p1db_high_10g6`` with ``crossings/nunap.toml`` reads 0.49 dBm with slow devices and fast passives at 85 C, against 0.75 dBm on commit ab499bc. The drop is likely the lower stage-two current at 1.71 V that lowers it at slow_hot, but the stage currents at that crossing were not compared between the two commits. The peak Vce with fast devices and slow passives at -40 C reads 1.4945 V, against 1.485 V, still under the 1.5 V target.
