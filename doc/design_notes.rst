@@ -415,3 +415,10 @@ With the mirror, ``bias_restart`` could not find its operating point with fast d
 Outside CI, ``bias_step``, ``bias_restart`` and ``power`` were run at the six crossings of ``make crossings``, on the circuits of commit af98edf and with ``bias_restart`` as in commit ea6ef78. The overshoot reads at most 5.90 % with the source of every bench, 6.88 % with 5 pF on the pin and 4.29 % from 200 uA alone, all with slow devices and fast passives at -40 C, where ``mirror_headroom`` is least, 0.43 V. Every own row holds there. With fast devices and slow passives at -40 C the low range draws 30.07 mW, over the 30 mW that the specification asks at typical alone, against 28.86 mW in ``make crossings`` on commit 4c962df, mainly because the mirror's own branch draws 0.38 mW at 1.89 V and the mirror runs the stages a little higher at that supply. ``signoff/pending`` lists it. A mirror that turns around half the current would save half of that branch.
 
 On commit 297b12a, whose circuits are those of ea6ef78, ``signoff sim`` of ``p1db_high_10g6`` with ``crossings/nunap.toml`` reads 0.49 dBm with slow devices and fast passives at 85 C, against 0.75 dBm on commit ab499bc. The drop is likely the lower stage-two current at 1.71 V that lowers it at slow_hot, but the stage currents at that crossing were not compared between the two commits. The peak Vce with fast devices and slow passives at -40 C reads 1.4945 V, against 1.485 V, still under the 1.5 V target.
+
+Decoupling plates too close on Metal5
+-------------------------------------
+
+The four plates of the VCC decoupling share a Metal5 strap at their right edge, so their bottom plates merge into one shape with three slots. At a step of 30.2 um the slots were 0.25 um wide, under the 0.6 um that M5.f asks beside a line wider than 10 um along a run of more than 10 um. The kit's KLayout deck checks that rule as a separation between the metal and its wide part, which does not measure a slot inside one merged shape, so neither that deck nor the sign-off's DRC reported them. A notch check on the merged Metal5 of the same GDS finds all three.
+
+The plates now step 30.55 um, which opens the slots to 0.6 um, and the strap runs up to 184.6 um. ``signoff run signoff/core.toml`` on the new layout gives an LVS match, 3526 fF of extracted wiring and ``core_gain_high`` of 12.38 dB at tt, 11.95 dB at slow_cold and 12.06 dB at fast_hot, the figures of the release run to the digits that the README gives.

@@ -1040,11 +1040,12 @@ riser 107.6 59.4 176.0
 riser 199.0 51.7 76.6
 
 # supply decoupling over the bias rows
+# Step the plates 0.6 um apart, the Metal5 space that M5.f asks between lines over 10 um wide along a run over 10 um.
 foreach index {1 2 3 4} {
-    device Cvcc_$index cap_cmim 122.1 [expr {63.0 + 14.975 + ($index - 1) * 30.2}] 1 w 28.75 l 115 wmax 0 lmax 0
+    device Cvcc_$index cap_cmim 122.1 [expr {63.0 + 14.975 + ($index - 1) * 30.55}] 1 w 28.75 l 115 wmax 0 lmax 0
 }
 rect m6 66.0 64.0 70.0 183.0
-rect m5 177.5 63.0 180.2 183.8
+rect m5 177.5 63.0 180.2 184.6
 foreach x {75.0 100.0 125.0 150.0} {
     via [expr {$x - 0.1}] 130.4 [expr {$x + 0.1}] 130.6 3 5
 }
